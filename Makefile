@@ -1,0 +1,37 @@
+# CALM library
+
+PYTHON ?= python3
+VENV ?= .venv
+BIN := $(VENV)/bin
+CELLS := inv_1 conb_1 tapvpwrvgnd_1
+VIEWS := lef verilog cdl
+
+.PHONY: install library cells views test unit ci pulldown-study clean
+
+install: $(BIN)/calm
+
+$(BIN)/calm: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+library: install cells
+
+cells: install
+	$(BIN)/calm build $(CELLS)
+
+views: cells
+	for view in $(VIEWS); do mkdir -p $$view && cp build/views/$$view/* $$view/; done
+
+unit: install
+	$(BIN)/python -m pytest -q
+
+test: install
+	bash scripts/test.sh
+
+pulldown-study: install
+	$(BIN)/python -m calm.study.pulldown --jobs $$(nproc)
+
+clean:
+	rm -rf build

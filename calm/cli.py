@@ -1,0 +1,106 @@
+"""calm command line"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import cells, views
+from .pdk import PdkError
+from .rules import RuleError
+from .schematic import SchematicError
+from .template import SITE, full_name
+
+BUILD = Path("build")
+TAP = "tapvpwrvgnd_1"
+DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
+
+
+def build_cell(short, out=BUILD):
+    start = time.monotonic()
+    cell = cells.build(short)
+    schematic = cells.schematic(short)
+    views.write_gds(cell, out / "gds" / f"{cell.name}.gds")
+    views.write_lef(cell, out / "views" / "lef" / f"{cell.name}.lef")
+    views.write_site_lef(out / "views" / "lef" / f"{SITE}.lef")
+    views.write_verilog(cell, out / "views" / "verilog" / f"{cell.name}.v")
+    views.write_cdl(cell, schematic, out / "views" / "cdl" / f"{cell.name}.cdl")
+    print(f"calm build: {cell.name} {cell.width / 1000:.2f} x {4.08:.2f} um in {time.monotonic() - start:.1f} s")
+    return cell
+
+
+def check_config(short, out=BUILD):
+    """One-cell signoff configuration: the cell and the tap cell."""
+    names = [full_name(short)]
+    if short != TAP:
+        names.append(full_name(TAP))
+    root = Path.cwd()
+    lines = [
+        f"# One-cell drawn checks for {full_name(short)}, written by calm check",
+        'kind = "cells"',
+        'kit = "sky130"',
+        f'name = "check_{short}"',
+        "",
+        "[library]",
+        f"cells = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
+        f'layout = "{out}/gds/{{cell}}.gds"',
+        'schematic = "cells/{cell}.spice"',
+        f'lef = ["{out}/views/lef/{{cell}}.lef", "{out}/views/lef/{SITE}.lef"]',
+        f'verilog = "{out}/views/verilog/{{cell}}.v"',
+        f'tap = "{full_name(TAP)}"',
+        "",
+    ]
+    from .signoff_config import cell_entries
+    lines += cell_entries(names)
+    path = out / "check" / f"{short}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path.relative_to(root) if path.is_absolute() else path
+
+
+def run_check(short):
+    for needed in (full_name(short), full_name(TAP)):
+        if not (BUILD / "gds" / f"{needed}.gds").is_file():
+            hint = needed.split("__", 1)[1]
+            print(f"calm check: {BUILD}/gds/{needed}.gds is missing; run calm build {hint}", file=sys.stderr)
+            return 2
+    if shutil.which("signoff") is None:
+        print("calm check: the signoff command is not on PATH", file=sys.stderr)
+        return 2
+    config = check_config(short)
+    return subprocess.run(["signoff", "run", str(config), "--only", DRAWN_CHECKS]).returncode
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="calm", description="CALM cell library tools")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="draw a cell and write its views under build/")
+    build.add_argument("names", nargs="+", help="short cell names (inv_1), or all")
+    check = commands.add_parser("check", help="run signoff's drawn checks on one built cell")
+    check.add_argument("name")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "build":
+            names = sorted(cells.builders()) if arguments.names == ["all"] else arguments.names
+            # Build the tap cell too, which every check needs
+            if TAP not in names:
+                names.append(TAP)
+            for name in names:
+                build_cell(name)
+            return 0
+        if arguments.command == "check":
+            if arguments.name not in cells.builders():
+                raise cells.CellError(f"no cell '{arguments.name}': CALM has {', '.join(sorted(cells.builders()))}")
+            return run_check(arguments.name)
+    except (cells.CellError, PdkError, RuleError, SchematicError, FileNotFoundError, ValueError) as error:
+        print(f"calm {arguments.command}: {error}", file=sys.stderr)
+        return 2
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

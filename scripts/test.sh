@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# CALM test sequence
+set -uo pipefail
+cd "$(dirname "$0")/.."
+BIN=${BIN:-.venv/bin}
+status=0
+
+stage() {
+  local name=$1; shift
+  local start=$SECONDS
+  echo "== stage: $name"
+  "$@"
+  local code=$?
+  echo "== stage: $name took $((SECONDS - start)) s (exit $code)"
+  return $code
+}
+
+# Run unit tests
+stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider || status=1
+
+# Build every cell from source
+stage "build cells" make --no-print-directory cells || exit 1
+
+# Sign off the library
+stage "signoff run" signoff run signoff/calm.toml || status=1
+
+echo "== pending items (signoff/pending)"
+cat signoff/pending
+exit $status

@@ -1,0 +1,67 @@
+# CALM
+
+CALM is a 12-track SKY130 standard-cell library of multiplexers and tri-state drivers for always-on logic, whose main cost is leakage in sleep. Every cell is drawn from source by the `calm` Python package with gdstk, signed off by the `signoff` command, and compared with the kit's own cells in area, delay, energy and leakage.
+
+## Quick start
+
+On a fresh machine, these two commands do all the set-up:
+
+| Command | Does |
+|---|---|
+| `make library` | installs the package in `.venv` and builds every cell (the main job) |
+| `make test` | installs, runs the unit tests, builds every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
+
+`.ci/run` calls `make test` and works with an empty `HOME`.
+
+## Tools you need
+
+The package itself needs Python 3.11 and gdstk, which `make` installs from PyPI into `.venv`. The flow needs these tools on `PATH`, with the SKY130 kit in `$PDK_ROOT/sky130A`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec, rebuilt views and planted faults |
+| ngspice | the pull-down length study and, later, characterisation |
+| Magic, Netgen, KLayout | run by `signoff` |
+
+`signoff` is the sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The library is not released while that file holds a row.
+
+## Cells
+
+Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
+
+| Cell | Function | Width (sites) | State |
+|---|---|---|---|
+| inv_1 | Y = !A | 3 | drawn, signed off for drawn checks and logic |
+| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, signed off for drawn checks and logic |
+| tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, signed off for drawn checks |
+
+The other cells of the plan are listed in `signoff/pending`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/` |
+| `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
+| `make views` | copies the built LEF, Verilog and CDL into the committed folders `lef/`, `verilog/` and `cdl/` |
+| `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
+
+You can check one cell right after drawing it:
+
+```
+calm build inv_1 && calm check inv_1
+```
+
+Committed views are never written by a build. After a change that moves a view, run `make views` and commit the result, because signoff's `rebuilt` check compares the committed files with a fresh build.
+
+## Documents
+
+| Document | Holds |
+|---|---|
+| `doc/template.rst` | the cell template, generated from the rule table |
+| `doc/pulldown_length.rst` | the pull-down length study and its result |
+| `doc/design_review.rst` | the design review's findings and what covers each |
+
+## Build and test times
+
+Stage times are printed by `scripts/test.sh` as it runs.
