@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 CELLS := inv_1 conb_1 tapvpwrvgnd_1
 VIEWS := lef verilog cdl
 
-.PHONY: install library cells views test unit ci pulldown-study clean
+.PHONY: install library cells views test unit doc pulldown-study clean
 
 install: $(BIN)/calm
 
@@ -29,6 +29,9 @@ unit: install
 
 test: install
 	bash scripts/test.sh
+
+doc: install
+	$(BIN)/python -m calm.template_doc
 
 pulldown-study: install
 	$(BIN)/python -m calm.study.pulldown --jobs $$(nproc)

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, views
+from . import cells, checks, views
 from .pdk import PdkError
 from .rules import RuleError
 from .schematic import SchematicError
@@ -23,6 +23,14 @@ def build_cell(short, out=BUILD):
     start = time.monotonic()
     cell = cells.build(short)
     schematic = cells.schematic(short)
+
+    # Hold poly contacts off drawn psdm, which signoff's DRC does not
+    neighbours = [cell] if short == TAP else [cell, cells.build(TAP)]
+    misses = checks.psdm_clearance(cell, neighbours)
+    if misses:
+        licon, implant, gap = misses[0]
+        raise cells.CellError(f"{cell.name}: {len(misses)} poly contacts within licon.9 of psdm,"
+                              f" first {licon} at {gap:.0f} nm from {implant}")
     views.write_gds(cell, out / "gds" / f"{cell.name}.gds")
     views.write_lef(cell, out / "views" / "lef" / f"{cell.name}.lef")
     views.write_site_lef(out / "views" / "lef" / f"{SITE}.lef")

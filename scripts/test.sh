@@ -15,6 +15,10 @@ stage() {
   return $code
 }
 
+# Check one cell before any other is built
+rm -rf build
+stage "one-cell check" bash -c "$BIN/calm build inv_1 && $BIN/calm check inv_1" || status=1
+
 # Run unit tests
 stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider || status=1
 

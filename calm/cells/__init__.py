@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ..geometry import Rect, Shapes
 from ..schematic import load
-from ..template import full_name, template
+from ..template import LIBRARY, full_name, template
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -31,10 +31,11 @@ class Cell:
     ports: list
     function: dict
     lef_class: str = "CORE"
+    library: str = LIBRARY
 
     @property
     def name(self):
-        return full_name(self.short)
+        return f"{self.library}__{self.short}"
 
 
 def schematic(short):

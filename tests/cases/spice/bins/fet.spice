@@ -1,0 +1,14 @@
+* two length bins and a wide bin
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+.param l=1 w=1
+Mmain d g s b nmodel l={l} w={w}
+.model nmodel.1 nmos
++ level = 54 lmin = 1.5e-07 lmax = 2.2e-07 wmin = 4e-07
++ wmax = 1e-06 version = 4.5
+.model nmodel.2 nmos
++ level = 54 lmin = 2.2e-07 lmax = 1e-06 wmin = 4e-07
++ wmax = 1e-06 version = 4.5
+.model nmodel.3 nmos
++ level = 54 lmin = 3.3e-07 lmax = 1e-06 wmin = 1e-06
++ wmax = 7e-06 version = 4.5
+.ends sky130_fd_pr__nfet_01v8
