@@ -27,7 +27,7 @@ views: cells
 unit: install
 	$(BIN)/python -m pytest -q
 
-test: install
+test:
 	bash scripts/test.sh
 
 doc: install

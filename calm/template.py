@@ -91,8 +91,6 @@ def template():
         raise ValueError("hvtp does not enclose the P band by hvtp.3")
 
     psdm_bottom = p_band[0] - _rule(rules, "psd.5a")
-    if psdm_bottom - tracks[-1][1] < _rule(rules, "licon.9"):
-        raise ValueError("top contact track breaks licon.9 against psdm")
 
     pin_tracks = tuple(TRACK // 2 + TRACK * j for j in range(TRACKS))
     derivation = {

@@ -15,6 +15,9 @@ stage() {
   return $code
 }
 
+# Install the package
+stage "install" make --no-print-directory install || exit 1
+
 # Check one cell before any other is built
 rm -rf build
 stage "one-cell check" bash -c "$BIN/calm build inv_1 && $BIN/calm check inv_1" || status=1

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..geometry import Rect, Shapes
+from ..models import ModelError, check_size
 from ..schematic import load
 from ..template import LIBRARY, full_name, template
 
@@ -39,7 +40,14 @@ class Cell:
 
 
 def schematic(short):
-    return load(ROOT / "cells" / f"{full_name(short)}.spice")
+    """Read a cell's schematic and refuse a size with no model bin."""
+    netlist = load(ROOT / "cells" / f"{full_name(short)}.spice")
+    for device in netlist.devices:
+        try:
+            check_size(device.model, device.width / 1000, device.length / 1000)
+        except ModelError as error:
+            raise CellError(f"{netlist.name}: {device.name}: {error}") from None
+    return netlist
 
 
 def frame(width, reversed_implants=False):

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from calm import pdk
+from calm import models, pdk
 from calm.spice import GMIN, SpiceError, leakage_checked, run_deck
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -68,96 +68,18 @@ class Point:
 
 # Read model bins
 
-def _included_files(lib_path, section):
-    lines = lib_path.read_text().splitlines()
-    inside = False
-    found = []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".lib" and len(words) == 2 and words[1] == section:
-            inside = True
-        elif keyword == ".endl" and inside:
-            return found
-        elif inside and keyword in (".include", ".inc") and len(words) >= 2:
-            found.append(lib_path.parent / words[1].strip("\"'"))
-    raise StudyError(f"section '{section}' not found or not closed in {lib_path}")
-
-
-def _nested_files(path, seen):
-    if path in seen:
-        return
-    seen.add(path)
-    if not path.is_file():
-        raise StudyError(f"model file {path} is missing")
-    yield path
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
-            yield from _nested_files(path.parent / words[1].strip("\"'"), seen)
-
-
-def _model_bins(text, device):
-    bins = []
-    inside = False
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) >= 2 and words[1] == device:
-            inside = True
-            continue
-        if not inside:
-            continue
-        if keyword == ".ends":
-            break
-        if keyword == ".model":
-            current = {}
-            bins.append(current)
-        elif current is None or not words[0].startswith("+"):
-            continue
-        for name, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)", line):
-            try:
-                current[name] = float(value)
-            except ValueError:
-                raise StudyError(f"unreadable {name} in a bin of {device}: {line.strip()!r}") from None
-    return inside, bins
-
-
-def _nested_files_of(lib_path, corner):
-    seen = set()
-    for path in _included_files(lib_path, corner):
-        yield from _nested_files(path, seen)
-
-
 def fitted_lengths(lib_path, width_um, low_um, high_um, corner="tt", device=DEVICE):
     """Return the bin edges in [low_um, high_um] of the bins that hold width_um."""
-    definitions = []
-    for path in _nested_files_of(lib_path, corner):
-        text = path.read_text(errors="replace")
-        if device not in text:
-            continue
-        inside, bins = _model_bins(text, device)
-        if inside:
-            definitions.append((path, bins))
-    if len(definitions) != 1:
-        raise StudyError(f"expected one definition of {device} in the {corner} section of "
-                         f"{lib_path.name}, found {len(definitions)}")
-
-    path, bins = definitions[0]
+    try:
+        bins = models.device_bins(device, corner, lib_path)
+    except models.ModelError as error:
+        raise StudyError(str(error)) from None
     edges = set()
-    width_m = width_um * 1e-6
     for entry in bins:
-        if set(entry) != {"lmin", "lmax", "wmin", "wmax"}:
-            raise StudyError(f"a bin of {device} in {path.name} lacks lmin, lmax, wmin or wmax")
-        if entry["wmin"] <= width_m < entry["wmax"]:
-            edges.update((round(entry["lmin"] * 1e6, 4), round(entry["lmax"] * 1e6, 4)))
+        if entry.holds_width(width_um):
+            edges.update((entry.lmin_um, entry.lmax_um))
     if not edges:
-        raise StudyError(f"no bin of {device} in {path.name} holds W = {width_um} um")
+        raise StudyError(f"no bin of {device} holds W = {width_um} um")
     return sorted(edge for edge in edges if low_um - 1e-9 <= edge <= high_um + 1e-9)
 
 

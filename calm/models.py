@@ -1,0 +1,119 @@
+"""Device model bins"""
+
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from . import pdk
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bin:
+    lmin_um: float
+    lmax_um: float
+    wmin_um: float
+    wmax_um: float
+
+    def holds_width(self, width_um):
+        return self.wmin_um - 1e-9 <= width_um < self.wmax_um - 1e-9
+
+    def holds(self, width_um, length_um):
+        return self.holds_width(width_um) and self.lmin_um - 1e-9 <= length_um < self.lmax_um - 1e-9
+
+
+def _included_files(lib_path, section):
+    inside = False
+    found = []
+    for line in lib_path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1] == section:
+            inside = True
+        elif keyword == ".endl" and inside:
+            return found
+        elif inside and keyword in (".include", ".inc") and len(words) >= 2:
+            found.append(lib_path.parent / words[1].strip("\"'"))
+    raise ModelError(f"section '{section}' not found or not closed in {lib_path}")
+
+
+def _nested_files(path, seen):
+    if path in seen:
+        return
+    seen.add(path)
+    if not path.is_file():
+        raise ModelError(f"model file {path} is missing")
+    yield path
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            yield from _nested_files(path.parent / words[1].strip("\"'"), seen)
+
+
+def _read_bins(text, device):
+    entries = []
+    inside = False
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2 and words[1] == device:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            break
+        if keyword == ".model":
+            current = {}
+            entries.append(current)
+        elif current is None or not words[0].startswith("+"):
+            continue
+        for name, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)", line):
+            try:
+                current[name] = float(value)
+            except ValueError:
+                raise ModelError(f"unreadable {name} in a bin of {device}: {line.strip()!r}") from None
+    return inside, entries
+
+
+@lru_cache(maxsize=None)
+def device_bins(device, corner="tt", lib_path=None):
+    """Every W and L bin of one device in one corner section of the model library."""
+    lib_path = Path(lib_path) if lib_path else pdk.spice_lib()
+    seen = set()
+    definitions = []
+    for path in (p for included in _included_files(lib_path, corner) for p in _nested_files(included, seen)):
+        text = path.read_text(errors="replace")
+        if device not in text:
+            continue
+        inside, entries = _read_bins(text, device)
+        if inside:
+            definitions.append((path, entries))
+    if len(definitions) != 1:
+        raise ModelError(f"expected one definition of {device} in the {corner} section of "
+                         f"{lib_path.name}, found {len(definitions)}")
+    path, entries = definitions[0]
+    bins = []
+    for entry in entries:
+        if set(entry) != {"lmin", "lmax", "wmin", "wmax"}:
+            raise ModelError(f"a bin of {device} in {path.name} lacks lmin, lmax, wmin or wmax")
+        bins.append(Bin(*(round(entry[key] * 1e6, 4) for key in ("lmin", "lmax", "wmin", "wmax"))))
+    if not bins:
+        raise ModelError(f"{device} in {path.name} has no bins")
+    return tuple(bins)
+
+
+def check_size(device, width_um, length_um, corner="tt"):
+    """Refuse a size that no model bin holds, as ngspice would."""
+    if not any(entry.holds(width_um, length_um) for entry in device_bins(device, corner)):
+        raise ModelError(f"{device} W = {width_um} um, L = {length_um} um has no model bin "
+                         f"(ngspice: could not find a valid modelname)")
