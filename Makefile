@@ -6,17 +6,19 @@ BIN := $(VENV)/bin
 CELLS := inv_1 conb_1 tapvpwrvgnd_1
 VIEWS := lef verilog cdl
 
-.PHONY: install library cells views test unit doc pulldown-study clean
+.PHONY: install library cells check views test unit doc pulldown-study clean
 
 install: $(BIN)/calm
 
 $(BIN)/calm: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-library: install cells
+library: install cells check
+
+check: cells
+	for cell in $(CELLS); do $(BIN)/calm check $$cell || exit 1; done
 
 cells: install
 	$(BIN)/calm build $(CELLS)

@@ -60,10 +60,16 @@ def _rect(rect):
 
 
 def _net_shapes(cell):
+    """Metal by net and LEF layer, without rectangles that others cover."""
     shapes = {}
     for shape in cell.shapes.items:
         if shape.layer in LEF_LAYERS:
             shapes.setdefault(shape.net, {}).setdefault(LEF_LAYERS[shape.layer], []).append(shape.rect)
+    for layers in shapes.values():
+        for layer, rects in layers.items():
+            unique = list(dict.fromkeys(rects))
+            layers[layer] = [rect for rect in unique
+                             if not any(other != rect and other.contains(rect) for other in unique)]
     return shapes
 
 

@@ -8,7 +8,7 @@ On a fresh machine, these two commands do all the set-up:
 
 | Command | Does |
 |---|---|
-| `make library` | installs the package in `.venv` and builds every cell (the main job) |
+| `make library` | installs the package in `.venv`, builds every cell and runs `calm check` on each (the main job) |
 | `make test` | installs, runs the unit tests, builds every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
 
 `.ci/run` calls `make test` and works with an empty `HOME`.
