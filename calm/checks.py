@@ -21,12 +21,16 @@ def placed_psdm(cell, neighbours):
         for shape in neighbour.shapes.items:
             if shape.layer != "psdm":
                 continue
-            r = shape.rect
-            rects.append(Rect(r.x0 - neighbour.width, r.y0, r.x1 - neighbour.width, r.y1))
-            rects.append(Rect(r.x0 + cell.width, r.y0, r.x1 + cell.width, r.y1))
-            rects.append(Rect(r.x0, -r.y1, r.x1, -r.y0))
-            rects.append(Rect(r.x0, 2 * height - r.y1, r.x1, 2 * height - r.y0))
-    return rects
+            plain = shape.rect
+            mirrored = Rect(neighbour.width - plain.x1, plain.y0, neighbour.width - plain.x0, plain.y1)
+            for r in (plain, mirrored):
+                # Place it beside, diagonally and in the flipped rows
+                for dx in (-neighbour.width, 0, cell.width):
+                    if dx:
+                        rects.append(Rect(r.x0 + dx, r.y0, r.x1 + dx, r.y1))
+                    rects.append(Rect(r.x0 + dx, -r.y1, r.x1 + dx, -r.y0))
+                    rects.append(Rect(r.x0 + dx, 2 * height - r.y1, r.x1 + dx, 2 * height - r.y0))
+    return list(dict.fromkeys(rects))
 
 
 def psdm_clearance(cell, neighbours):

@@ -1,7 +1,6 @@
 """calm command line"""
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from . import cells, checks, views
 from .pdk import PdkError
 from .rules import RuleError
 from .schematic import SchematicError
+from .signoff_config import cell_entries
 from .template import SITE, full_name
 
 BUILD = Path("build")
@@ -40,12 +40,21 @@ def build_cell(short, out=BUILD):
     return cell
 
 
+def _from_root(path):
+    """A path as signoff reads it from the project root."""
+    path = path.resolve()
+    try:
+        return path.relative_to(cells.ROOT)
+    except ValueError:
+        return path
+
+
 def check_config(short, out=BUILD):
     """One-cell signoff configuration: the cell and the tap cell."""
     names = [full_name(short)]
     if short != TAP:
         names.append(full_name(TAP))
-    root = Path.cwd()
+    built = _from_root(Path(out))
     lines = [
         f"# One-cell drawn checks for {full_name(short)}, written by calm check",
         'kind = "cells"',
@@ -53,20 +62,19 @@ def check_config(short, out=BUILD):
         f'name = "check_{short}"',
         "",
         "[library]",
-        f"cells = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
-        f'layout = "{out}/gds/{{cell}}.gds"',
+        f"cells = [{', '.join(f'{chr(34)}{name}{chr(34)}' for name in names)}]",
+        f'layout = "{built}/gds/{{cell}}.gds"',
         'schematic = "cells/{cell}.spice"',
-        f'lef = ["{out}/views/lef/{{cell}}.lef", "{out}/views/lef/{SITE}.lef"]',
-        f'verilog = "{out}/views/verilog/{{cell}}.v"',
+        f'lef = ["{built}/views/lef/{{cell}}.lef", "{built}/views/lef/{SITE}.lef"]',
+        f'verilog = "{built}/views/verilog/{{cell}}.v"',
         f'tap = "{full_name(TAP)}"',
         "",
     ]
-    from .signoff_config import cell_entries
     lines += cell_entries(names)
-    path = out / "check" / f"{short}.toml"
+    path = Path(out) / "check" / f"{short}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
-    return path.relative_to(root) if path.is_absolute() else path
+    return _from_root(path)
 
 
 def run_check(short):
@@ -78,8 +86,10 @@ def run_check(short):
     if shutil.which("signoff") is None:
         print("calm check: the signoff command is not on PATH", file=sys.stderr)
         return 2
+
+    # Run from the project root, where signoff resolves every path
     config = check_config(short)
-    return subprocess.run(["signoff", "run", str(config), "--only", DRAWN_CHECKS]).returncode
+    return subprocess.run(["signoff", "run", str(config), "--only", DRAWN_CHECKS], cwd=cells.ROOT).returncode
 
 
 def main(argv=None):

@@ -141,13 +141,14 @@ class PolyContact:
     shapes: Shapes
 
 
-def poly_contact(x0, track, net, li_reach=None):
+def poly_contact(x0, track, net, edges, li_reach=None):
     """Poly contact on a channel track, with its pad, npc and li1.
 
     The licon's left edge is at x0. The li1 pad takes its li.5 overlap
     sideways, so that it stays clear of diffusion straps above and below.
     `li_reach` adds a contact-wide li1 strip over (y0, y1), for a pin that
-    spans two routing tracks.
+    spans two routing tracks. `edges` are the cell's left and right edges,
+    past which a tap cell's psdm may lie.
     """
     tpl = template()
     if not 0 <= track < len(tpl.contact_tracks):
@@ -157,7 +158,7 @@ def poly_contact(x0, track, net, li_reach=None):
     licon = Rect(x0, y0, x0 + size, y1)
     pad = licon.grow(_r("licon.8a"), _r("licon.8"))
     npc = licon.grow(_r("licon.15"))
-    check_poly_contact(licon)
+    check_poly_contact(licon, edges)
     li = [licon.grow(_r("li.5"), 0)]
     if li_reach is not None:
         li.append(Rect(licon.x0, min(li_reach[0], licon.y0), licon.x1, max(li_reach[1], licon.y1)))
@@ -187,13 +188,18 @@ def pin_reach(contact_y, low, high):
     return min(choices)[2]
 
 
-def check_poly_contact(licon):
-    """Refuse a poly contact near diffusion or drawn psdm."""
+def check_poly_contact(licon, edges):
+    """Refuse a poly contact near diffusion, drawn psdm or a neighbouring tap's psdm."""
     tpl = template()
     if licon.y0 - tpl.n_band[1] < _r("licon.14") or tpl.p_band[0] - licon.y1 < _r("licon.14"):
         raise DrawError(f"poly contact {licon} is within licon.14 of a diffusion band")
     if tpl.psdm_bottom - licon.y1 < _r("licon.9"):
         raise DrawError(f"poly contact {licon} is within licon.9 of psdm")
+    top = tpl.ptap[1] + _r("psd.5a")
+    for implant in (Rect(edges[0] - tpl.site_width, tpl.implant_overhang, edges[0], top),
+                    Rect(edges[1], tpl.implant_overhang, edges[1] + tpl.site_width, top)):
+        if licon.distance(implant) < _r("licon.9"):
+            raise DrawError(f"poly contact {licon} is within licon.9 of a neighbouring tap's psdm")
 
 
 @dataclass

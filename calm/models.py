@@ -12,6 +12,11 @@ class ModelError(ValueError):
     pass
 
 
+# ngspice takes a bin as closed, the lower bin winning at an edge; drawn sizes
+# sit on the 5 nm grid, which keeps them clear of its sub-nanometre slack
+EDGE_UM = 1e-6
+
+
 @dataclass(frozen=True)
 class Bin:
     lmin_um: float
@@ -20,10 +25,10 @@ class Bin:
     wmax_um: float
 
     def holds_width(self, width_um):
-        return self.wmin_um - 1e-9 <= width_um < self.wmax_um - 1e-9
+        return self.wmin_um - EDGE_UM <= width_um <= self.wmax_um + EDGE_UM
 
     def holds(self, width_um, length_um):
-        return self.holds_width(width_um) and self.lmin_um - 1e-9 <= length_um < self.lmax_um - 1e-9
+        return self.holds_width(width_um) and self.lmin_um - EDGE_UM <= length_um <= self.lmax_um + EDGE_UM
 
 
 def _included_files(lib_path, section):
@@ -112,8 +117,15 @@ def device_bins(device, corner="tt", lib_path=None):
     return tuple(bins)
 
 
-def check_size(device, width_um, length_um, corner="tt"):
-    """Refuse a size that no model bin holds, as ngspice would."""
-    if not any(entry.holds(width_um, length_um) for entry in device_bins(device, corner)):
+def bin_of(device, width_um, length_um, corner="tt"):
+    """The bin ngspice evaluates a size in, or an error where none holds it."""
+    holding = [entry for entry in device_bins(device, corner) if entry.holds(width_um, length_um)]
+    if not holding:
         raise ModelError(f"{device} W = {width_um} um, L = {length_um} um has no model bin "
                          f"(ngspice: could not find a valid modelname)")
+    return min(holding, key=lambda entry: (entry.lmin_um, entry.wmin_um))
+
+
+def check_size(device, width_um, length_um, corner="tt"):
+    """Refuse a size that no model bin holds, as ngspice would."""
+    bin_of(device, width_um, length_um, corner)

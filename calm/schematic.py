@@ -6,10 +6,10 @@ from pathlib import Path
 
 from .geometry import nm
 
+# Pull-ups are hvt in every cell, and the generator draws hvtp over every P band
 DEVICES = {
     "sky130_fd_pr__nfet_01v8": "nfet",
     "sky130_fd_pr__pfet_01v8_hvt": "pfet",
-    "sky130_fd_pr__pfet_01v8": "pfet",
 }
 
 
@@ -51,7 +51,10 @@ def _size(text, key, line_number):
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u?)", text)
     if not match:
         raise SchematicError(f"line {line_number}: {key}={text} is not a size in um")
-    return nm(float(match.group(1)))
+    value = float(match.group(1)) * 1000
+    if abs(value - round(value / 5) * 5) > 1e-6:
+        raise SchematicError(f"line {line_number}: {key}={text} is off the 5 nm drawing grid")
+    return nm(value / 1000)
 
 
 def parse(text, source="schematic"):

@@ -41,6 +41,8 @@ class Template:
     nsdm_top: int
     psdm_bottom: int
     implant_overhang: int
+    ptap: tuple
+    ntap: tuple
     pin_tracks: tuple
     latchup_reach: int
     derivation: dict
@@ -92,10 +94,17 @@ def template():
 
     psdm_bottom = p_band[0] - _rule(rules, "psd.5a")
 
+    # Place the tap cell's taps under their reversed implants
+    ptap = (IMPLANT_OVERHANG + _rule(rules, "psd.5a"), n_band[1])
+    ntap = (WELL_EDGE + _rule(rules, "nsdm.1") + _rule(rules, "nsd.5a"),
+            height - IMPLANT_OVERHANG - _rule(rules, "nsd.5a"))
+    if ntap[0] - WELL_EDGE < _rule(rules, "diff/tap.10"):
+        raise ValueError("n-well does not enclose the N tap by diff/tap.10")
+
     pin_tracks = tuple(TRACK // 2 + TRACK * j for j in range(TRACKS))
     derivation = {
         "height": "12 tracks of 0.34 um",
-        "site_width": "one poly column (kit routing pitch 0.46 um)",
+        "site_width": "kit routing pitch 0.46 um",
         "rail_width": "met1 rail width of the kit's cells",
         "li_rail_width": "li.1",
         "band_margin": "li rail half width + li.3 + li.5 - licon.5c",
@@ -106,6 +115,8 @@ def template():
         "nwell_bottom": "inside N band top + diff/tap.9 and P band bottom - diff/tap.8",
         "psdm_bottom": "P band bottom - psd.5a, licon.9 above the top contact track",
         "latchup_reach": "LU.2 grow chain plus half of licon.1",
+        "ptap": "implant overhang + psd.5a to the N band top",
+        "ntap": "n-well edge + nsdm.1 + nsd.5a to the top less overhang and nsd.5a",
     }
     return Template(
         height=height,
@@ -123,6 +134,8 @@ def template():
         nsdm_top=WELL_EDGE,
         psdm_bottom=psdm_bottom,
         implant_overhang=IMPLANT_OVERHANG,
+        ptap=ptap,
+        ntap=ntap,
         pin_tracks=pin_tracks,
         latchup_reach=nm(rules.latchup_reach_um("LU.2")),
         derivation=derivation,

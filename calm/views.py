@@ -11,7 +11,6 @@ LEF_LAYERS = {"li": "li1", "met1": "met1"}
 PIN_LAYERS = {"li": "li.pin", "met1": "met1.pin"}
 CDL_MODELS = {
     "sky130_fd_pr__nfet_01v8": "nfet_01v8",
-    "sky130_fd_pr__pfet_01v8": "pfet_01v8",
     "sky130_fd_pr__pfet_01v8_hvt": "pfet_01v8_hvt",
 }
 

@@ -117,3 +117,38 @@ revision 2.
 
 The cases of the second review of the plan were found by reading. Where a failing case names a
 run, that run is the one that showed it.
+
+Review of the first change
+--------------------------
+
+The change that built the template, the rule table, the primitives and the first three cells
+had its own design review, which read only the issue, the architecture and the change, and
+looked for faults that a failing case can show. Its cases are kept under
+``tests/cases/review/``, each with a ``run.sh`` that you run from the project root. The same
+review found these to hold: rows of all three cells in every flip pass signoff's
+drc, conb_1 settles to HI = 1 and LO = 0 from the wrong state at tt 25 C and ss 100 C, and the
+tap implants meet their neighbours at exactly psdm.1, nsdm.1 and diff/tap.3.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| RV-1  | minor    | A schematic whose pull-up is ``pfet_01v8`` was drawn as an hvt device, because | The schematic reader accepts only ``nfet_01v8`` and ``pfet_01v8_hvt``, the     | ``test_refuses_a_plain_pull_up`` in ``tests/test_schematic.py``.                             |
+|       |          | every P band gets hvtp, and only lvs noticed                                   | library's two devices.                                                         |                                                                                              |
+|       |          | (``tests/cases/review/plain_pfet/run.sh``).                                    |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RV-2  | minor    | The model bin check took bins as half open, where ngspice takes them as closed | Bins are closed with the lower bin winning (``calm.models.bin_of``), schematic | ``test_edge_length_takes_the_lower_bin``, ``test_edge_width_takes_the_lower_bin`` in         |
+|       |          | and evaluates an edge size in the lower bin                                    | sizes must lie on the 5 nm grid, and the pull-down page says which bin         | ``tests/test_models.py`` and ``test_refuses_sizes_off_the_drawing_grid`` in                  |
+|       |          | (``tests/cases/review/bin_edge/run.sh``). The pull-down length 0.18 um is such | evaluates 0.18 um.                                                             | ``tests/test_schematic.py``.                                                                 |
+|       |          | an edge.                                                                       |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RV-3  | minor    | ``calm check`` run outside the project root failed lvs, because signoff found  | ``calm check`` runs signoff from the project root and writes build paths that  | ``test_cli_check_runs_signoff_from_the_project_root`` in ``tests/test_cells.py``, and the    |
+|       |          | no schematic (``tests/cases/review/outside_root/run.sh``).                     | resolve from there.                                                            | case script, which now ends in ``SIGNOFF PARTIAL``.                                          |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RV-4  | minor    | The primitive's own check passed a track 0 contact 80 nm from the cell edge,   | ``poly_contact`` takes the cell's edges, and ``check_poly_contact`` measures   | ``test_track_zero_contact_keeps_off_a_neighbouring_tap`` in ``tests/test_devices.py`` (85 nm |
+|       |          | 103 nm from a neighbouring tap's psdm, and only the build-time check refused   | licon.9 to a tap's psdm past either edge.                                      | refused, 90 nm kept, both edges).                                                            |
+|       |          | it (``tests/cases/review/edge_contact/run.sh``).                               |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RV-5  | minor    | Found by reading: the build-time psdm check placed neighbours unmirrored and   | Neighbours are placed plain and mirrored, beside, above, below and diagonally. | ``test_mirrored_neighbour_is_placed_too`` in ``tests/test_checks.py``.                       |
+|       |          | only beside or above the cell, which holds only while psdm spans the full cell |                                                                                |                                                                                              |
+|       |          | width.                                                                         |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

@@ -180,7 +180,7 @@ def device(kind, length):
 def test_inverter_gate_join_takes_narrower_gate(lengths):
     shapes = Shapes()
     pull_down, pull_up = device("nfet", lengths[0]), device("pfet", lengths[1])
-    inv.draw(shapes, 275, pull_down, pull_up)
+    inv.draw(shapes, 275, (0, 1380), pull_down, pull_up)
     tpl = template()
     joins = [shape.rect for shape in shapes.on("poly")
              if shape.rect.y0 <= tpl.channel[0] and shape.rect.y1 >= tpl.channel[1]]
@@ -384,3 +384,28 @@ def test_cli_check_needs_tap_cell(monkeypatch, tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert f"build/gds/{full_name('tapvpwrvgnd_1')}.gds is missing" in error
+
+
+def test_cli_check_runs_signoff_from_the_project_root(monkeypatch, tmp_path):
+    import calm.cli
+
+    monkeypatch.chdir(tmp_path)
+    assert main(["build", "inv_1"]) == 0
+    calls = []
+
+    class Finished:
+        returncode = 0
+
+    def record(arguments, cwd=None):
+        calls.append((arguments, cwd))
+        return Finished()
+
+    monkeypatch.setattr(calm.cli.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(calm.cli.subprocess, "run", record)
+    assert main(["check", "inv_1"]) == 0
+    arguments, cwd = calls[0]
+    assert cwd == calm.cells.ROOT
+    config = (tmp_path / "build" / "check" / "inv_1.toml").read_text()
+    print(config)
+    assert f'layout = "{tmp_path.resolve()}/build/gds/{{cell}}.gds"' in config
+    assert 'schematic = "cells/{cell}.spice"' in config

@@ -54,3 +54,17 @@ def test_library_cells_keep_clear(short):
     cell = cells.build(short)
     assert checks.poly_contacts(cell)
     assert checks.psdm_clearance(cell, [cell, cells.build("tapvpwrvgnd_1")]) == []
+
+
+def test_mirrored_neighbour_is_placed_too():
+    shapes = Shapes()
+    licon = Rect(1380 - 170, 1365, 1380, 1535)
+    shapes.add("licon", licon)
+    shapes.add("poly", licon.grow(80, 50))
+    cell = Cell("probe", 1380, shapes, {}, [], {})
+
+    # Give the neighbour psdm on its right half only, which faces the cell once mirrored
+    neighbour_shapes = Shapes()
+    neighbour_shapes.add("psdm", Rect(230, 190, 460, 1300))
+    neighbour = Cell("side", 460, neighbour_shapes, {}, [], {})
+    assert len(checks.psdm_clearance(cell, [neighbour])) == 1

@@ -242,7 +242,7 @@ def test_fet_span_matches_drawing(kind, lengths, regions):
 @pytest.mark.parametrize("track", range(3))
 def test_poly_contact_shapes(track):
     tpl = template()
-    contact = poly_contact(300, track, "A")
+    contact = poly_contact(300, track, "A", (0, 1380))
     licon = contact.licon
     assert licon == Rect(300, tpl.contact_tracks[track][0], 300 + r("licon.1"), tpl.contact_tracks[track][1])
     assert contact.pad == licon.grow(r("licon.8a"), r("licon.8"))
@@ -252,14 +252,14 @@ def test_poly_contact_shapes(track):
 
 
 def test_poly_contact_reach_strip():
-    contact = poly_contact(300, 1, "A", li_reach=(1445, 1955))
+    contact = poly_contact(300, 1, "A", (0, 1380), li_reach=(1445, 1955))
     assert contact.li[1] == Rect(300, 1445, 300 + r("licon.1"), 1955)
 
 
 @pytest.mark.parametrize("track", [-1, 3])
 def test_poly_contact_unknown_track(track):
     with pytest.raises(DrawError, match="no contact track"):
-        poly_contact(0, track, "A")
+        poly_contact(0, track, "A", (0, 1380))
 
 
 def licon_at(y0):
@@ -268,33 +268,33 @@ def licon_at(y0):
 
 def test_check_poly_contact_against_n_band():
     lowest = template().n_band[1] + r("licon.14")
-    check_poly_contact(licon_at(lowest))
+    check_poly_contact(licon_at(lowest), (-10000, 10000))
     with pytest.raises(DrawError, match="licon.14"):
-        check_poly_contact(licon_at(lowest - 5))
+        check_poly_contact(licon_at(lowest - 5), (-10000, 10000))
 
 
 def test_check_poly_contact_against_psdm():
     highest = template().psdm_bottom - r("licon.9") - r("licon.1")
-    check_poly_contact(licon_at(highest))
+    check_poly_contact(licon_at(highest), (-10000, 10000))
     with pytest.raises(DrawError, match="licon.9"):
-        check_poly_contact(licon_at(highest + 5))
+        check_poly_contact(licon_at(highest + 5), (-10000, 10000))
 
 
 def test_check_poly_contact_against_p_band():
     # With the real table psdm is the closer limit
     highest = template().p_band[0] - r("licon.14") - r("licon.1")
     with pytest.raises(DrawError, match="licon.9 of psdm"):
-        check_poly_contact(licon_at(highest))
+        check_poly_contact(licon_at(highest), (-10000, 10000))
     with pytest.raises(DrawError, match="licon.14"):
-        check_poly_contact(licon_at(highest + 5))
+        check_poly_contact(licon_at(highest + 5), (-10000, 10000))
 
 
 def test_check_poly_contact_p_band_limit(changed_rules):
     changed_rules({"psd.5a": 0.06})
     highest = template().p_band[0] - r("licon.14") - r("licon.1")
-    check_poly_contact(licon_at(highest))
+    check_poly_contact(licon_at(highest), (-10000, 10000))
     with pytest.raises(DrawError, match="licon.14"):
-        check_poly_contact(licon_at(highest + 5))
+        check_poly_contact(licon_at(highest + 5), (-10000, 10000))
 
 
 # Pin reach
@@ -400,3 +400,16 @@ def test_rails(sites):
             assert square.y0 + square.y1 == 2 * centre
             assert metal.contains(square) and local.contains(square)
         assert len({square.x0 // tpl.site_width for square in squares}) == sites
+
+
+# Neighbouring tap psdm
+@pytest.mark.parametrize("gap, refused", [(85, True), (90, False)])
+def test_track_zero_contact_keeps_off_a_neighbouring_tap(gap, refused):
+    tpl = template()
+    y0, y1 = tpl.contact_tracks[0]
+    for licon in (Rect(gap, y0, gap + 170, y1), Rect(1380 - gap - 170, y0, 1380 - gap, y1)):
+        if refused:
+            with pytest.raises(DrawError, match="neighbouring tap"):
+                check_poly_contact(licon, (0, 1380))
+        else:
+            check_poly_contact(licon, (0, 1380))

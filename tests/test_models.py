@@ -3,7 +3,7 @@
 import pytest
 
 from calm import cells
-from calm.models import ModelError, check_size, device_bins
+from calm.models import ModelError, bin_of, check_size, device_bins
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -44,3 +44,13 @@ def test_generator_refuses_a_size_without_a_bin(tmp_path, monkeypatch):
     monkeypatch.setattr(cells, "ROOT", tmp_path)
     with pytest.raises(cells.CellError, match="no model bin"):
         cells.build("inv_1")
+
+
+@pytest.mark.parametrize("length, lower", [(0.18, 0.15), (0.185, 0.18), (0.25, 0.18), (0.15, 0.15)])
+def test_edge_length_takes_the_lower_bin(length, lower):
+    assert bin_of(NFET, 0.65, length).lmin_um == lower
+
+
+@pytest.mark.parametrize("width, lower", [(1.0, 0.55), (1.005, 1.0), (0.55, 0.42)])
+def test_edge_width_takes_the_lower_bin(width, lower):
+    assert bin_of(PFET, width, 0.15).wmin_um == lower

@@ -38,3 +38,14 @@ def test_refuses_broken_schematics(broken, message):
 def test_missing_file(tmp_path):
     with pytest.raises(SchematicError, match="missing"):
         load(tmp_path / "none.spice")
+
+
+def test_refuses_a_plain_pull_up():
+    with pytest.raises(SchematicError, match="not a library device"):
+        parse(GOOD.replace("pfet_01v8_hvt", "pfet_01v8"))
+
+
+@pytest.mark.parametrize("size", ["0.4196", "0.651"])
+def test_refuses_sizes_off_the_drawing_grid(size):
+    with pytest.raises(SchematicError, match="5 nm drawing grid"):
+        parse(GOOD.replace("w=0.65", f"w={size}"))

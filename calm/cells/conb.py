@@ -26,7 +26,7 @@ def build(short="conb_1"):
 
     # Take HI down to the pull-down gate on the lowest track
     high_drain = upper.straps["HI"][0]
-    high_contact = poly_contact(high_drain.x0, 0, "HI")
+    high_contact = poly_contact(high_drain.x0, 0, "HI", (0, width))
     shapes.extend(high_contact.shapes)
     pad = high_contact.pad
     shapes.add("poly", Rect(gate_n.x0, gate_n.y1, gate_n.x1, pad.y1))
@@ -34,7 +34,7 @@ def build(short="conb_1"):
 
     # Take LO up to the pull-up gate on the highest track
     low_drain = lower.straps["LO"][0]
-    low_contact = poly_contact(low_drain.x0, 2, "LO")
+    low_contact = poly_contact(low_drain.x0, 2, "LO", (0, width))
     shapes.extend(low_contact.shapes)
     pad = low_contact.pad
     shapes.add("poly", Rect(gate_p.x0, pad.y0, gate_p.x1, gate_p.y0))

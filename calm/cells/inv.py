@@ -11,8 +11,8 @@ def span(pull_down, pull_up):
     return max(fet_span("nfet", [pull_down.length], ["VGND", "Y"]), fet_span("pfet", [pull_up.length], ["VPWR", "Y"]))
 
 
-def draw(shapes, x0, pull_down, pull_up, track=1, input_net="A", output_net="Y"):
-    """One inverter from x0, its input contact on a channel track.
+def draw(shapes, x0, edges, pull_down, pull_up, track=1, input_net="A", output_net="Y"):
+    """One inverter from x0 in a cell spanning `edges`, its input on a channel track.
 
     Returns the input li1 shapes and the output strap, for pins.
     """
@@ -32,7 +32,7 @@ def draw(shapes, x0, pull_down, pull_up, track=1, input_net="A", output_net="Y")
     top_source = upper.straps["VPWR"][0]
     space = _r("li.3")
     reach = pin_reach(tpl.contact_tracks[track], source.y1 + space, top_source.y0 - space)
-    contact = poly_contact(source.x0, track, input_net, li_reach=reach)
+    contact = poly_contact(source.x0, track, input_net, edges, li_reach=reach)
     shapes.extend(contact.shapes)
 
     # Strap sources to the rails
@@ -54,7 +54,7 @@ def build(short="inv_1"):
 
     width, x0 = place(span(pull_down, pull_up))
     shapes = frame(width)
-    input_li, output_li = draw(shapes, x0, pull_down, pull_up)
+    input_li, output_li = draw(shapes, x0, (0, width), pull_down, pull_up)
 
     pins = supply_pins(shapes, width)
     pins["A"] = signal_pin(shapes, "A", "INPUT", *input_li)

@@ -22,7 +22,8 @@ def build():
     offset = 0
     for track, (slot_width, x0) in enumerate(slots):
         pull_down, pull_up = netlist.device(f"XN{track}"), netlist.device(f"XP{track}")
-        input_li, output_li = draw(shapes, offset + x0, pull_down, pull_up, track, f"A{track}", f"Y{track}")
+        input_li, output_li = draw(shapes, offset + x0, (0, width), pull_down, pull_up, track,
+                                   f"A{track}", f"Y{track}")
         pins[f"A{track}"] = signal_pin(shapes, f"A{track}", "INPUT", *input_li)
         pins[f"Y{track}"] = signal_pin(shapes, f"Y{track}", "OUTPUT", output_li)
         offset += slot_width

@@ -1,0 +1,3 @@
+* review_stack
+.subckt review_stack VGND VPWR
+.ends
