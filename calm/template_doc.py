@@ -39,8 +39,8 @@ def text():
         ("hvtp", f"y = {_um(tpl.hvtp_bottom)} to {_um(tpl.height)}, full width, every cell", "hvtp.3 over the P band"),
         ("nsdm", f"y = {_um(-over)} to {_um(tpl.nsdm_top)}, full width", "meets the flipped row's"),
         ("psdm", f"y = {_um(tpl.psdm_bottom)} to {_um(tpl.height + over)}, full width", tpl.derivation["psdm_bottom"]),
-        ("Tap cell implants", "reversed: psdm around the P-tap, nsdm around the N-tap, full width, nsdm.1 above the neighbours' nsdm",
-         "psd.5a, nsd.5a, nsdm.1"),
+        ("Tap cell P-tap", f"y = {_span(tpl.ptap)}, under psdm grown by psd.5a, full width", tpl.derivation["ptap"]),
+        ("Tap cell N-tap", f"y = {_span(tpl.ntap)}, under nsdm grown by nsd.5a, full width", tpl.derivation["ntap"]),
         ("npc", "licon grown by licon.15 around every poly contact", "licon.15"),
         ("Gate columns", f"spaced from the two gate lengths: half of each plus {_um(gate_pitch)} with a contact between, "
          f"poly.2 without", "licon.1, licon.11, poly.2"),
