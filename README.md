@@ -31,11 +31,11 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
-| inv_1 | Y = !A | 3 | drawn, signed off for drawn checks and logic |
-| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, signed off for drawn checks and logic |
-| tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, signed off for drawn checks |
+| inv_1 | Y = !A | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
+| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
+| tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks |
 
-The other cells of the plan are listed in `signoff/pending`.
+Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
 
 ## Commands
 
@@ -64,4 +64,16 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-Stage times are printed by `scripts/test.sh` as it runs.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of one run of `.ci/run` on a clean clone of commit 7cb03f2, with an empty `HOME`, on an 8-core machine.
+
+| Stage | Time |
+|---|---|
+| system packages (none were missing) | 0 s |
+| install (venv and pip) | 19 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s |
+| unit tests (258 tests, most of the time in the ngspice and signoff cases) | 42 s |
+| build cells | 1 s |
+| `signoff run signoff/calm.toml` | 9 s |
+| whole run | about 80 s |
+
+The CI budget is 60 minutes. Later stages (characterisation, the proving block) will add to it.
