@@ -12,7 +12,7 @@ from .pdk import PdkError
 from .rules import RuleError
 from .schematic import SchematicError
 from .signoff_config import cell_entries
-from .template import SITE, full_name
+from .template import SITE, full_name, template
 
 BUILD = Path("build")
 TAP = "tapvpwrvgnd_1"
@@ -36,7 +36,8 @@ def build_cell(short, out=BUILD):
     views.write_site_lef(out / "views" / "lef" / f"{SITE}.lef")
     views.write_verilog(cell, out / "views" / "verilog" / f"{cell.name}.v")
     views.write_cdl(cell, schematic, out / "views" / "cdl" / f"{cell.name}.cdl")
-    print(f"calm build: {cell.name} {cell.width / 1000:.2f} x {4.08:.2f} um in {time.monotonic() - start:.1f} s")
+    height = template().height / 1000
+    print(f"calm build: {cell.name} {cell.width / 1000:.2f} x {height:.2f} um in {time.monotonic() - start:.1f} s")
     return cell
 
 
