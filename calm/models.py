@@ -12,8 +12,11 @@ class ModelError(ValueError):
     pass
 
 
-# ngspice takes a bin as closed, the lower bin winning at an edge; drawn sizes
-# sit on the 5 nm grid, which keeps them clear of its sub-nanometre slack
+# ngspice stretches every bin by about 1 nm past both edges and evaluates a size that
+# two bins hold in the lower one, so L = 0.181 um still takes the 0.15 to 0.18 um
+# bin. Sizes off the 5 nm drawing grid are refused, because there the stretch
+# and its rounding in metres decide the bin.
+GRID_UM = 0.005
 EDGE_UM = 1e-6
 
 
@@ -117,8 +120,17 @@ def device_bins(device, corner="tt", lib_path=None):
     return tuple(bins)
 
 
+def on_grid(size_um):
+    steps = size_um / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
 def bin_of(device, width_um, length_um, corner="tt"):
     """The bin ngspice evaluates a size in, or an error where none holds it."""
+    for name, size in (("W", width_um), ("L", length_um)):
+        if not on_grid(size):
+            raise ModelError(f"{device} {name} = {size} um is off the 5 nm drawing grid, "
+                             f"where ngspice's 1 nm bin stretch picks the bin")
     holding = [entry for entry in device_bins(device, corner) if entry.holds(width_um, length_um)]
     if not holding:
         raise ModelError(f"{device} W = {width_um} um, L = {length_um} um has no model bin "

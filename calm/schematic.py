@@ -47,13 +47,16 @@ class Schematic:
         raise SchematicError(f"{self.name} has no device {name}")
 
 
-def _size(text, key, line_number):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u?)", text)
+SIZE = re.compile(r"((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)u?")
+
+
+def _size(text, key, where):
+    match = SIZE.fullmatch(text)
     if not match:
-        raise SchematicError(f"line {line_number}: {key}={text} is not a size in um")
+        raise SchematicError(f"{where}: {key}={text} is not a size in um")
     value = float(match.group(1)) * 1000
     if abs(value - round(value / 5) * 5) > 1e-6:
-        raise SchematicError(f"line {line_number}: {key}={text} is off the 5 nm drawing grid")
+        raise SchematicError(f"{where}: {key}={text} is off the 5 nm drawing grid")
     return nm(value / 1000)
 
 
@@ -102,7 +105,8 @@ def parse(text, source="schematic"):
                 raise SchematicError(f"{source} line {number}: only w and l are read ({sorted(params)})")
             schematic.devices.append(Device(
                 words[0], *nodes[:4], model,
-                _size(params["w"], "w", number), _size(params["l"], "l", number)))
+                _size(params["w"], "w", f"{source} line {number}"),
+                _size(params["l"], "l", f"{source} line {number}")))
         elif keyword.startswith("."):
             raise SchematicError(f"{source} line {number}: {words[0]} is not read in a cell schematic")
         else:

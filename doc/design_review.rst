@@ -16,7 +16,7 @@ Findings
 |       |          | device. An off 0.42 um nfet reads 1.84 pA at gmin 1e-12 and 0.042 pA at 1e-15. | and signoff's through ``[spice] options``. ``calm.spice.leakage_checked``      | ``test_leakage_that_moves_with_gmin_is_refused`` in ``tests/test_spice.py`` cover both       |
 |       |          |                                                                                | refuses a figure that moves 5 % or more at gmin 1e-16, and the pull-down study | orders and a figure that doubles. ``test_input_low_leakage_matches_lone_nfet`` in            |
 |       |          |                                                                                | keeps a figure only through it.                                                | ``tests/test_pulldown.py`` compares the inverter with                                        |
-|       |          |                                                                                |                                                                                | ``tests/cases/spice/lone_nfet_off.spice``.                                                   |
+|       |          |                                                                                |                                                                                | ``tests/cases/spice/lone_nfet_off.spice``. The study's own result path is tested too (RP-2). |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | Not built yet (``plan:study:leakage`` and the ``calm:spec:*`` rows).                         |
 |       |          | the nfet at L = 0.15 um), so the pull-down length alone does not set a cell's  | included, come from a whole-cell schematic leakage study against the kit cell  |                                                                                              |
@@ -36,9 +36,9 @@ Findings
 |       |          | transmission gate.                                                             |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-6  | serious  | The channel of revision 1 could not hold a poly contact on each of three       | The channel is 1.275 um (y = 1.175 to 2.45 um) and holds three contact tracks. | ``test_channel_height``, ``test_contact_tracks`` and ``test_psdm_clears_top_track`` in       |
-|       |          | tracks. licon.14 below and licon.9 with psd.5a above left 0.785 um, where      |                                                                                | ``tests/test_template.py``. ``test_contacts_on_all_three_tracks_pass_drc`` draws             |
-|       |          | three contacts need 0.85 um.                                                   |                                                                                | ``tests/cases/channel_tracks`` and runs signoff's drc on it (Magic full and KLayout), which  |
-|       |          |                                                                                |                                                                                | passes.                                                                                      |
+|       |          | tracks. licon.14 below and licon.9 with psd.5a above left 0.785 um, where      |                                                                                | ``tests/test_template.py``. ``test_contacts_on_all_three_tracks_pass_drc_and_lvs`` draws     |
+|       |          | three contacts need 0.85 um.                                                   |                                                                                | ``tests/cases/channel_tracks`` and runs signoff's drc (Magic full and KLayout) and lvs on    |
+|       |          |                                                                                |                                                                                | it, which pass.                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-7  | serious  | met1 follow-pins alone leave every second VPWR rail in its own piece, because  | met4 and met5 straps with supply pins join the rails.                          | Not built yet (``plan:block:alu8_sel``).                                                     |
 |       |          | flipped rows share rails in pairs, so a block of more than two rows fails LVS. |                                                                                |                                                                                              |
@@ -100,14 +100,15 @@ revision 2.
 +=======+==========+================================================================================+================================================================================+==============================================================================================+
 | SR-1  | serious  | A poly contact on the top track can lie inside drawn psdm and break licon.9,   | psdm starts at the P band less psd.5a (y = 2.325 um) in every cell but the tap | ``test_contact_to_psdm_limit`` and ``test_neighbour_psdm_counts_on_both_sides`` in           |
 |       |          | and signoff's drc does not see it. A copy of the channel-track case with psdm  | cell, with n-well and hvtp still at 2.00 um.                                   | ``tests/test_checks.py``, and the ``test_check_poly_contact_*`` cases in                     |
-|       |          | from y = 2.00 um passed ``signoff run tests/cases/channel_tracks/case.toml     | ``calm.devices.check_poly_contact`` and ``calm.checks.psdm_clearance``, which  | ``tests/test_devices.py``. The pending row ``gap:drc:licon.9`` stays open, because signoff's |
-|       |          | --only drc`` in Magic and KLayout.                                             | ``calm build`` runs against each cell's own psdm and its neighbours', refuse a | drc cannot judge this rule.                                                                  |
-|       |          |                                                                                | poly contact within licon.9 of psdm.                                           |                                                                                              |
+|       |          | from y = 2.00 um passed ``signoff run tests/cases/channel_tracks/case.toml     | ``calm.devices.check_poly_contact`` and ``calm.checks.psdm_clearance``, which  | ``tests/test_devices.py``. ``test_build_command_holds_contacts_off_psdm`` drives the refusal |
+|       |          | --only drc`` in Magic and KLayout.                                             | ``calm build`` runs against each cell's own psdm and its neighbours', refuse a | through ``calm build`` (RP-1). The pending row ``gap:drc:licon.9`` stays open, because       |
+|       |          |                                                                                | poly contact within licon.9 of psdm.                                           | signoff's drc cannot judge this rule.                                                        |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | SR-2  | serious  | A fixed 0.46 um gate pitch cannot hold a 0.50 um pull-up, because a contact    | ``calm.devices.fet`` spaces each gate column from the neighbouring gate        | ``test_two_finger_pull_up_shares_contact`` and ``test_fet_span_matches_drawing`` in          |
 |       |          | between two gates needs a pitch of at least L + 0.17 + 2 x 0.055 um.           | lengths and licon.1, licon.11, or poly.2 where no contact lies between. Only   | ``tests/test_devices.py``, and the channel-track case's 0.50 um pull-up, which passes        |
-|       |          |                                                                                | the cell width is rounded to whole sites (``calm.cells.place``).               | signoff's drc and lvs. The leakage study that takes its diffusion areas from                 |
-|       |          |                                                                                |                                                                                | ``calm.devices.fet_span`` is not built yet (``plan:study:leakage``).                         |
+|       |          |                                                                                | the cell width is rounded to whole sites (``calm.cells.place``).               | signoff's drc and lvs in ``test_contacts_on_all_three_tracks_pass_drc_and_lvs``. The leakage |
+|       |          |                                                                                |                                                                                | study that takes its diffusion areas from ``calm.devices.fet_span`` is not built yet         |
+|       |          |                                                                                |                                                                                | (``plan:study:leakage``).                                                                    |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | SR-3  | serious  | Total leakage counted from VPWR and the input sources misses the current that  | Total leakage includes the power delivered by the source holding a disabled    | Not built yet (``plan:study:total_leakage_disabled``).                                       |
 |       |          | the source holding a disabled output feeds through the off stack.              | output, for the CALM and the kit cells, at the worse of Z low and Z high.      |                                                                                              |
@@ -124,31 +125,90 @@ Review of the first change
 The change that built the template, the rule table, the primitives and the first three cells
 had its own design review, which read only the issue, the architecture and the change, and
 looked for faults that a failing case can show. Its cases are kept under
-``tests/cases/review/``, each with a ``run.sh`` that you run from the project root. The same
-review found these to hold: rows of all three cells in every flip pass signoff's
-drc, conb_1 settles to HI = 1 and LO = 0 from the wrong state at tt 25 C and ss 100 C, and the
-tap implants meet their neighbours at exactly psdm.1, nsdm.1 and diff/tap.3.
+``tests/cases/review/``, each with a ``run.sh`` that you can run from the project root. Each
+prints what it shows and exits non-zero when its finding comes back, and CI runs every one
+through ``tests/test_review_cases.py``. The same review found these to hold: rows of all three
+cells in every flip pass signoff's drc (the ``row_stack`` case), conb_1 recovers from the wrong
+state at tt 25 C and ss 100 C (the ``conb_settle`` case, whose figures and cold corner are in
+RP-5), and the tap implants meet their neighbours at exactly psdm.1, nsdm.1 and diff/tap.3.
 
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
 +=======+==========+================================================================================+================================================================================+==============================================================================================+
-| RV-1  | minor    | A schematic whose pull-up is ``pfet_01v8`` was drawn as an hvt device, because | The schematic reader accepts only ``nfet_01v8`` and ``pfet_01v8_hvt``, the     | ``test_refuses_a_plain_pull_up`` in ``tests/test_schematic.py``.                             |
-|       |          | every P band gets hvtp, and only lvs noticed                                   | library's two devices.                                                         |                                                                                              |
+| RV-1  | minor    | A schematic whose pull-up is ``pfet_01v8`` was drawn as an hvt device, because | The schematic reader accepts only ``nfet_01v8`` and ``pfet_01v8_hvt``, the     | ``test_refuses_a_plain_pull_up`` in ``tests/test_schematic.py``. The ``plain_pfet`` review   |
+|       |          | every P band gets hvtp, and only lvs noticed                                   | library's two devices.                                                         | case, in which ``calm build`` refuses the schematic and writes no GDS.                       |
 |       |          | (``tests/cases/review/plain_pfet/run.sh``).                                    |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| RV-2  | minor    | The model bin check took bins as half open, where ngspice takes them as closed | Bins are closed with the lower bin winning (``calm.models.bin_of``), schematic | ``test_edge_length_takes_the_lower_bin``, ``test_edge_width_takes_the_lower_bin`` in         |
-|       |          | and evaluates an edge size in the lower bin                                    | sizes must lie on the 5 nm grid, and the pull-down page says which bin         | ``tests/test_models.py`` and ``test_refuses_sizes_off_the_drawing_grid`` in                  |
-|       |          | (``tests/cases/review/bin_edge/run.sh``). The pull-down length 0.18 um is such | evaluates 0.18 um.                                                             | ``tests/test_schematic.py``.                                                                 |
-|       |          | an edge.                                                                       |                                                                                |                                                                                              |
+| RV-2  | minor    | The model bin check took bins as half open, where ngspice takes them as closed | ngspice stretches each bin by about 1 nm at both ends and takes the lower bin  | ``test_edge_length_takes_the_lower_bin``, ``test_edge_width_takes_the_lower_bin`` and        |
+|       |          | and evaluates an edge size in the lower bin                                    | where two hold a size. ``calm.models.bin_of`` takes the lower bin at an edge   | ``test_refuses_sizes_off_the_drawing_grid`` in ``tests/test_models.py``,                     |
+|       |          | (``tests/cases/review/bin_edge/run.sh``). The pull-down length 0.18 um is such | and refuses sizes off the 5 nm grid (RP-8), schematic sizes must lie on that   | ``test_refuses_sizes_off_the_drawing_grid`` in ``tests/test_schematic.py``, and the          |
+|       |          | an edge.                                                                       | grid, and the pull-down page says which bin evaluates 0.18 um.                 | ``bin_edge`` review case.                                                                    |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | RV-3  | minor    | ``calm check`` run outside the project root failed lvs, because signoff found  | ``calm check`` runs signoff from the project root and writes build paths that  | ``test_cli_check_runs_signoff_from_the_project_root`` in ``tests/test_cells.py``, and the    |
-|       |          | no schematic (``tests/cases/review/outside_root/run.sh``).                     | resolve from there.                                                            | case script, which now ends in ``SIGNOFF PARTIAL``.                                          |
+|       |          | no schematic (``tests/cases/review/outside_root/run.sh``).                     | resolve from there.                                                            | ``outside_root`` review case, in which every drawn check passes from a folder under          |
+|       |          |                                                                                |                                                                                | ``build/``.                                                                                  |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | RV-4  | minor    | The primitive's own check passed a track 0 contact 80 nm from the cell edge,   | ``poly_contact`` takes the cell's edges, and ``check_poly_contact`` measures   | ``test_track_zero_contact_keeps_off_a_neighbouring_tap`` in ``tests/test_devices.py`` (85 nm |
-|       |          | 103 nm from a neighbouring tap's psdm, and only the build-time check refused   | licon.9 to a tap's psdm past either edge.                                      | refused, 90 nm kept, both edges).                                                            |
+|       |          | 103 nm from a neighbouring tap's psdm, and only the build-time check refused   | licon.9 to a tap's psdm past either edge.                                      | refused, 90 nm kept, both edges). The ``edge_contact`` review case.                          |
 |       |          | it (``tests/cases/review/edge_contact/run.sh``).                               |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | RV-5  | minor    | Found by reading: the build-time psdm check placed neighbours unmirrored and   | Neighbours are placed plain and mirrored, beside, above, below and diagonally. | ``test_mirrored_neighbour_is_placed_too`` in ``tests/test_checks.py``.                       |
 |       |          | only beside or above the cell, which holds only while psdm spans the full cell |                                                                                |                                                                                              |
 |       |          | width.                                                                         |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Repairs after the first review
+------------------------------
+
+A later read of the tests found claims that no test could fail on. For each, a small change to
+the code behind the claim left every test passing. Each repair below has a test that fails now,
+and the last column names the change that made it fail.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| RP-1  | moderate | The licon.9 stand-in was never shown to refuse anything. With the psdm check   | ``tests/cases/psdm_contact`` draws inv_1 with its input contact on the top     | ``test_build_command_holds_contacts_off_psdm`` in ``tests/test_checks.py``. ``calm build     |
+|       |          | in ``calm build`` disabled, every cell and check test still passed.            | track and psdm 105 nm or 110 nm above it. The primitive measures against the   | inv_1`` exits 2 at 105 nm, names licon.9 and writes no GDS, and builds at 110 nm. It fails   |
+|       |          |                                                                                | template's psdm, so only the build's own check can refuse the first.           | with the check in ``calm.cli.build_cell`` disabled.                                          |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-2  | moderate | The pull-down study's gmin guard was not tested where the study uses it. With  | None needed in the study. Its result path is now tested.                       | ``test_study_refuses_a_figure_that_moves_six_percent``,                                      |
+|       |          | the study reading the 1e-15 S figure and skipping the comparison at 1e-16 S,   |                                                                                | ``test_study_keeps_a_figure_that_moves_under_five_percent`` and                              |
+|       |          | every test passed.                                                             |                                                                                | ``test_study_refuses_a_missing_check_figure`` in ``tests/test_pulldown.py`` feed printed     |
+|       |          |                                                                                |                                                                                | ngspice results through ``run_session``, moving each of the two figures up and down. The     |
+|       |          |                                                                                |                                                                                | refusals fail with the comparison skipped.                                                   |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-3  | minor    | The lower-bin rule of ``fitted_lengths`` at a width edge had no test at the    | None needed in the code.                                                       | ``test_fitted_lengths_at_a_width_edge_take_the_lower_bin`` in ``tests/test_pulldown.py``. W  |
+|       |          | edge, so taking every bin that holds a width passed every test.                |                                                                                | = 1.0 um and 0.995 um on the bins fixture give 0.15 and 0.22 um, and W = 1.005 um gives 0.33 |
+|       |          |                                                                                |                                                                                | um. The edge case fails when every bin is taken.                                             |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-4  | minor    | ``test_pulldown_length_from_study`` read ``calm/data/pulldown.toml`` the same  | The study also writes its points to ``calm/data/pulldown.csv``, and            | ``test_pulldown_length_is_the_study_choice`` in ``tests/test_template.py`` applies the       |
+|       |          | way as the template, so it compared a value with itself.                       | ``calm.study.pulldown.read_points`` reads them back, refusing a missing file,  | study's rule to the committed points and compares the result with the template's length. It  |
+|       |          |                                                                                | a wrong header or an unreadable row.                                           | fails with 0.25 um in the TOML file, where the old test passed.                              |
+|       |          |                                                                                |                                                                                | ``test_points_refuse_a_garbled_file`` and ``test_points_refuse_a_missing_file`` cover the    |
+|       |          |                                                                                |                                                                                | reader.                                                                                      |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-5  | moderate | The review of the first change found that conb_1 settles from the wrong state, | No change to the cell here. Its figures, from decks with a capped step, are    | The ``conb_settle`` review case, which extracts conb_1 with ``signoff extract`` and fails    |
+|       |          | from runs at tt 25 C and ss 100 C only. At ss, -40 C, 1.6 V, outside the       | written here, in the README and in the schematic. Recovery from the wrong      | when a figure moves more than 10 % from the one written here. It failed with the pull-up     |
+|       |          | signed-off corners, a pair disturbed into the wrong state (HI low, LO high)    | state takes 0.23 us at tt 25 C 1.8 V, 0.46 us at ss 100 C 1.6 V and 2.1 ms at  | doubled in the schematic.                                                                    |
+|       |          | holds it for about 2.1 ms, so a decoder fed by it can enable two bus drivers   | ss -40 C 1.6 V. From a 1 ns supply ramp, HI reaches 90 % at 1.11 ns (tt 25 C)  |                                                                                              |
+|       |          | at once for that long. The first runs also let the step grow to 1 us (wrong    | and 1.37 ns (ss 100 C), and LO follows the supply up to 0.79 V and 0.72 V      |                                                                                              |
+|       |          | state) and 20 us (supply ramp), which read the warm recoveries as 0.20 us and  | before it is pulled low. One run with the pull-up at W = 0.84 um recovered in  |                                                                                              |
+|       |          | 0.32 us.                                                                       | 2.8 us at ss -40 C, which a later change can weigh against its leakage.        |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-6  | minor    | ``test_li_spacing_between_nets`` and its helper re-implemented li.3, which     | Removed, with ``test_li_clash_check_just_past_limit``, which tested the        | signoff's drc on every cell in each CI run.                                                  |
+|       |          | signoff's drc owns.                                                            | helper.                                                                        |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-7  | minor    | Review cases rotted outside CI. ``edge_contact/run.sh`` stopped on a traceback | Each case's ``run.sh`` prints what it shows and exits non-zero when its        | ``test_review_finding_stays_fixed`` in ``tests/test_review_cases.py`` runs all six in CI,    |
+|       |          | at its first step once the contact refusal landed, and the last line of        | finding comes back.                                                            | and ``test_every_review_case_is_run`` lists them. Each case failed once under a change to    |
+|       |          | ``outside_root/run.sh`` looked for a report that is no longer written there.   |                                                                                | the code behind it: the neighbouring-tap check removed (edge_contact), ``pfet_01v8``         |
+|       |          |                                                                                |                                                                                | accepted (plain_pfet), signoff run from the caller's folder (outside_root), hvtp held 0.1 um |
+|       |          |                                                                                |                                                                                | off the cell edges (row_stack), the old ``bin_of`` (bin_edge) and the pull-up doubled        |
+|       |          |                                                                                |                                                                                | (conb_settle).                                                                               |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RP-8  | minor    | Three small falsehoods. The comment in ``calm/models.py`` put ngspice's slack  | ``bin_of`` refuses a size off the 5 nm grid, and the comment gives ngspice's   | ``test_refuses_sizes_off_the_drawing_grid`` in ``tests/test_models.py`` and the ``bin_edge`` |
+|       |          | at a bin edge under a nanometre, but ngspice puts L = 0.181 um in the 0.15 to  | stretch of about 1 nm at both ends of a bin. The schematic reader needs a      | review case, which compares ``bin_of`` with the bin ngspice picks for twelve sizes. The      |
+|       |          | 0.18 um bin and L = 0.501 um in the 0.25 to 0.50 um bin, where ``bin_of``      | digit in a size and names the file and line. The channel-track test runs drc   | ``w=.``, ``w=0.6.5`` and ``l=.e-1`` cases of ``test_refuses_broken_schematics`` in           |
+|       |          | answered the upper bin. A width written as ``w=.`` raised a bare ValueError.   | and lvs.                                                                       | ``tests/test_schematic.py``. ``test_contacts_on_all_three_tracks_pass_drc_and_lvs`` in       |
+|       |          | The table above said the channel-track case passes signoff's lvs, but CI ran   |                                                                                | ``tests/test_channel_case.py``, whose lvs failed once with one width changed in the case     |
+|       |          | it with ``--only drc``.                                                        |                                                                                | schematic.                                                                                   |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

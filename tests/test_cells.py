@@ -1,7 +1,6 @@
 """Cell generators, views and command line"""
 
 import copy
-import itertools
 
 import gdstk
 import pytest
@@ -49,13 +48,6 @@ def fresh_template():
     template.cache_clear()
 
 
-def li_clashes(shapes, space):
-    """Pairs of li shapes on different nets closer than space."""
-    local = [shape for shape in shapes.items if shape.layer == "li"]
-    return [(a, b) for a, b in itertools.combinations(local, 2)
-            if a.net != b.net and a.rect.distance(b.rect) < space]
-
-
 def pin_tracks_covered(rects):
     """Routing tracks at which an mcon square fits inside one of rects."""
     size = r("mcon.1")
@@ -78,28 +70,6 @@ def test_cell_builds_on_whole_sites(cells, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_cell_on_grid(cells, name):
     assert views.off_grid(cells[name]) == []
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_li_spacing_between_nets(cells, name):
-    shapes = cells[name].shapes
-    local = shapes.on("li")
-    assert local
-    assert all(shape.net is not None for shape in local)
-    clashes = li_clashes(shapes, r("li.3"))
-    print(f"{name}: {len(local)} li shapes, {len(clashes)} too close")
-    assert clashes == []
-
-
-def test_li_clash_check_just_past_limit():
-    space = r("li.3")
-    shapes = Shapes()
-    shapes.add("li", Rect(0, 0, 170, 500), "A")
-    shapes.add("li", Rect(170 + space, 0, 340 + space, 500), "B")
-    shapes.add("li", Rect(0, 500 + space, 170, 900), "A")
-    assert li_clashes(shapes, space) == []
-    shapes.add("li", Rect(170 + space - 5, 700, 340 + space, 1000), "C")
-    assert len(li_clashes(shapes, space)) == 1
 
 
 @pytest.mark.parametrize("name", ["inv_1", "conb_1"])

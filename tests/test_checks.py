@@ -1,13 +1,20 @@
 """Own psdm clearance check"""
 
+import importlib.util
+from pathlib import Path
+
 import pytest
 
+import calm.cells
 from calm import cells, checks
-from calm.cells import Cell
+from calm.cells import Cell, tap
+from calm.cli import main
 from calm.geometry import Rect, Shapes, nm
 from calm.rules import load_rules
+from calm.template import full_name
 
 LIMIT = nm(load_rules()["licon.9"])
+CASE = Path(__file__).parent / "cases" / "psdm_contact" / "draw.py"
 
 
 def contact_cell(licon_top, psdm_bottom, width=1380, on_diffusion=False):
@@ -68,3 +75,25 @@ def test_mirrored_neighbour_is_placed_too():
     neighbour_shapes.add("psdm", Rect(230, 190, 460, 1300))
     neighbour = Cell("side", 460, neighbour_shapes, {}, [], {})
     assert len(checks.psdm_clearance(cell, [neighbour])) == 1
+
+
+@pytest.mark.parametrize("gap, builds", [(LIMIT - 5, False), (LIMIT, True)])
+def test_build_command_holds_contacts_off_psdm(monkeypatch, tmp_path, capsys, gap, builds):
+    spec = importlib.util.spec_from_file_location("psdm_contact", CASE)
+    case = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(case)
+    monkeypatch.setattr(calm.cells, "builders", lambda: {"inv_1": lambda: case.build(gap),
+                                                         "tapvpwrvgnd_1": tap.build})
+    monkeypatch.chdir(tmp_path)
+
+    # Build it as calm build inv_1 would
+    status = main(["build", "inv_1"])
+    error = capsys.readouterr().err
+    print(f"gap {gap} nm: exit {status} {error}")
+    gds = tmp_path / "build" / "gds" / f"{full_name('inv_1')}.gds"
+    if builds:
+        assert status == 0 and gds.is_file()
+    else:
+        assert status != 0
+        assert "licon.9" in error
+        assert not gds.exists()

@@ -17,7 +17,7 @@ def test_kit_bins_cover_the_library_sizes():
 
 
 @pytest.mark.parametrize("device, width, length", [
-    (NFET, 0.42, 0.18), (NFET, 0.65, 0.15), (PFET, 1.0, 0.5), (PFET, 0.42, 0.15), (NFET, 0.9, 0.499),
+    (NFET, 0.42, 0.18), (NFET, 0.65, 0.15), (PFET, 1.0, 0.5), (PFET, 0.42, 0.15), (NFET, 0.9, 0.495),
 ])
 def test_sizes_with_a_bin_pass(device, width, length):
     check_size(device, width, length)
@@ -54,3 +54,9 @@ def test_edge_length_takes_the_lower_bin(length, lower):
 @pytest.mark.parametrize("width, lower", [(1.0, 0.55), (1.005, 1.0), (0.55, 0.42)])
 def test_edge_width_takes_the_lower_bin(width, lower):
     assert bin_of(PFET, width, 0.15).wmin_um == lower
+
+
+@pytest.mark.parametrize("width, length", [(0.65, 0.181), (0.65, 0.501), (1.001, 0.15), (0.9, 0.499), (0.419, 0.15)])
+def test_refuses_sizes_off_the_drawing_grid(width, length):
+    with pytest.raises(ModelError, match="5 nm drawing grid"):
+        bin_of(NFET, width, length)

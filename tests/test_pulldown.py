@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from calm import pdk
-from calm.spice import SpiceError, run_deck
+from calm.spice import SpiceError, parse_output, run_deck
 from calm.study import pulldown
 from calm.study.pulldown import (Bench, Point, StudyError, bench_deck, choose_length,
-                                 fall_from_wave, falling_crossing, fitted_lengths, read_wave,
-                                 run_session, sweep_lengths)
+                                 fall_from_wave, falling_crossing, fitted_lengths, read_points,
+                                 read_wave, run_session, sweep_lengths)
 
 CASES = Path(__file__).parent / "cases" / "spice"
 CHECK_LENGTHS = [0.17, 0.18]
@@ -37,6 +37,12 @@ def test_fitted_lengths_follow_the_width():
     library = CASES / "bins" / "models.lib.spice"
     assert fitted_lengths(library, 0.65, 0.15, 0.50) == [0.15, 0.22]
     assert fitted_lengths(library, 2.0, 0.15, 0.50) == [0.33]
+
+
+@pytest.mark.parametrize("width, fitted", [(1.0, [0.15, 0.22]), (0.995, [0.15, 0.22]), (1.005, [0.33])])
+def test_fitted_lengths_at_a_width_edge_take_the_lower_bin(width, fitted):
+    print(f"W = {width} um on the bins fixture")
+    assert fitted_lengths(CASES / "bins" / "models.lib.spice", width, 0.15, 0.50) == fitted
 
 
 def test_fitted_lengths_refuse_a_garbled_bin():
@@ -70,6 +76,42 @@ def test_sweep_takes_the_grid_and_the_fitted_lengths():
     assert lengths[0] == 0.15 and lengths[-1] == 0.5
     assert 0.155 in lengths and 0.33 in lengths
     assert len(lengths) == 37
+
+
+# gmin guard on the study's own results
+
+def printed_session(low16, high16):
+    """ngspice output of one length, the 1e-16 S figures given against 1.0 and 2.0 pW."""
+    return (f"low15_0 = 1.000e-12\nhigh15_0 = 2.000e-12\nlow16_0 = {low16:.4e}\n"
+            f"high16_0 = {high16:.4e}\nfall_0 = 4.86e-11\n")
+
+
+@pytest.mark.parametrize("low16, high16", [
+    (1.04e-12, 2.0e-12), (0.96e-12, 2.0e-12), (1.0e-12, 2.08e-12), (1.0e-12, 1.92e-12),
+])
+def test_study_keeps_a_figure_that_moves_under_five_percent(monkeypatch, tmp_path, low16, high16):
+    monkeypatch.setattr(pulldown, "run_deck", lambda text, workdir, timeout_s: parse_output(
+        printed_session(low16, high16)))
+    (point,) = run_session([0.18], 25, tmp_path / "run")
+    print(f"kept {point.leak_low_pw} pW and {point.leak_high_pw} pW")
+    assert (point.leak_low_pw, point.leak_high_pw) == pytest.approx((1.0, 2.0))
+
+
+@pytest.mark.parametrize("low16, high16", [
+    (1.06e-12, 2.0e-12), (0.94e-12, 2.0e-12), (1.0e-12, 2.12e-12), (1.0e-12, 1.88e-12),
+])
+def test_study_refuses_a_figure_that_moves_six_percent(monkeypatch, tmp_path, low16, high16):
+    monkeypatch.setattr(pulldown, "run_deck", lambda text, workdir, timeout_s: parse_output(
+        printed_session(low16, high16)))
+    with pytest.raises(SpiceError, match="depends on gmin"):
+        run_session([0.18], 25, tmp_path / "run")
+
+
+def test_study_refuses_a_missing_check_figure(monkeypatch, tmp_path):
+    text = printed_session(1.0e-12, 2.0e-12).replace("low16_0", "other")
+    monkeypatch.setattr(pulldown, "run_deck", lambda text_, workdir, timeout_s: parse_output(text))
+    with pytest.raises(SpiceError, match="low16_0"):
+        run_session([0.18], 25, tmp_path / "run")
 
 
 # Choice rule
@@ -116,6 +158,36 @@ def test_choice_refuses_a_missing_figure():
     points = points_for({0.15: (40.0, 50.0, 60.0), 0.16: (math.nan, 51.0, 61.0)})
     with pytest.raises(StudyError, match="non-finite"):
         choose_length(points)
+
+
+# Committed study results
+
+def test_points_survive_a_round_trip(tmp_path):
+    points = points_for({0.15: (40.0, 50.0, 60.0), 0.18: (30.5, 51.25, 61.75)})
+    pulldown.write_csv(points, tmp_path / "points.csv", fitted=[0.15])
+    read = read_points(tmp_path / "points.csv")
+    assert sorted(read, key=lambda point: (point.length_um, point.temp_c)) == \
+        sorted(points, key=lambda point: (point.length_um, point.temp_c))
+    assert choose_length(read) == 0.18
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("0.18,125", "0.18,hot"), "unreadable row"),
+    (lambda text: text.replace(",51.25", ""), "unreadable row"),
+    (lambda text: text.replace("fall_delay_ps", "fall_ps"), "header"),
+    (lambda text: "# comment only\n", "header"),
+])
+def test_points_refuse_a_garbled_file(tmp_path, change, message):
+    path = tmp_path / "points.csv"
+    pulldown.write_csv(points_for({0.15: (40.0, 50.0, 60.0), 0.18: (30.5, 51.25, 61.75)}), path, [0.15])
+    path.write_text(change(path.read_text()))
+    with pytest.raises(StudyError, match=message):
+        read_points(path)
+
+
+def test_points_refuse_a_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        read_points(tmp_path / "absent.csv")
 
 
 # Second reading of the fall delay

@@ -22,6 +22,9 @@ def test_reads_devices_and_sizes():
 @pytest.mark.parametrize("broken, message", [
     (GOOD.replace(" l=0.18", ""), "has no l"),
     (GOOD.replace("w=0.65", "w=big"), "not a size"),
+    (GOOD.replace("w=0.65", "w=."), "line 3: w=. is not a size"),
+    (GOOD.replace("w=0.65", "w=0.6.5"), "line 3: w=0.6.5 is not a size"),
+    (GOOD.replace("+ l=0.15", "+ l=.e-1"), "line 4: l=.e-1 is not a size"),
     (GOOD.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet"), "not a library device"),
     (GOOD.replace(".ends\n", ""), "no .ends"),
     (GOOD.replace("XMN Y A", "XMN Y"), "d g s b"),
@@ -43,6 +46,11 @@ def test_missing_file(tmp_path):
 def test_refuses_a_plain_pull_up():
     with pytest.raises(SchematicError, match="not a library device"):
         parse(GOOD.replace("pfet_01v8_hvt", "pfet_01v8"))
+
+
+@pytest.mark.parametrize("size", [".65", "650e-3", "0.65u"])
+def test_reads_other_spellings_of_a_size(size):
+    assert parse(GOOD.replace("w=0.65", f"w={size}")).devices[0].width == 650
 
 
 @pytest.mark.parametrize("size", ["0.4196", "0.651"])

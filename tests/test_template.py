@@ -1,6 +1,5 @@
 """Cell template"""
 
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,6 +8,7 @@ import calm.template
 from calm.geometry import nm
 from calm.pdk import PdkError
 from calm.rules import load_rules
+from calm.study.pulldown import choose_length, read_points
 from calm.template import CONTACT_TRACKS, TRACK, TRACKS, WELL_EDGE, pulldown_length, template
 
 
@@ -129,13 +129,12 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
         template.cache_clear()
 
 
-def test_pulldown_length_from_study():
-    path = Path(calm.template.__file__).with_name("data") / "pulldown.toml"
-    with path.open("rb") as handle:
-        expected = nm(tomllib.load(handle)["length_um"])
+def test_pulldown_length_is_the_study_choice():
+    points = read_points(Path(calm.template.__file__).with_name("data") / "pulldown.csv")
+    chosen = nm(choose_length(points))
     length = pulldown_length()
-    print(f"pull-down length {length} nm")
-    assert length == expected
+    print(f"template pull-down length {length} nm, study rule on {len(points)} points picks {chosen} nm")
+    assert length == chosen
     assert length % 5 == 0
     assert length >= nm(load_rules()["poly.1a"])
 

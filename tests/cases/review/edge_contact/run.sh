@@ -2,4 +2,4 @@
 # Edge contact case
 set -u
 cd "$(dirname "$0")/../../../.."
-.venv/bin/python tests/cases/review/edge_contact/probe.py
+"${BIN:-.venv/bin}/python" tests/cases/review/edge_contact/probe.py

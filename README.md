@@ -9,7 +9,7 @@ On a fresh machine, these two commands do all the set-up:
 | Command | Does |
 |---|---|
 | `make library` | installs the package in `.venv`, builds every cell and runs `calm check` on each (the main job) |
-| `make test` | installs, runs the unit tests, builds every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
+| `make test` | installs, runs the unit tests and the review cases, builds every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
 
 `.ci/run` calls `make test` and works with an empty `HOME`.
 
@@ -32,7 +32,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
-| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
+| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, passes signoff's drawn checks and logic at tt and ss. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks |
 
 Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
