@@ -64,16 +64,16 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of one run of `.ci/run` on a clean clone of commit 7cb03f2, with an empty `HOME`, on an 8-core machine.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit 96d63fe, with an empty `HOME`, on an 8-core machine, once on all cores and once held to 2 cores with `taskset -c 0,1`.
 
-| Stage | Time |
-|---|---|
-| system packages (none were missing) | 0 s |
-| install (venv and pip) | 19 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s |
-| unit tests (258 tests, most of the time in the ngspice and signoff cases) | 42 s |
-| build cells | 1 s |
-| `signoff run signoff/calm.toml` | 9 s |
-| whole run | about 80 s |
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| system packages (none were missing) | 0 s | 1 s |
+| install (venv and pip) | 17 s | 18 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 8 s | 11 s |
+| unit tests (292 tests, with the six review cases, most of the time in the ngspice and signoff cases) | 70 s | 83 s |
+| build cells | 0 s | 1 s |
+| `signoff run signoff/calm.toml` | 9 s | 11 s |
+| whole run | 104 s | 125 s |
 
 The CI budget is 60 minutes. Later stages (characterisation, the proving block) will add to it.
