@@ -2,7 +2,6 @@
 # calm from outside the project root
 set -u
 cd "$(dirname "$0")/../../../.."
-root=$PWD
 bin=$(cd "${BIN:-.venv/bin}" && pwd)
 out=build/review/outside
 rm -rf "$out" && mkdir -p "$out" && cd "$out"
