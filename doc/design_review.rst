@@ -183,7 +183,7 @@ and the last column names the change that made it fail.
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | RP-4  | minor    | ``test_pulldown_length_from_study`` read ``calm/data/pulldown.toml`` the same  | The study also writes its points to ``calm/data/pulldown.csv``, and            | ``test_pulldown_length_is_the_study_choice`` in ``tests/test_template.py`` applies the       |
 |       |          | way as the template, so it compared a value with itself.                       | ``calm.study.pulldown.read_points`` reads them back, refusing a missing file,  | study's rule to the committed points and compares the result with the template's length. It  |
-|       |          |                                                                                | a wrong header or an unreadable row.                                           | fails with 0.25 um in the TOML file, where the old test passed.                              |
+|       |          |                                                                                | a wrong header, an unreadable row or a point given twice.                      | fails with 0.25 um in the TOML file, where the old test passed.                              |
 |       |          |                                                                                |                                                                                | ``test_points_refuse_a_garbled_file`` and ``test_points_refuse_a_missing_file`` cover the    |
 |       |          |                                                                                |                                                                                | reader.                                                                                      |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

@@ -176,6 +176,7 @@ def test_points_survive_a_round_trip(tmp_path):
     (lambda text: text.replace(",51.25", ""), "unreadable row"),
     (lambda text: text.replace("fall_delay_ps", "fall_ps"), "header"),
     (lambda text: "# comment only\n", "header"),
+    (lambda text: text + text.splitlines()[-1] + "\n", "twice"),
 ])
 def test_points_refuse_a_garbled_file(tmp_path, change, message):
     path = tmp_path / "points.csv"

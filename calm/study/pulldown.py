@@ -295,6 +295,9 @@ def read_points(path):
             points.append(Point(float(length), int(temp), float(low), float(high), float(fall)))
         except ValueError:
             raise StudyError(f"{path}: unreadable row {number}: {','.join(row)}") from None
+        if any((point.length_um, point.temp_c) == (points[-1].length_um, points[-1].temp_c)
+               for point in points[:-1]):
+            raise StudyError(f"{path}: row {number} gives L = {length} um at {temp} C twice")
     if not points:
         raise StudyError(f"{path} holds no points")
     return points
