@@ -3,10 +3,10 @@
 PYTHON ?= python3
 VENV ?= .venv
 BIN := $(VENV)/bin
-CELLS := inv_1 conb_1 tapvpwrvgnd_1
+CELLS := inv_1 mux2_1 einvp_1 conb_1 tapvpwrvgnd_1
 VIEWS := lef verilog cdl
 
-.PHONY: install library cells check views test unit doc pulldown-study clean
+.PHONY: install library cells check views test unit doc pulldown-study leakage-study clean
 
 install: $(BIN)/calm
 
@@ -37,6 +37,9 @@ doc: install
 
 pulldown-study: install
 	$(BIN)/python -m calm.study.pulldown --jobs $$(nproc)
+
+leakage-study: install
+	$(BIN)/python -m calm.study.leakage --jobs $$(nproc)
 
 clean:
 	rm -rf build

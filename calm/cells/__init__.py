@@ -108,8 +108,9 @@ def place(span):
 
 
 def builders():
-    from . import conb, inv, tap
-    return {"inv_1": inv.build, "conb_1": conb.build, "tapvpwrvgnd_1": tap.build}
+    from . import conb, einvp, inv, mux, tap
+    return {"inv_1": inv.build, "conb_1": conb.build, "einvp_1": einvp.build, "mux2_1": mux.build,
+            "tapvpwrvgnd_1": tap.build}
 
 
 def build(short):
