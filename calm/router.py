@@ -15,6 +15,7 @@ JUMPER_COST = 6000
 HISTORY_COST = 1500
 CLASH_COST = 1000
 PASSES = 40
+STALL = 8
 
 
 class RouteError(ValueError):
@@ -96,6 +97,7 @@ class Grid:
         self.li_end = nm_rule(rules, "li.5")
         self.mcon = nm_rule(rules, "mcon.1")
         self.met1 = (nm_rule(rules, "met1.5"), nm_rule(rules, "met1.4"))
+        self.met1_wire = nm_rule(rules, "met1.1")
         self.cache = {}
         # Keep a pin from landing past the other side's pin in its column
         count = len(channel.tracks)
@@ -180,8 +182,8 @@ class Grid:
         if layer == "poly":
             half = self.poly // 2
             return Rect(x - half, row.centre - half, x + half, row.centre + half)
-        half = self.mcon // 2
-        return Rect(x - half, row.centre - half, x + half, row.centre - half + self.mcon).grow(*self.met1)
+        half = self.met1_wire // 2
+        return Rect(x - half, row.centre - half, x + half, row.centre - half + self.met1_wire)
 
 
 def _gaps(a, b):
@@ -464,23 +466,32 @@ def route(channel):
     left = {net: min(channel.slots[pin.slot] for pin in channel.pins if pin.net == net) for net in nets}
     order = sorted(nets, key=lambda net: (left[net], net))
     history = defaultdict(int)
-    clashing = set()
+    clashing, fewest, since = set(), None, 0
     for count in range(PASSES):
         for net in order:
             board.routes[net] = []
             price = Pricing(board, history, count + 1)
             found = _route_net(grid, board, price, net)
             if found is None:
-                raise RouteError(f"no route for {net}: its pins are shut in by fixed shapes")
+                raise RouteError(f"no route for {net}: every way meets another net's fixed shapes"
+                                 f" or leaves a gap in its own")
             board.routes[net] = found
         clashing, elements = board.conflicts()
         if not clashing:
             return _result(grid, board, count + 1)
         for key in elements:
             history[key] += 1
+
+        # Give up once the clashes stop falling
+        if fewest is None or len(elements) < fewest:
+            fewest, since = len(elements), 0
+        else:
+            since += 1
+        if since >= STALL:
+            break
     nets = sorted({net for pair in clashing for net in pair})
     raise RouteError(f"channel of {len(channel.tracks)} tracks overflows: "
-                     f"{', '.join(nets)} still clash after {PASSES} passes")
+                     f"{', '.join(nets)} still clash after {count + 1} passes")
 
 
 def _check(channel):
@@ -510,7 +521,7 @@ def _result(grid, board, passes):
                 continue
             seen.add(element.key)
             for layer, rect in element.rects:
-                shapes.add(layer, rect, net if layer in ("li", "met1", "poly") else None)
+                shapes.add(layer, rect, net)
                 nets.setdefault(net, []).append((layer, rect))
                 if layer == "met1":
                     jumpers.append((net, rect))

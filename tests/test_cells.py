@@ -17,7 +17,7 @@ from calm.rules import load_rules
 from calm.schematic import Device, SchematicError, parse
 from calm.template import full_name, pulldown_length, template
 
-NAMES = ("inv_1", "conb_1", "tapvpwrvgnd_1")
+NAMES = ("inv_1", "mux2_1", "einvp_1", "conb_1", "tapvpwrvgnd_1")
 
 INVERTER = """* inverter
 .subckt calm_sc12t__inv_1 A VGND VNB VPB VPWR Y
@@ -72,7 +72,7 @@ def test_cell_on_grid(cells, name):
     assert views.off_grid(cells[name]) == []
 
 
-@pytest.mark.parametrize("name", ["inv_1", "conb_1"])
+@pytest.mark.parametrize("name", ["inv_1", "mux2_1", "einvp_1", "conb_1"])
 def test_signal_pins_span_two_tracks(cells, name):
     cell = cells[name]
     signals = [pin for pin in cell.pins.values() if pin.use == "SIGNAL"]
@@ -250,7 +250,7 @@ def test_tap_cell_refuses_devices(monkeypatch, tmp_path):
 
 
 def test_unknown_cell():
-    with pytest.raises(CellError, match="conb_1, inv_1, tapvpwrvgnd_1"):
+    with pytest.raises(CellError, match="conb_1, einvp_1, inv_1, mux2_1, tapvpwrvgnd_1"):
         build("nand_9")
 
 

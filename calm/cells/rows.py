@@ -73,6 +73,7 @@ class Drawing:
     width: int
     shapes: Shapes
     nets: dict
+    gates: dict
     passes: int
 
 
@@ -135,11 +136,24 @@ def _columns(islands, room):
 
 def draw(islands, ports, room="li"):
     """Draw the islands side by side, centred in whole sites, and route the channel."""
+    width, shapes, channel, gates = lay_out(islands, ports, room)
+    routed = route(channel)
+    shapes.extend(routed.shapes)
+
+    nets = {}
+    for shape in shapes.items:
+        if shape.net is not None:
+            nets.setdefault(shape.net, []).append((shape.layer, shape.rect))
+    return Drawing(width, shapes, nets, gates, routed.passes), routed
+
+
+def lay_out(islands, ports, room="li"):
+    """Devices, contacts and rail straps, and the channel left for the router."""
     tpl = template()
     plan, span = _columns(islands, room)
     width, x0 = place(span)
     shapes = Shapes()
-    pins, slots, obstacles = [], set(), []
+    pins, slots, obstacles, gates = [], set(), [], {}
     overhang = _r("poly.8", of="nfet")
     contact = _r("licon.1")
 
@@ -156,6 +170,7 @@ def draw(islands, ports, room="li"):
                 gate_x = x0 + lefts[index] + (lengths[index] - device.length) // 2 // 5 * 5
                 gate = Rect(gate_x, y0 - overhang, gate_x + device.length, y1 + overhang)
                 shapes.add("poly", gate, device.gate)
+                gates[device.name] = gate
                 slot = (x0 + lefts[index] + lengths[index] // 2) // 5 * 5
                 slots.add(slot)
                 end = gate.y1 if kind == "nfet" else gate.y0
@@ -202,11 +217,4 @@ def draw(islands, ports, room="li"):
         ports=tuple(ports),
         port_tracks=tpl.pin_tracks,
         obstacles=tuple(obstacles))
-    routed = route(channel)
-    shapes.extend(routed.shapes)
-
-    nets = {}
-    for shape in shapes.items:
-        if shape.net is not None:
-            nets.setdefault(shape.net, []).append((shape.layer, shape.rect))
-    return Drawing(width, shapes, nets, routed.passes), routed
+    return width, shapes, channel, gates

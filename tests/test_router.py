@@ -1,0 +1,220 @@
+"""Channel router tests"""
+
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from calm import router
+from calm.cells import CellError, einvp, mux, rows, schematic
+from calm.geometry import Rect, nm
+from calm.router import Channel, Pin, RouteError, Track, route
+from calm.rules import load_rules
+from calm.schematic import load
+
+MUX4 = Path(__file__).parent / "cases" / "router" / "calm_case__mux4_1.spice"
+SUPPLIES = {"VGND", "VPWR", "VNB", "VPB"}
+SPACING = {"li": "li.3", "poly": "poly.2", "met1": "met1.2", "licon": "licon.2", "mcon": "mcon.2"}
+
+
+def ports(netlist):
+    return [name for name in netlist.ports if name not in SUPPLIES]
+
+
+def channel_of(netlist, module, order, room):
+    _, _, channel, _ = rows.lay_out(module.arrange(netlist, order), ports(netlist), room)
+    return channel
+
+
+def gaps(a, b):
+    return max(b.x0 - a.x1, a.x0 - b.x1), max(b.y0 - a.y1, a.y0 - b.y1)
+
+
+def touch(a, b):
+    gap_x, gap_y = gaps(a, b)
+    return gap_x <= 0 and gap_y <= 0
+
+
+def misses(channel, result):
+    """Spacing between nets, and pins left apart, in a routed channel."""
+    rules = load_rules()
+    found = []
+    shapes = [(shape.layer, shape.rect, shape.net) for shape in result.shapes.items if shape.layer != "npc"]
+    shapes += [(pin.layer, pin.shape, pin.net) for pin in channel.pins]
+    shapes += list(channel.obstacles)
+
+    # Check spacing between different nets
+    for index, (layer, rect, net) in enumerate(shapes):
+        space = nm(rules[SPACING[layer]])
+        for other_layer, other, other_net in shapes[index + 1:]:
+            if other_layer == layer and other_net != net:
+                gap_x, gap_y = gaps(rect, other)
+                if gap_x < space and gap_y < space:
+                    found.append(f"{layer} of {net} and {other_net} {max(gap_x, gap_y)} nm apart")
+
+    # Join touching shapes, and contacts to the layers they join
+    joins = {"licon": ("li", "poly"), "mcon": ("li", "met1")}
+    parent = list(range(len(shapes)))
+
+    def root(item):
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    for first, (layer, rect, net) in enumerate(shapes):
+        for second, (other_layer, other, other_net) in enumerate(shapes):
+            same_layer = other_layer == layer
+            joined = other_layer in joins.get(layer, ())
+            if (same_layer or joined) and net == other_net and touch(rect, other):
+                parent[root(first)] = root(second)
+    for net in channel.nets():
+        groups = {root(index) for index, (layer, rect, owner) in enumerate(shapes) if owner == net}
+        if len(groups) > 1:
+            found.append(f"{net} is in {len(groups)} pieces")
+
+    # Keep contacts off tracks that take none
+    for track in channel.tracks:
+        if not track.contacts:
+            found += [f"contact on track at {track.y0}" for shape in result.shapes.on("licon")
+                      if shape.rect.y0 >= track.y0 and shape.rect.y1 <= track.y1]
+    return found
+
+
+def routed(channel):
+    result = route(channel)
+    found = misses(channel, result)
+    jumpers = sorted({net for net, _ in result.jumpers})
+    print(f"{result.passes} passes, met1 jumpers on {jumpers}, {len(found)} misses")
+    return result, found
+
+
+# Release 1 cells
+
+@pytest.mark.parametrize("order", mux.orders(schematic("mux2_1")))
+def test_mux2_1_routes_in_every_order(order):
+    channel = channel_of(schematic("mux2_1"), mux, order, "pad")
+    _, found = routed(channel)
+    assert found == []
+
+
+@pytest.mark.parametrize("order", [
+    "stack-enable",
+    pytest.param("enable-stack", marks=pytest.mark.xfail(
+        reason="listed miss: the router leaves TE_B without a way past the enable inverter", strict=False)),
+])
+def test_einvp_1_routes_in_every_order(order):
+    channel = channel_of(schematic("einvp_1"), einvp, order, "li")
+    _, found = routed(channel)
+    assert found == []
+
+
+@pytest.mark.miss
+@pytest.mark.xfail(reason="listed miss: mux4_1's selects still clash in a channel of three tracks", strict=False)
+@pytest.mark.parametrize("order", mux.orders(load(MUX4)))
+def test_mux4_1_routes_in_every_order(order):
+    channel = channel_of(load(MUX4), mux, order, "pad")
+    _, found = routed(channel)
+    assert found == []
+
+
+def test_channel_one_track_too_small_raises():
+    channel = channel_of(schematic("mux2_1"), mux, "select-left-0", "pad")
+    small = replace(channel, tracks=channel.tracks[:2])
+    with pytest.raises(RouteError, match="channel of 2 tracks overflows|no route for") as error:
+        route(small)
+    named = [net for net in channel.nets() if net in str(error.value)]
+    print(error.value)
+    assert named
+
+
+def test_track_without_contacts_takes_none():
+    channel = channel_of(schematic("einvp_1"), einvp, "stack-enable", "li")
+    middle = replace(channel.tracks[1], contacts=False)
+    bare = replace(channel, tracks=(channel.tracks[0], middle, channel.tracks[2]))
+    _, found = routed(bare)
+    assert found == []
+
+
+# Checker of these tests
+
+def test_misses_finds_a_short_and_an_open():
+    channel = channel_of(schematic("einvp_1"), einvp, "stack-enable", "li")
+    result = route(channel)
+    assert misses(channel, result) == []
+
+    # Give one net's li to another
+    moved = [shape for shape in result.shapes.items if shape.layer == "li" and shape.net == "TE"][0]
+    moved.net = "A"
+    found = misses(channel, result)
+    print(found)
+    assert any("of A and TE" in item or "of TE and A" in item for item in found)
+    moved.net = "TE"
+
+    # Drop the poly contacts of one net
+    result.shapes.items = [shape for shape in result.shapes.items
+                           if not (shape.layer == "licon" and shape.net == "TE")]
+    found = misses(channel, result)
+    print(found)
+    assert any(item.startswith("TE is in") for item in found)
+
+
+# Bad channels
+
+def pin(net, slot, side="bottom"):
+    return Pin(net, slot, side, "li", 700, 170, Rect(0, 300, 170, 700))
+
+
+@pytest.mark.parametrize("channel, message", [
+    (Channel((0, 500), (), (pin("A", 0), pin("A", 1))), "no tracks"),
+    (Channel((500, 0), (Track(1365, 1535),), (pin("A", 0), pin("A", 1))), "distinct and in order"),
+    (Channel((0, 500), (Track(1365, 1535),), (pin("A", 0), pin("A", 2))), "on no slot"),
+    (Channel((0, 500), (Track(1365, 1535),), (pin("A", 0), pin("A", 1, "left"))), "has side left"),
+    (Channel((0, 500), (Track(1365, 1535),), (pin("A", 0), pin("B", 1))), "one pin and no port: A, B"),
+])
+def test_route_refuses_a_garbled_channel(channel, message):
+    with pytest.raises(RouteError, match=message):
+        route(channel)
+
+
+# Rows of devices
+
+def test_row_refuses_a_device_off_its_regions():
+    netlist = schematic("einvp_1")
+    with pytest.raises(CellError, match="XAN does not join Z and VGND"):
+        rows.row(netlist, "nfet", ["XAN"], ["Z", "VGND"])
+
+
+def test_row_refuses_mixed_widths():
+    netlist = schematic("mux2_1")
+    with pytest.raises(CellError, match="differ in width"):
+        rows.row(netlist, "pfet", ["XBP", "XOP"], ["M_B", "VPWR", "X"])
+
+
+def test_row_refuses_an_open_end():
+    netlist = schematic("einvp_1")
+    with pytest.raises(CellError, match="must end in contacts"):
+        rows.row(netlist, "nfet", ["XAN", "XGN"], [None, None, "VGND"])
+
+
+def test_room_rule_must_be_known():
+    with pytest.raises(CellError, match="no room rule 'wide'"):
+        rows.lay_out(einvp.arrange(schematic("einvp_1"), "stack-enable"), ["A", "TE", "Z"], "wide")
+
+
+def test_mux_refuses_an_unknown_order():
+    with pytest.raises(CellError, match="no column order 'select-up-0'"):
+        mux.arrange(schematic("mux2_1"), "select-up-0")
+
+
+def test_mux_orders_cover_every_pair_turn():
+    assert mux.orders(schematic("mux2_1")) == ("select-left-0", "select-left-1", "select-right-0", "select-right-1")
+    assert len(mux.orders(load(MUX4))) == 16
+
+
+def test_mux_refuses_a_lone_pass_gate(tmp_path):
+    text = MUX4.read_text().replace("XT3N A3 S0 M1", "XT3N A3 S0 M9").replace("XT3P A3 S0_B M1", "XT3P A3 S0_B M9")
+    path = tmp_path / "calm_case__mux4_1.spice"
+    path.write_text(text)
+    with pytest.raises(CellError):
+        mux.tree(load(path))
