@@ -18,22 +18,34 @@ Findings
 |       |          |                                                                                | keeps a figure only through it.                                                | ``tests/test_pulldown.py`` compares the inverter with                                        |
 |       |          |                                                                                |                                                                                | ``tests/cases/spice/lone_nfet_off.spice``. The study's own result path is tested too (RP-2). |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | Not built yet (``plan:study:leakage`` and the ``calm:spec:*`` rows).                         |
-|       |          | the nfet at L = 0.15 um), so the pull-down length alone does not set a cell's  | included, come from a whole-cell schematic leakage study against the kit cell  |                                                                                              |
-|       |          | leakage.                                                                       | before drawing.                                                                |                                                                                              |
+| DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | ``doc/leakage.rst``, written by ``make leakage-study`` (90 s on 8 jobs), chooses both cells' |
+|       |          | the nfet at L = 0.15 um), so the pull-down length alone does not set a cell's  | included, come from a whole-cell schematic leakage study against the kit cell  | sizing and pull-up length against the kit cells in one bench.                                |
+|       |          | leakage.                                                                       | before drawing.                                                                | ``test_choice_takes_lower_hot_leakage``,                                                     |
+|       |          |                                                                                |                                                                                | ``test_candidate_just_past_the_target_does_not_meet_it`` and                                 |
+|       |          |                                                                                |                                                                                | ``test_target_rests_on_both_gmin_values`` in ``tests/test_leakage_study.py`` cover the rule. |
+|       |          |                                                                                |                                                                                | The spec rows on extracted netlists wait for the leak benches (``calm:spec:mux2_1_leakage``, |
+|       |          |                                                                                |                                                                                | ``calm:spec:einvp_1_leakage``).                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-3  | serious  | A transmission gate feeds part of its leakage from its input sources (14.1 pW  | Leakage is reported as supply and as total, and the comparison with the kit    | Not built yet (``plan:char:tt``, which brings ``calm leak``).                                |
-|       |          | from the supplies against 27.1 pW in all), so a supply-only figure flatters    | uses total.                                                                    |                                                                                              |
-|       |          | the cell.                                                                      |                                                                                |                                                                                              |
+| DR-3  | serious  | A transmission gate feeds part of its leakage from its input sources (14.1 pW  | Leakage is reported as supply and as total, and the comparison with the kit    | The study reports both figures and compares total.                                           |
+|       |          | from the supplies against 27.1 pW in all), so a supply-only figure flatters    | uses total.                                                                    | ``test_total_counts_a_delivering_and_an_absorbing_source`` checks the sum, and               |
+|       |          | the cell.                                                                      |                                                                                | ``test_off_transmission_gate_matches_its_two_devices`` compares an off transmission gate fed |
+|       |          |                                                                                |                                                                                | from its input with its two devices simulated alone                                          |
+|       |          |                                                                                |                                                                                | (``tests/cases/leakage/off_transmission_gate.spice``). ``calm leak`` is not built yet        |
+|       |          |                                                                                |                                                                                | (``plan:char:tt``).                                                                          |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-4  | serious  | ``calm build`` and ``calm char`` wrote into the committed folders, so the      | Builds write under ``build/`` (``build/gds`` and                               | signoff's rebuilt check compares the two in every CI run of ``signoff run                    |
 |       |          | rebuilt check would compare a file with itself.                                | ``build/views/{lef,verilog,cdl}``), and ``make views`` copies the views into   | signoff/calm.toml`` and passes. The Verilog written after characterisation is not built yet  |
 |       |          |                                                                                | ``lef/``, ``verilog/`` and ``cdl/``. Verilog is written after                  | (``plan:char:tt``), so the current Verilog is a functional model without a specify block.    |
 |       |          |                                                                                | characterisation.                                                              |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-5  | serious  | mux2_1's split transmission-gate gates form a cycle in the vertical constraint | The router breaks cycles with doglegs at free columns and poly crossings under | Not built yet (``plan:router``).                                                             |
-|       |          | graph in every column order, so a router without doglegs fails on every        | li1, with an in-cell met1 jumper under LEF OBS as the last resort.             |                                                                                              |
-|       |          | transmission gate.                                                             |                                                                                |                                                                                              |
+| DR-5  | serious  | mux2_1's split transmission-gate gates form a cycle in the vertical constraint | ``calm/router.py`` routes the channel on a grid of slots and tracks, ripping   | ``test_mux2_1_routes_in_every_order`` (all four orders, each checked for spacing and for     |
+|       |          | graph in every column order, so a router without doglegs fails on every        | up and rerouting nets while any two clash, at rising prices on the places they | nets in one piece by the test's own checker) and ``test_channel_one_track_too_small_raises`` |
+|       |          | transmission gate.                                                             | fight over. Nets dogleg at free slots, cross in poly under li1, take poly      | in ``tests/test_router.py``, and signoff's drawn checks on the cells. mux4_1's 16 orders     |
+|       |          |                                                                                | contacts only on tracks that hold them, and take a met1 jumper, priced         | still clash, a listed miss (``gap:router:mux4_1``).                                          |
+|       |          |                                                                                | highest, as the last resort. It raises, naming the nets, when they still       |                                                                                              |
+|       |          |                                                                                | clash. This replaces the left-edge track assigner of revision 2, whose         |                                                                                              |
+|       |          |                                                                                | constraint graph cannot express li1 used both across and along the channel (R2 |                                                                                              |
+|       |          |                                                                                | below).                                                                        |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-6  | serious  | The channel of revision 1 could not hold a poly contact on each of three       | The channel is 1.275 um (y = 1.175 to 2.45 um) and holds three contact tracks. | ``test_channel_height``, ``test_contact_tracks`` and ``test_psdm_clears_top_track`` in       |
 |       |          | tracks. licon.14 below and licon.9 with psd.5a above left 0.785 um, where      |                                                                                | ``tests/test_template.py``. ``test_contacts_on_all_three_tracks_pass_drc_and_lvs`` draws     |
@@ -43,8 +55,10 @@ Findings
 | DR-7  | serious  | met1 follow-pins alone leave every second VPWR rail in its own piece, because  | met4 and met5 straps with supply pins join the rails.                          | Not built yet (``plan:block:alu8_sel``).                                                     |
 |       |          | flipped rows share rails in pairs, so a block of more than two rows fails LVS. |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-8  | serious  | The leakage half of the hvt planted fault could never run, because ``signoff   | A second fault entry with ``fails = "arcs"`` runs on signoff's own extraction. | Not built yet (``plan:fault:mux2_1_hvt_lvs`` and ``plan:fault:mux2_1_hvt_arcs``).            |
-|       |          | extract`` refuses a cell that fails LVS and ``calm leak`` then has no netlist. | The swapped pull-up is one that is off in the cell's highest-leakage state.    |                                                                                              |
+| DR-8  | serious  | The leakage half of the hvt planted fault could never run, because ``signoff   | A second fault entry with ``fails = "arcs"`` runs on signoff's own extraction. | The lvs half is the ``[[fault]]`` ``tests/faults/mux2_1_hvt.patch``, which opens hvtp over   |
+|       |          | extract`` refuses a cell that fails LVS and ``calm leak`` then has no netlist. | The swapped pull-up is one that is off in the cell's highest-leakage state.    | XOP, off with VDD across it in the 25 C worst state A0=0 A1=0 S=1. Every CI signoff run      |
+|       |          |                                                                                |                                                                                | shows it caught by lvs. The arcs half waits for the Liberty                                  |
+|       |          |                                                                                |                                                                                | (``plan:fault:mux2_1_hvt_arcs``).                                                            |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-9  | serious  | One ngspice start per grid point costs about 10 s of model loading, which puts | One ngspice run per cell, arc and side state steps through the grid points     | Not built yet (``plan:char:tt``). The stage's wall time on 2 and 8 cores is to be recorded   |
 |       |          | 4,361 transients at 92 minutes on 8 cores.                                     | with ``alter``. The stage must fit 15 minutes on 2 cores.                      | with it.                                                                                     |
@@ -64,9 +78,10 @@ Findings
 | DR-13 | moderate | An enable arc measured from a floating output starts past 50 % (einvp_1 with   | The output is held at the opposite rail until the enable edge.                 | Not built yet (``plan:char:tt``).                                                            |
 |       |          | TE = 0 floats at 1.43 V or 0.43 V), so its delay reads near zero.              |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-14 | moderate | Disabled-state leakage with Z floating reads 0.17 pW against 2.80 pW with Z    | Each disabled state is simulated with Z at 0 V and at VDD, and the larger      | Not built yet (``plan:char:tt`` and ``plan:cell:einvp_1``).                                  |
-|       |          | held at 0 V (einvp_1, TE = 0, A = 1), and signoff skips states whose output is | figure is written.                                                             |                                                                                              |
-|       |          | z.                                                                             |                                                                                |                                                                                              |
+| DR-14 | moderate | Disabled-state leakage with Z floating reads 0.17 pW against 2.80 pW with Z    | Each disabled state is simulated with Z at 0 V and at VDD, and the larger      | The leakage study holds Z at 0 V and at 1.8 V in each disabled state and writes the larger   |
+|       |          | held at 0 V (einvp_1, TE = 0, A = 1), and signoff skips states whose output is | figure is written.                                                             | (``test_disabled_state_takes_the_larger_hold`` in both orders,                               |
+|       |          | z.                                                                             |                                                                                | ``test_disabled_state_needs_both_holds``). The Liberty half waits for ``calm char``          |
+|       |          |                                                                                |                                                                                | (``plan:char:tt``).                                                                          |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-15 | moderate | signoff does not simulate disable arcs or three-state pin capacitance again,   | The disable delay is defined against a stated pull resistor. The project       | Not built yet (``plan:char:tt``, ``calm:arcs``).                                             |
 |       |          | so nothing would check them.                                                   | checks it and the capacitance at one point against a second simulation or a    |                                                                                              |

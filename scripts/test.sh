@@ -25,6 +25,13 @@ stage "one-cell check" bash -c "$BIN/calm build inv_1 && $BIN/calm check inv_1" 
 # Run unit tests
 stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider || status=1
 
+# Run the listed misses, one process per case, which report but never fail
+misses() {
+  "$BIN/python" -m pytest -q -p no:cacheprovider -m miss --collect-only tests/test_router.py \
+    | grep '::' | xargs -P "$(nproc)" -I{} "$BIN/python" -m pytest -q -p no:cacheprovider -m miss -rxX {}
+}
+stage "router misses" misses || status=1
+
 # Build every cell from source
 stage "build cells" make --no-print-directory cells || exit 1
 

@@ -218,3 +218,15 @@ def test_mux_refuses_a_lone_pass_gate(tmp_path):
     path.write_text(text)
     with pytest.raises(CellError):
         mux.tree(load(path))
+
+
+@pytest.mark.parametrize("room, rules", [("li", ("licon.1", "li.3")), ("pad", ("licon.1", "licon.8", "licon.8", "poly.2"))])
+def test_gate_keeps_room_past_a_crossing_contact(room, rules):
+    netlist = schematic("einvp_1")
+    channel = channel_of(netlist, einvp, "stack-enable", room)
+    need = sum(nm(load_rules()[name]) for name in rules)
+    z_slot = next(pin.slot for pin in channel.pins if pin.net == "Z")
+    a_slot = next(pin.slot for pin in channel.pins if pin.net == "A")
+    distance = abs(channel.slots[a_slot] - channel.slots[z_slot])
+    print(f"room {room}: Z to A {distance} nm, rule {need} nm")
+    assert need <= distance < need + 5 + 10

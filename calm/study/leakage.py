@@ -1103,8 +1103,10 @@ def write_doc(points, summaries, choices, netlists, lengths, fitted, jobs, wall_
         paragraph(
             "The kit cell is ``signoff extract``'s netlist, with its diffusion areas and wiring "
             "capacitors as written. The candidates carry diffusion estimated from the template, "
-            "with the region lengths along the channel that the generator uses to space its "
-            "columns. They are the same for N and P devices."),
+            "with the shortest region lengths along the channel that the rules allow. They are "
+            "the same for N and P devices. The drawn cells are longer next to a contact whose net "
+            "crosses the channel, where the column planner leaves room for a gate contact, so "
+            "these estimates understate the drawn diffusion there."),
         "",
         *table_lines(["Region", "Length (um)", "Area per device", "Perimeter per device"], [
             ["contacted end", f"{region['end']:.3f}", "W x length", "2 x length + W"],

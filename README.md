@@ -20,7 +20,7 @@ The package itself needs Python 3.11 and gdstk, which `make` installs from PyPI 
 | Tool | Used for |
 |---|---|
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec, rebuilt views and planted faults |
-| ngspice | the pull-down length study and, later, characterisation |
+| ngspice | the pull-down length and whole-cell leakage studies and, later, characterisation |
 | Magic, Netgen, KLayout | run by `signoff` |
 
 `signoff` is the sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The library is not released while that file holds a row.
@@ -32,10 +32,12 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
+| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 14 | drawn, passes signoff's drawn checks and logic at tt and ss. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.3 times the kit cell's area (`gap:mux2_1:area`). |
+| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn, passes signoff's drawn checks and logic at tt and ss |
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, passes signoff's drawn checks and logic at tt and ss. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks |
 
-Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
+Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and pull-up lengths of mux2_1 (0.30 um) and einvp_1 (0.25 um) come from the whole-cell leakage study in `doc/leakage.rst`, where the worst-state leakage of each is below its kit counterpart's at 25 C and 125 C. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
 
 ## Commands
 
@@ -45,6 +47,7 @@ Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nf
 | `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
 | `make views` | copies the built LEF, Verilog and CDL into the committed folders `lef/`, `verilog/` and `cdl/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
+| `make leakage-study` | reruns the whole-cell leakage study of mux2_1 and einvp_1 against the kit cells, and rewrites `calm/data/leakage.csv`, `doc/leakage.rst` and the two schematics |
 
 You can check one cell right after drawing it:
 
@@ -60,6 +63,7 @@ Committed views are never written by a build. After a change that moves a view, 
 |---|---|
 | `doc/template.rst` | the cell template, generated from the rule table |
 | `doc/pulldown_length.rst` | the pull-down length study and its result |
+| `doc/leakage.rst` | the whole-cell leakage study that sizes mux2_1 and einvp_1 |
 | `doc/design_review.rst` | the design review's findings and what covers each |
 
 ## Build and test times
