@@ -93,7 +93,7 @@ def routed(channel):
 
 @pytest.mark.parametrize("order", mux.orders(schematic("mux2_1")))
 def test_mux2_1_routes_in_every_order(order):
-    channel = channel_of(schematic("mux2_1"), mux, order, "pad")
+    channel = channel_of(schematic("mux2_1"), mux, order, "li")
     _, found = routed(channel)
     assert found == []
 
@@ -113,13 +113,13 @@ def test_einvp_1_routes_in_every_order(order):
 @pytest.mark.xfail(reason="listed miss: mux4_1's selects still clash in a channel of three tracks", strict=False)
 @pytest.mark.parametrize("order", mux.orders(load(MUX4)))
 def test_mux4_1_routes_in_every_order(order):
-    channel = channel_of(load(MUX4), mux, order, "pad")
+    channel = channel_of(load(MUX4), mux, order, "li")
     _, found = routed(channel)
     assert found == []
 
 
 def test_channel_one_track_too_small_raises():
-    channel = channel_of(schematic("mux2_1"), mux, "select-left-0", "pad")
+    channel = channel_of(schematic("mux2_1"), mux, "select-left-0", "li")
     small = replace(channel, tracks=channel.tracks[:2])
     with pytest.raises(RouteError, match="channel of 2 tracks overflows|no route for") as error:
         route(small)

@@ -95,7 +95,8 @@ def arrange(netlist, order):
     passes = []
     for (first_in, middle, second_in, first, second), turn in zip(parts.pairs, turns):
         island = Island(row(netlist, "nfet", [first[0].name, second[0].name], [first_in, middle, second_in]),
-                        row(netlist, "pfet", [first[1].name, second[1].name], [first_in, middle, second_in]))
+                        row(netlist, "pfet", [first[1].name, second[1].name], [first_in, middle, second_in]),
+                        "pad")
         passes.append(island.flipped() if turn == "1" else island)
     (buffer_n, buffer_p), (final_n, final_p) = parts.buffer, parts.output
     buffer = Island(row(netlist, "nfet", [buffer_n.name], [_other(buffer_n, "VGND"), "VGND"]),
@@ -114,7 +115,7 @@ def _other(device, rail):
 def build(short="mux2_1", order="select-left-0"):
     netlist = schematic(short)
     ports = [name for name in netlist.ports if name not in RAILS | {"VNB", "VPB"}]
-    drawing, routed = draw(arrange(netlist, order), ports, room="pad")
+    drawing, routed = draw(arrange(netlist, order), ports)
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)

@@ -26,10 +26,11 @@ class Row:
 class Island:
     n: Row
     p: Row
+    room: str | None = None
 
     def flipped(self):
         return Island(Row(self.n.devices[::-1], self.n.regions[::-1]),
-                      Row(self.p.devices[::-1], self.p.regions[::-1]))
+                      Row(self.p.devices[::-1], self.p.regions[::-1]), self.room)
 
 
 def row(netlist, kind, names, regions):
@@ -102,11 +103,12 @@ def _columns(islands, room):
     contact, to_gate, end = _r("licon.1"), _r("licon.11", of="nfet"), _r("licon.5a")
     series, apart = _r("poly.2"), _r("diff/tap.3")
     pad = _r("licon.1") + 2 * _r("licon.8") + _r("poly.2")
-    if room not in ROOM:
-        raise CellError(f"no room rule '{room}': choose from {', '.join(ROOM)}")
-    beside = contact + _r("li.3") if room == "li" else pad
     plan, cursor = [], 0
     for island in islands:
+        rule = island.room or room
+        if rule not in ROOM:
+            raise CellError(f"no room rule '{rule}': choose from {', '.join(ROOM)}")
+        beside = contact + _r("li.3") if rule == "li" else pad
         lengths = [max(lower.length, upper.length) for lower, upper in zip(island.n.devices, island.p.devices)]
         through = [lower is not None and lower == upper for lower, upper in zip(island.n.regions, island.p.regions)]
         left = cursor

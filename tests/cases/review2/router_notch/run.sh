@@ -1,0 +1,57 @@
+#!/bin/bash
+# Router notch case
+#
+# The router checks a new path against the net's fixed shapes and its own
+# path only, never against the net's earlier paths, so two pieces of one net
+# can leave a poly gap under poly.2. Both sizings below are legal for the
+# schematics and bins. Magic and KLayout then fail drc.
+set -u
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../../../.." && pwd)
+work=$(mktemp -d /tmp/review2_notch.XXXXXX)
+status=0
+
+# Copy the project, so that builds stay out of the checkout
+echo "copying the project to $work"
+rsync -a --exclude .venv --exclude .git --exclude build "$root/" "$work/"
+cd "$work"
+export PYTHONPATH="$work" OMP_NUM_THREADS=1
+
+# Run one case: cell, order, schematic edit
+run_case() {
+    local cell=$1 order=$2 pattern=$3 replacement=$4 sed_edit=$5
+    echo
+    echo "== $cell, order $order, edit: $pattern -> $replacement"
+    "$root/.venv/bin/python" "$here/notch.py" "$cell" "$order" "$pattern" "$replacement" || status=1
+
+    # Build that sizing in that order and run the drawn checks
+    echo "building $cell and running calm check (about 15 s)"
+    git -C "$root" show HEAD:cells/calm_sc12t__$cell.spice > cells/calm_sc12t__$cell.spice
+    git -C "$root" show HEAD:calm/cells/mux.py > calm/cells/mux.py
+    sed -i -E "$sed_edit" cells/calm_sc12t__$cell.spice
+    sed -i "s/def build(short=\"mux2_1\", order=\"select-left-0\")/def build(short=\"mux2_1\", order=\"$order\")/" calm/cells/mux.py
+    "$root/.venv/bin/calm" build "$cell" tapvpwrvgnd_1 | tail -n 2
+    if "$root/.venv/bin/calm" check "$cell" > "check_$cell.log" 2>&1; then
+        echo "calm check $cell: pass"
+    else
+        status=1
+        echo "calm check $cell: FAIL"
+        grep -E "^FAIL|fail .*poly" "check_$cell.log" | head -n 6
+    fi
+}
+
+# Check mux2_1 at pull-up L 0.25 um in another allowed order
+run_case mux2_1 select-right-0 'pfet_01v8_hvt w=([0-9.]+) l=0.3' 'pfet_01v8_hvt w=\1 l=0.25' \
+    's/(pfet_01v8_hvt w=[0-9.]+) l=0.3/\1 l=0.25/'
+
+# Check einvp_1 in its drawn order with 0.9 um pull-downs
+run_case einvp_1 stack-enable 'nfet_01v8 w=0.42' 'nfet_01v8 w=0.9' 's/nfet_01v8 w=0.42 /nfet_01v8 w=0.9 /'
+
+echo
+if [ $status -ne 0 ]; then
+    echo "FAULT PRESENT: routed channels leave same-net poly notches that fail poly.2"
+else
+    echo "no same-net notch, drc clean"
+fi
+rm -rf "$work"
+exit $status

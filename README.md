@@ -32,7 +32,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
-| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 14 | drawn, passes signoff's drawn checks and logic at tt and ss. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.3 times the kit cell's area (`gap:mux2_1:area`). |
+| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 13 | drawn, passes signoff's drawn checks and logic at tt and ss. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.2 times the kit cell's area (`gap:mux2_1:area`). |
 | einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn, passes signoff's drawn checks and logic at tt and ss |
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, passes signoff's drawn checks and logic at tt and ss. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks |
