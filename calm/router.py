@@ -470,8 +470,11 @@ def route(channel):
     for count in range(PASSES):
         for net in order:
             board.routes[net] = []
-            price = Pricing(board, history, count + 1)
-            found = _route_net(grid, board, price, net)
+            found = _route_net(grid, board, Pricing(board, history, count + 1), net)
+
+            # Fall back to plain prices where the cheapest ways leave no legal path
+            if found is None:
+                found = _route_net(grid, board, Pricing(board, defaultdict(int), 0), net)
             if found is None:
                 raise RouteError(f"no route for {net}: every way meets another net's fixed shapes"
                                  f" or leaves a gap in its own")

@@ -101,7 +101,7 @@ def test_mux2_1_routes_in_every_order(order):
 @pytest.mark.parametrize("order", [
     "stack-enable",
     pytest.param("enable-stack", marks=pytest.mark.xfail(
-        reason="listed miss: the router leaves TE_B without a way past the enable inverter", strict=False)),
+        reason="listed miss: TE and TE_B still clash with the enable inverter left of the stack", strict=False)),
 ])
 def test_einvp_1_routes_in_every_order(order):
     channel = channel_of(schematic("einvp_1"), einvp, order, "li")
