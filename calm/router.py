@@ -405,8 +405,8 @@ def _route_net(grid, board, price, net):
     if not seeds:
         return None
 
-    # Join the other pins, nearest first
-    route = []
+    # Join the other pins, nearest first, each path seeing the ones before
+    route = board.routes[net]
     remaining = pins[1:]
     while remaining:
         targets = {}
@@ -435,10 +435,7 @@ def _route_net(grid, board, price, net):
                 for track, row in enumerate(channel.tracks):
                     if span.y0 <= row.y0 and row.y1 <= span.y1:
                         targets.setdefault(("li", slot, track), []).append(([stub], pair))
-        saved = board.routes[net]
-        board.routes[net] = route
         found = _search(grid, board, price, seeds, net, targets)
-        board.routes[net] = saved
         if found is None:
             return None
         route += found[0]
@@ -474,6 +471,7 @@ def route(channel):
 
             # Fall back to plain prices where the cheapest ways leave no legal path
             if found is None:
+                board.routes[net] = []
                 found = _route_net(grid, board, Pricing(board, defaultdict(int), 0), net)
             if found is None:
                 raise RouteError(f"no route for {net}: every way meets another net's fixed shapes"

@@ -3,6 +3,7 @@
 from dataclasses import replace
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from calm import router
@@ -51,6 +52,20 @@ def misses(channel, result):
                 gap_x, gap_y = gaps(rect, other)
                 if gap_x < space and gap_y < space:
                     found.append(f"{layer} of {net} and {other_net} {max(gap_x, gap_y)} nm apart")
+
+    # Close each net's shapes by half the spacing, which fills any notch
+    groups = {}
+    for layer, rect, net in shapes:
+        if layer in ("li", "poly", "met1"):
+            groups.setdefault((layer, net), []).append(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)))
+    for (layer, net), polygons in sorted(groups.items()):
+        half = nm(rules[SPACING[layer]]) / 2 - 0.5
+        merged = gdstk.boolean(polygons, [], "or")
+        closed = gdstk.offset(gdstk.offset(merged, half, join="miter"), -half, join="miter")
+        for polygon in gdstk.boolean(closed, merged, "not"):
+            if polygon.area() > 1:
+                (x0, y0), _ = polygon.bounding_box()
+                found.append(f"{layer} of {net} has a notch at ({x0:.0f}, {y0:.0f})")
 
     # Join touching shapes, and contacts to the layers they join
     joins = {"licon": ("li", "poly"), "mcon": ("li", "met1")}

@@ -136,6 +136,45 @@ def _columns(islands, room):
     return plan, cursor - apart
 
 
+def diffusion(islands, room="li"):
+    """Drain and source area (um2) and perimeter (um) of every device, as Magic extracts them.
+
+    An end region belongs to its one device, with its gate edge in the
+    perimeter. A region between two gates is split between them, each taking
+    half its length and the gate edge on its side.
+    """
+    plan, _ = _columns(islands, room)
+    found = {}
+    for island, left, right, contacts, lefts, lengths in plan:
+        for half in (island.n, island.p):
+            width = half.devices[0].width
+            edges = []
+            for index, device in enumerate(half.devices):
+                gate_x = lefts[index] + (lengths[index] - device.length) // 2 // 5 * 5
+                edges.append((gate_x, gate_x + device.length))
+            bounds = [left] + [edge for pair in edges for edge in pair] + [right]
+            spans = [bounds[2 * index + 1] - bounds[2 * index] for index in range(len(half.regions))]
+            last = len(half.regions) - 1
+            for index, device in enumerate(half.devices):
+                sides = {}
+                for region in (index, index + 1):
+                    span = spans[region]
+                    if region in (0, last):
+                        area, perimeter = width * span, 2 * span + 2 * width
+                    else:
+                        area, perimeter = width * span / 2, span + width
+                    net = half.regions[region]
+                    if net is None:
+                        other = half.regions[index + 1 if region == index else index]
+                        net = device.source if other == device.drain else device.drain
+                    sides["drain" if net == device.drain else "source"] = (area / 1e6, perimeter / 1e3)
+                if set(sides) != {"drain", "source"}:
+                    raise CellError(f"{device.name}: drain and source fall in one region")
+                (ad, pd), (source_area, ps) = sides["drain"], sides["source"]
+                found[device.name] = {"ad": ad, "as": source_area, "pd": pd, "ps": ps}
+    return found
+
+
 def draw(islands, ports, room="li"):
     """Draw the islands side by side, centred in whole sites, and route the channel."""
     width, shapes, channel, gates = lay_out(islands, ports, room)

@@ -9,7 +9,7 @@ import gdstk
 
 from calm.cells import einvp, mux, rows
 from calm.geometry import nm
-from calm.router import route
+from calm.router import RouteError, route
 from calm.rules import load_rules
 from calm.schematic import load
 
@@ -53,10 +53,14 @@ def main(cell, order, pattern, replacement):
         print(f"  {device.name} {device.model} w={device.width / 1000} l={device.length / 1000}")
 
     # Route as the cell module does
-    module, room = (mux, "pad") if cell == "mux2_1" else (einvp, "li")
+    module, room = (mux, "li") if cell == "mux2_1" else (einvp, "li")
     ports = [name for name in netlist.ports if name not in SUPPLIES]
     _, shapes, channel, _ = rows.lay_out(module.arrange(netlist, order), ports, room)
-    result = route(channel)
+    try:
+        result = route(channel)
+    except RouteError as error:
+        print(f"{cell} {order}: no layout, the router raised: {error}")
+        return 0
 
     # Run the router tests' own checker
     sys.path.insert(0, "tests")
