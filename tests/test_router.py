@@ -1,5 +1,7 @@
 """Channel router tests"""
 
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -245,3 +247,35 @@ def test_gate_keeps_room_past_a_crossing_contact(room, rules):
     distance = abs(channel.slots[a_slot] - channel.slots[z_slot])
     print(f"room {room}: Z to A {distance} nm, rule {need} nm")
     assert need <= distance < need + 5 + 10
+
+
+def test_diffusion_matches_magic_extraction():
+    root = Path(__file__).resolve().parents[1]
+    calm = Path(sys.executable).parent / "calm"
+    subprocess.run([str(calm), "build", "einvp_1"], cwd=root, check=True, capture_output=True)
+    subprocess.run(["signoff", "extract", "signoff/calm.toml", "calm_sc12t__einvp_1"], cwd=root, check=True,
+                   capture_output=True)
+
+    # Read drain, gate, source and geometry of each extracted device
+    extracted = []
+    for line in (root / "build" / "extracted" / "calm_sc12t__einvp_1.spice").read_text().splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            values = {key: float(value) for key, value in (field.split("=") for field in fields[6:])}
+            extracted.append((fields[1].upper(), fields[2].upper(), fields[3].upper(), values))
+
+    # Match each schematic device and compare drain and source sides
+    netlist = schematic("einvp_1")
+    drawn = rows.diffusion(einvp.arrange(netlist, "stack-enable"))
+    for device in netlist.devices:
+        matches = [(drain, values) for drain, gate, source, values in extracted
+                   if gate == device.gate and {drain, source} == {device.drain, device.source}
+                   and nm(values["w"]) == device.width]
+        assert len(matches) == 1, device.name
+        drain, values = matches[0]
+        ours = drawn[device.name]
+        if drain != device.drain:
+            ours = {"ad": ours["as"], "as": ours["ad"], "pd": ours["ps"], "ps": ours["pd"]}
+        print(device.name, {key: values[key] for key in ours}, ours)
+        for key in ("ad", "as", "pd", "ps"):
+            assert ours[key] == pytest.approx(values[key], abs=1e-4), (device.name, key)
