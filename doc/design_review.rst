@@ -18,7 +18,7 @@ Findings
 |       |          |                                                                                | keeps a figure only through it.                                                | ``tests/test_pulldown.py`` compares the inverter with                                        |
 |       |          |                                                                                |                                                                                | ``tests/cases/spice/lone_nfet_off.spice``. The study's own result path is tested too (RP-2). |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | ``doc/leakage.rst``, written by ``make leakage-study`` (90 s on 8 jobs), chooses both cells' |
+| DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | ``doc/leakage.rst``, written by ``make leakage-study`` (77 s on 8 jobs), chooses both cells' |
 |       |          | the nfet at L = 0.15 um), so the pull-down length alone does not set a cell's  | included, come from a whole-cell schematic leakage study against the kit cell  | sizing and pull-up length against the kit cells in one bench.                                |
 |       |          | leakage.                                                                       | before drawing.                                                                | ``test_choice_takes_lower_hot_leakage``,                                                     |
 |       |          |                                                                                |                                                                                | ``test_candidate_just_past_the_target_does_not_meet_it`` and                                 |
@@ -122,13 +122,13 @@ revision 2.
 | SR-2  | serious  | A fixed 0.46 um gate pitch cannot hold a 0.50 um pull-up, because a contact    | ``calm.devices.fet`` spaces each gate column from the neighbouring gate        | ``test_two_finger_pull_up_shares_contact`` and ``test_fet_span_matches_drawing`` in          |
 |       |          | between two gates needs a pitch of at least L + 0.17 + 2 x 0.055 um.           | lengths and licon.1, licon.11, or poly.2 where no contact lies between. Only   | ``tests/test_devices.py``, and the channel-track case's 0.50 um pull-up, which passes        |
 |       |          |                                                                                | the cell width is rounded to whole sites (``calm.cells.place``).               | signoff's drc and lvs in ``test_contacts_on_all_three_tracks_pass_drc_and_lvs``. The leakage |
-|       |          |                                                                                |                                                                                | study that takes its diffusion areas from ``calm.devices.fet_span`` is not built yet         |
-|       |          |                                                                                |                                                                                | (``plan:study:leakage``).                                                                    |
+|       |          |                                                                                |                                                                                | study takes its diffusion from the column planner of the drawn cells                         |
+|       |          |                                                                                |                                                                                | (``calm.cells.rows.diffusion``, R2-2).                                                       |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| SR-3  | serious  | Total leakage counted from VPWR and the input sources misses the current that  | Total leakage includes the power delivered by the source holding a disabled    | Not built yet (``plan:study:total_leakage_disabled``).                                       |
-|       |          | the source holding a disabled output feeds through the off stack.              | output, for the CALM and the kit cells, at the worse of Z low and Z high.      |                                                                                              |
-|       |          | ``tests/cases/leakage/kit_einvp_disabled.spice`` gives 0.076 pW from VPWR and  |                                                                                |                                                                                              |
-|       |          | 0.217 pW from the source holding Z.                                            |                                                                                |                                                                                              |
+| SR-3  | serious  | Total leakage counted from VPWR and the input sources misses the current that  | Total leakage includes the power delivered by the source holding a disabled    | The leakage study counts the source holding Z in the total, for the CALM and the kit cells,  |
+|       |          | the source holding a disabled output feeds through the off stack.              | output, for the CALM and the kit cells, at the worse of Z low and Z high.      | at Z low and Z high (``test_total_counts_a_delivering_and_an_absorbing_source``,             |
+|       |          | ``tests/cases/leakage/kit_einvp_disabled.spice`` gives 0.076 pW from VPWR and  |                                                                                | ``test_disabled_state_takes_the_larger_hold``). ``calm leak`` and the Liberty wait for       |
+|       |          | 0.217 pW from the source holding Z.                                            |                                                                                | ``plan:char:tt``.                                                                            |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 
 The cases of the second review of the plan were found by reading. Where a failing case names a
@@ -226,4 +226,51 @@ and the last column names the change that made it fail.
 |       |          | answered the upper bin. A width written as ``w=.`` raised a bare ValueError.   | and lvs.                                                                       | ``tests/test_schematic.py``. ``test_contacts_on_all_three_tracks_pass_drc_and_lvs`` in       |
 |       |          | The table above said the channel-track case passes signoff's lvs, but CI ran   |                                                                                | ``tests/test_channel_case.py``, whose lvs failed once with one width changed in the case     |
 |       |          | it with ``--only drc``.                                                        |                                                                                | schematic.                                                                                   |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the mux2_1 and einvp_1 change
+---------------------------------------
+
+The change that drew mux2_1 and einvp_1 departs from revision 2 in three places. The router is
+not a left-edge track assigner. In this channel li1 runs both along the tracks and across them,
+wherever a strap enters the channel, and a poly contact's pad shuts out its neighbours on the
+tracks above and below, so a vertical constraint graph over tracks cannot say which routes
+clash. ``calm/router.py`` routes each net at the least price on a grid of slots and tracks, in
+left-edge order, and routes every net again while any two clash, raising the price of the
+places they fight over. Doglegs at free slots, poly crossings under li1 and contacts only on
+tracks that hold them are moves on that grid, and a met1 jumper carries the highest price. The
+column planner keeps extra contact-to-gate room beside a contact whose net crosses the channel,
+li.3 clearance in einvp_1 and a poly contact's clearance around mux2_1's pass gates. The study
+carries a leakage figure that the 5 % gmin rule refuses as a bound and decides nothing on it.
+The planted A0 and A1 exchange is made in the schematic, from which the layout is drawn,
+because a layout-only exchange would fail LVS, and signoff's extraction, before logic could
+run.
+
+A fresh review read only the issue, the plan and this change, and looked for faults that a
+failing case can show. Its cases are kept under ``tests/cases/review2/`` and run in CI like the
+first review's. It also found that the met1 jumpers lie under met1 OBS with li1-only pins,
+which signoff's lef check holds in CI, that all five cells abut in every flip (signoff's
+abutment check), that the total leakage counts a source that absorbs power as negative
+(``test_total_counts_a_delivering_and_an_absorbing_source``), and that each planted fault is
+caught for its own reason, which signoff's faults check prints in every CI run.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| R2-1  | serious  | The router left gaps under poly.2 between two shapes of one net, which Magic   | Each join now sees the net's earlier paths. The router tests close each net's  | ``test_mux2_1_routes_in_every_order`` and ``test_einvp_1_routes_in_every_order`` in          |
+|       |          | and KLayout refuse: mux2_1 at its committed sizing in the order select-left-1  | shapes by half the spacing and report anything the closing adds.               | ``tests/test_router.py``, which failed on the old router with "poly of M has a notch at      |
+|       |          | (net M at x = 4.385, y = 2.205 um), and mux2_1 and einvp_1 with 0.9 um         |                                                                                | (4385, 2205)", and the ``router_notch`` review case, in which the two mux2_1 layouts pass    |
+|       |          | pull-downs. A later join of a net could not see its earlier paths, and the     |                                                                                | ``calm check`` and einvp_1 with 0.9 um pull-downs is refused by the router, naming TE.       |
+|       |          | router tests' checker looked only between nets.                                |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R2-2  | serious  | The leakage study gave each candidate drain and source perimeters without the  | The study takes every candidate's areas and perimeters from the column planner | ``test_diffusion_matches_magic_extraction`` in ``tests/test_router.py`` compares             |
+|       |          | gate edge and the shortest region lengths, so at 125 C it put the chosen       | of the drawn cell (``calm.cells.rows.diffusion``), as Magic extracts them.     | ``rows.diffusion`` with signoff's extraction of einvp_1, device by device.                   |
+|       |          | mux2_1 at 52.3 pW where its drawn, extracted cell leaks 146.7 pW (kit 174 pW), | Rerun, it chose narrower pull-ups: mux2_1 at 7.77 pW (25 C) and 125 pW (125 C) | ``test_diffusion_is_the_generators_own`` in ``tests/test_leakage_study.py``. The             |
+|       |          | and einvp_1 at 22.1 pW against 55.5 pW.                                        | against the kit's 12.4 pW and 174 pW, einvp_1 at 3.28 pW and 50.3 pW against   | ``diffusion_estimate`` review case simulates the study's chosen candidates beside their      |
+|       |          |                                                                                | 6.77 pW and 117 pW.                                                            | extracted cells and finds them equal.                                                        |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R2-3  | moderate | In a tie at 125 C the study ranked any accepted 25 C figure ahead of any       | A refused figure is compared by its bound, the larger of its two gmin values,  | ``test_tie_compares_a_refused_cold_figure_by_its_bound``,                                    |
+|       |          | refused one, so for both cells it chose a candidate whose 25 C figure lay      | and beats another figure only when that bound is below it. Where the ranges    | ``test_tie_between_refused_cold_figures_goes_by_bound`` and                                  |
+|       |          | above both gmin values of a refused rival.                                     | overlap, the shorter pull-up length decides.                                   | ``test_tie_keeps_only_candidates_that_none_beats`` in ``tests/test_leakage_study.py``, and   |
+|       |          |                                                                                |                                                                                | the ``refused_tie`` review case.                                                             |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

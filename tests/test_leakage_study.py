@@ -1,19 +1,23 @@
 """Whole-cell leakage study tests"""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from calm import pdk
+from calm.cells import mux
+from calm.cells.rows import diffusion
 from calm.schematic import parse
 from calm.spice import SpiceError, parse_output, run_deck
 from calm.study import leakage
-from calm.study.leakage import (EINVP, ENABLE_AT_OUTPUT, KIT, MET, MISSED, MUX2, UNDECIDED, Copy,
-                                Design, Point, Reading, State, StudyError, Summary, Worst, choose,
-                                current_name, kit_subckt, leakage_figures, leakage_points,
-                                read_points, region_kinds, region_lengths, reorder,
-                                rewrite_schematic, state_figures, target, worst_state, write_csv)
+from calm.study.leakage import (A_AT_OUTPUT, DRAFTED, EINVP, ENABLE_AT_OUTPUT, GEOMETRY, KIT, MET,
+                                MISSED, MUX2, UNDECIDED, Copy, Design, Point, Reading, State,
+                                StudyError, Summary, Worst, candidate_geometry, candidate_subckt,
+                                choose, current_name, geometry_name, kit_subckt, leakage_figures,
+                                leakage_points, length_step, read_points, rewrite_schematic,
+                                state_figures, target, worst_state, write_csv)
 
 CASES = Path(__file__).parent / "cases" / "leakage"
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -70,18 +74,68 @@ def test_choice_passes_over_an_undecided_target():
     assert alone.chosen.design.sizing == "straddling" and alone.target == UNDECIDED
 
 
+def chosen_in_both_orders(*candidates):
+    """The sizing chosen from the candidates, refused if it depends on their order."""
+    picks = {choose([KIT_CELL, *order]).chosen.design.sizing
+             for order in (candidates, candidates[::-1])}
+    assert len(picks) == 1, f"the choice depends on the order: {sorted(picks)}"
+    return picks.pop()
+
+
 def test_tie_at_125_c_goes_to_the_lowest_accepted_cold_figure():
-    refused = summary("refused", 0.25, Reading(0.08, 0.07, False), 22.11)
     higher = summary("higher", 0.22, 0.35, 22.11)
     lower = summary("lower", 0.25, 0.14, 22.11)
-    for candidates in ([refused, higher, lower], [lower, higher, refused]):
-        assert choose([KIT_CELL, *candidates]).chosen.design.sizing == "lower"
-    assert choose([KIT_CELL, refused, higher]).chosen.design.sizing == "higher"
+    assert chosen_in_both_orders(higher, lower) == "lower"
 
-    # Fall to the shorter pull-up length when every cold figure is refused
-    longer = summary("longer", 0.30, Reading(0.08, 0.07, False), 22.11)
-    shorter = summary("shorter", 0.25, Reading(0.20, 0.10, False), 22.11)
-    assert choose([KIT_CELL, longer, shorter]).chosen.design.sizing == "shorter"
+    # Fall to the shorter pull-up length on an equal figure
+    same = summary("same", 0.20, 0.14, 22.11)
+    assert chosen_in_both_orders(lower, same) == "same"
+
+
+@pytest.mark.parametrize("refused, accepted, expected", [
+    (Reading(0.08, 0.07, False), 0.14, "refused"),
+    (Reading(0.07, 0.08, False), 0.14, "refused"),
+    (Reading(0.30, 0.20, False), 0.14, "accepted"),
+    (Reading(0.20, 0.30, False), 0.25, "shorter"),
+    (Reading(0.20, 0.14, False), 0.14, "shorter"),
+    (Reading(0.20, 0.14, False), 0.20, "shorter"),
+])
+def test_tie_compares_a_refused_cold_figure_by_its_bound(refused, accepted, expected):
+    # Put each one on the shorter pull-up in turn, so that only a clear order decides
+    for shorter in ("refused", "accepted"):
+        lengths = {"refused": 0.25, "accepted": 0.25}
+        lengths[shorter] = 0.22
+        candidates = (summary("refused", lengths["refused"], refused, 22.11),
+                      summary("accepted", lengths["accepted"], accepted, 22.11))
+        pick = chosen_in_both_orders(*candidates)
+        print(f"refused {refused.value}/{refused.lower_gmin_value} against accepted {accepted}, "
+              f"{shorter} on the shorter pull-up: chose {pick}")
+        assert pick == (shorter if expected == "shorter" else expected)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (Reading(0.08, 0.07, False), Reading(0.12, 0.10, False), "first"),
+    (Reading(0.08, 0.07, False), Reading(0.06, 0.09, False), "first"),
+    (Reading(0.08, 0.07, False), Reading(0.06, 0.05, False), "second"),
+    (Reading(0.08, 0.07, False), Reading(0.07, 0.08, False), "shorter"),
+])
+def test_tie_between_refused_cold_figures_goes_by_bound(first, second, expected):
+    for shorter in ("first", "second"):
+        lengths = {"first": 0.25, "second": 0.25}
+        lengths[shorter] = 0.22
+        pick = chosen_in_both_orders(summary("first", lengths["first"], first, 22.11),
+                                     summary("second", lengths["second"], second, 22.11))
+        print(f"{first} against {second}, {shorter} on the shorter pull-up: chose {pick}")
+        assert pick == (shorter if expected == "shorter" else expected)
+
+
+def test_tie_keeps_only_candidates_that_none_beats():
+    # The refused figure overlaps "middle" but lies wholly above "low"
+    refused = summary("refused", 0.18, Reading(0.30, 0.20, False), 22.11)
+    middle = summary("middle", 0.30, 0.25, 22.11)
+    low = summary("low", 0.25, 0.10, 22.11)
+    assert chosen_in_both_orders(refused, middle, low) == "low"
+    assert chosen_in_both_orders(refused, middle) == "refused"
 
 
 def test_choice_passes_over_refused_hot_figures():
@@ -343,14 +397,54 @@ def test_stack_order_moves_only_the_stack_nodes():
         assert device.length == (250 if device.kind == "pfet" else 180)
 
 
-def test_regions_follow_the_column_spacing():
-    lengths = region_lengths("nfet")
-    print(f"region lengths {lengths}")
-    assert lengths == pytest.approx({"end": 0.265, "shared": 0.28, "series": 0.21})
+def parameters(lines):
+    """Every name=value of the .param and alterparam lines, as numbers."""
+    found = {}
+    for line in lines:
+        if line.startswith((".param ", "alterparam ")):
+            for word in line.split()[1:]:
+                if "=" in word:
+                    name, value = word.split("=")
+                    found[name] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("length", [0.15, 0.25, 0.50])
+def test_diffusion_is_the_generators_own(length):
+    # Size the drafted schematic by hand and lay it out as the generator does
+    netlist = leakage.drafted_schematic(MUX2)
+    entry = MUX2.sizing(DRAFTED)
+    devices = [replace(device, width=round(entry.width(device.name) * 1000),
+                       length=round(length * 1000) if device.kind == "pfet" else device.length)
+               for device in netlist.devices]
+    drawn = diffusion(mux.arrange(replace(netlist, devices=devices), "select-left-0"))
+
+    design = Design("mux2_1", DRAFTED, "", length)
+    geometry = candidate_geometry(MUX2, netlist, design)
+    print(f"L = {length} um: XT0P {geometry['XT0P']}, XON {geometry['XON']}")
+    assert geometry == drawn
+
+    # Carry the same figures into the bench, at the design's length and at a step to it
+    other = Design("mux2_1", DRAFTED, "", 0.35)
+    for lines in (candidate_subckt(MUX2, netlist, design),
+                  length_step(MUX2, netlist, [other], length)):
+        written = parameters(lines)
+        assert {name for name in written if name != "lp"} == {
+            geometry_name(device, key) for device in drawn for key in GEOMETRY}
+        for device, sizes in drawn.items():
+            for key, value in sizes.items():
+                assert written[geometry_name(device, key)] == pytest.approx(value, rel=1e-9)
+
+
+def test_diffusion_follows_the_stack_order():
     netlist = leakage.drafted_schematic(EINVP)
-    kinds = region_kinds(reorder(EINVP, netlist.devices, ENABLE_AT_OUTPUT), netlist.ports)
-    assert kinds[("XGN", "s")] == kinds[("XAN", "d")] == "series"
-    assert kinds[("XGN", "d")] == "end"
+    drafted = candidate_geometry(EINVP, netlist, Design("einvp_1", "P 1.0", A_AT_OUTPUT, 0.25))
+    swapped = candidate_geometry(EINVP, netlist, Design("einvp_1", "P 1.0", ENABLE_AT_OUTPUT, 0.25))
+    print(f"XAN {drafted['XAN']} next to Z, {swapped['XAN']} next to VGND")
+    for key in ("ad", "pd"):
+        assert swapped["XGN"][key] == drafted["XAN"][key]
+    for key in ("as", "ps"):
+        assert swapped["XAN"][key] == drafted["XGN"][key]
 
 
 # Hand check of one off transmission gate

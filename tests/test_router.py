@@ -115,11 +115,7 @@ def test_mux2_1_routes_in_every_order(order):
     assert found == []
 
 
-@pytest.mark.parametrize("order", [
-    "stack-enable",
-    pytest.param("enable-stack", marks=pytest.mark.xfail(
-        reason="listed miss: TE and TE_B still clash with the enable inverter left of the stack", strict=False)),
-])
+@pytest.mark.parametrize("order", einvp.ORDERS)
 def test_einvp_1_routes_in_every_order(order):
     channel = channel_of(schematic("einvp_1"), einvp, order, "li")
     _, found = routed(channel)

@@ -14,8 +14,9 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from calm import models, pdk
-from calm.devices import fet_span
-from calm.schematic import DEVICES, SchematicError, load
+from calm.cells import CellError, einvp, mux
+from calm.cells.rows import diffusion
+from calm.schematic import DEVICES, SchematicError, load, parse
 from calm.spice import GMIN, LEAKAGE_TOLERANCE, SpiceError, run_deck
 from calm.study.pulldown import StudyError, fitted_lengths, ngspice_version
 from calm.study.pulldown import _paragraph as paragraph
@@ -93,6 +94,8 @@ class CellPlan:
     sizings: tuple
     orders: tuple
     descriptions: tuple
+    arrange: object
+    column_order: str
 
     @property
     def name(self):
@@ -133,6 +136,8 @@ MUX2 = CellPlan(
     ),
     orders=("",),
     descriptions=(("", "Select inverter, transmission gates onto M, and a two-stage buffer to X."),),
+    arrange=mux.arrange,
+    column_order="select-left-0",
 )
 
 EINVP = CellPlan(
@@ -157,6 +162,8 @@ EINVP = CellPlan(
         (ENABLE_AT_OUTPUT, "Clocked-CMOS stack with the enable devices next to Z and A next to the "
                            "rails."),
     ),
+    arrange=einvp.arrange,
+    column_order="stack-enable",
 )
 
 CELLS = (MUX2, EINVP)
@@ -301,77 +308,73 @@ def rewrite_schematic(text, plan, netlist, entry, order, length):
     return "\n".join(written) + "\n"
 
 
-# Estimate diffusion from the template
+# Take diffusion from the generator
 
-def region_lengths(kind):
-    """Length along the channel of each kind of diffusion region, in um."""
-    end = fet_span(kind, [0], ["D", "S"]) / 2
-    shared = fet_span(kind, [0, 0], ["D", "M", "S"]) - 2 * end
-    series = fet_span(kind, [0, 0], ["D", None, "S"]) - 2 * end
-    return {"end": end / 1000, "shared": shared / 1000, "series": series / 1000}
+GEOMETRY = ("ad", "as", "pd", "ps")
 
-
-def region_kinds(rows, ports):
-    """Region of every device terminal: end, shared (contacted) or series (uncontacted).
-
-    Two devices of one kind that are the only ones on a diffusion net share
-    one region between their gates, which needs no contact where no gate and
-    no port uses the net.
-    """
-    gates = {row[2] for row in rows}
-    users = {}
-    for row in rows:
-        for net in (row[1], row[3]):
-            users.setdefault((net, DEVICES[row[5]]), []).append(row[0])
-    kinds = {}
-    for row in rows:
-        for terminal, net in (("d", row[1]), ("s", row[3])):
-            if len(users[(net, DEVICES[row[5]])]) != 2 or row[1] == row[3]:
-                kinds[(row[0], terminal)] = "end"
-            elif net in gates or net in ports:
-                kinds[(row[0], terminal)] = "shared"
-            else:
-                kinds[(row[0], terminal)] = "series"
-    return kinds
-
-
-def diffusion(kind, region, width):
-    """Area (um2) and perimeter (um) of one terminal's diffusion.
-
-    A shared or series region is split evenly between its two devices, and
-    only its two edges along the channel count as perimeter.
-    """
-    length = region_lengths(kind)[region]
-    if region == "end":
-        return width * length, 2 * length + width
-    return width * length / 2, length
-
-
-# Build the benches
 
 def candidate_name(plan, design):
     number = [entry.name for entry in plan.sizings].index(design.sizing)
     return f"{plan.short}_sizing{number}_order{plan.orders.index(design.order)}"
 
 
+def candidate_netlist(plan, netlist, design):
+    """The candidate's own schematic, as the cell generator reads it."""
+    text = rewrite_schematic(netlist.text, plan, netlist, plan.sizing(design.sizing), design.order,
+                             design.length_um)
+    try:
+        return parse(text, candidate_name(plan, design))
+    except SchematicError as error:
+        raise StudyError(str(error)) from None
+
+
+def candidate_geometry(plan, netlist, design):
+    """Drain and source area (um2) and perimeter (um) of every device, as the cell is drawn."""
+    try:
+        islands = plan.arrange(candidate_netlist(plan, netlist, design), plan.column_order)
+        return diffusion(islands)
+    except CellError as error:
+        raise StudyError(f"{plan.short} {design.label}: {error}") from None
+
+
+def geometry_name(device, key):
+    return f"{device.lower()}_{key}"
+
+
+def geometry_settings(geometry):
+    """The diffusion parameters of every device as name=value, by device."""
+    return {device: [f"{geometry_name(device, key)}={sizes[key]:.8g}" for key in GEOMETRY]
+            for device, sizes in geometry.items()}
+
+
+# Build the benches
+
 def candidate_subckt(plan, netlist, design):
-    rows = reorder(plan, netlist.devices, design.order)
-    kinds = region_kinds(rows, netlist.ports)
+    """The candidate with its diffusion in parameters, set for the design's pull-up length."""
     pullups = pullup_names(netlist)
     entry = plan.sizing(design.sizing)
     lines = [f".subckt {candidate_name(plan, design)} {' '.join(netlist.ports)}"]
-    for name, drain, gate, source, bulk, model in rows:
-        kind = DEVICES[model]
-        width = entry.width(name)
+    settings = geometry_settings(candidate_geometry(plan, netlist, design))
+    lines += [f".param {' '.join(settings[device.name])}" for device in netlist.devices]
+    for name, drain, gate, source, bulk, model in reorder(plan, netlist.devices, design.order):
         length = "{lp}" if name in pullups else size_text(netlist.device(name).length / 1000)
-        drain_area, drain_perimeter = diffusion(kind, kinds[(name, "d")], width)
-        source_area, source_perimeter = diffusion(kind, kinds[(name, "s")], width)
-        lines.append(
-            f"{name} {drain} {gate} {source} {bulk} {model} w={size_text(width)} l={length} "
-            f"ad={drain_area:.6g} as={source_area:.6g} pd={drain_perimeter:.6g} "
-            f"ps={source_perimeter:.6g}")
+        width = size_text(entry.width(name))
+        sizes = " ".join(f"{key}={{{geometry_name(name, key)}}}" for key in GEOMETRY)
+        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} {sizes}")
     lines.append(".ends")
     return lines
+
+
+def length_step(plan, netlist, designs, length):
+    """Control lines that move every candidate to one pull-up length, diffusion included."""
+    lines = [f"alterparam lp={length}"]
+    for design in designs:
+        if design.sizing == KIT:
+            continue
+        geometry = candidate_geometry(plan, netlist, replace(design, length_um=length))
+        lines += [f"alterparam {candidate_name(plan, design)} {setting}"
+                  for settings in geometry_settings(geometry).values() for setting in settings]
+    return lines + ["reset"]
 
 
 def candidate_subckts(plan, netlist, designs):
@@ -459,7 +462,7 @@ def leakage_deck(plan, netlist, designs, lengths, temp_c, kit_lines, spice_lib):
 
     lines += ["", ".control"]
     for step, length in enumerate(lengths):
-        lines += [f"alterparam lp={length}", "reset"]
+        lines += length_step(plan, netlist, designs, length)
         for tag, gmin in (("15", GMIN), ("16", CHECK_GMIN)):
             lines += [f"option gmin={gmin}", "op"]
             for copy in copies:
@@ -500,7 +503,8 @@ def delay_deck(plan, netlist, designs, lengths, kit_lines, spice_lib):
     half = vdd / 2
     lines += ["", ".control"]
     for step, length in enumerate(lengths):
-        lines += [f"alterparam lp={length}", "reset", f"tran {STEP_PS}p {STOP_PS}p 0 {STEP_PS}p"]
+        lines += length_step(plan, netlist, designs, length)
+        lines.append(f"tran {STEP_PS}p {STOP_PS}p 0 {STEP_PS}p")
         for index, design in enumerate(designs):
             if design.sizing == KIT and step > 0:
                 continue
@@ -771,24 +775,44 @@ def choose(summaries, limit=DELAY_LIMIT):
     if not settled:
         raise StudyError(f"no candidate of {kit.design.cell} within the delay bound has every "
                          f"figure at 125 C accepted")
-    meeting = [summary for summary in settled if target(summary, kit) == MET]
+    pool = [summary for summary in settled if target(summary, kit) == MET] or settled
 
-    def rank(summary):
-        cold = summary.worst[25].total
-        return (summary.worst[125].total.value, not cold.accepted,
-                cold.value if cold.accepted else 0.0, summary.design.length_um,
-                summary.design.sizing, summary.design.order)
-
-    chosen = min(meeting or settled, key=rank)
+    # Keep the tied candidates that none beats at 25 C, because overlapping figures have no order
+    lowest = min(summary.worst[125].total.value for summary in pool)
+    tied = [summary for summary in pool if summary.worst[125].total.value == lowest]
+    unbeaten = [summary for summary in tied
+                if not any(lower(other.worst[25].total, summary.worst[25].total)
+                           for other in tied if other is not summary)]
+    chosen = min(unbeaten, key=lambda summary: (summary.design.length_um, summary.design.sizing,
+                                                summary.design.order))
     return Choice(chosen, kit, target(chosen, kit), candidates)
+
+
+def lower(first, second):
+    """Whether one 25 C figure counts as lower than another in a tie at 125 C.
+
+    A refused figure is taken at its bound and counts as lower only when that
+    is below the other's value, or the other's bound if it is refused too. An
+    accepted figure counts as lower than a refused one only when it is below
+    both of its values, so a value between them leaves the two unordered.
+    """
+    if not first.accepted:
+        return first.bound < (second.value if second.accepted else second.bound)
+    if not second.accepted:
+        return first.value < min(second.value, second.lower_gmin_value)
+    return first.value < second.value
 
 
 RULE = (
     "The chosen candidate has the lowest worst-state total leakage at 125 C among the "
     f"candidates whose rise delay is at most {DELAY_LIMIT} times the kit cell's, whose figures at "
     "125 C are all accepted and which are decided to meet the target (or, if none is, among all "
-    "that pass the first two tests), a tie at 125 C going to the lowest accepted worst-state "
-    "total at 25 C, ahead of any refused one, and then to the shorter pull-up length.")
+    "that pass the first two tests). A tie at 125 C goes to a candidate whose worst-state total "
+    "at 25 C no other tied candidate beats. A refused figure is taken at its bound, and it beats "
+    "another figure only when its bound is below that figure's value, or below its bound if that "
+    "figure is refused too. An accepted figure beats a refused one only when it is below both of "
+    "the refused figure's values. Where no figure beats the other, the tie goes to the shorter "
+    "pull-up length.")
 
 
 # Write and read the results
@@ -1006,11 +1030,6 @@ def refusal_text(points):
 
 def write_doc(points, summaries, choices, netlists, lengths, fitted, jobs, wall_s, version,
               path=DOC_PATH):
-    regions = {kind: region_lengths(kind) for kind in ("nfet", "pfet")}
-    if regions["nfet"] != regions["pfet"]:
-        raise StudyError("N and P diffusion regions differ, and the page gives one table")
-    region = regions["pfet"]
-
     lines = [
         f".. Generated by {COMMAND} --jobs {jobs}. Rerun that command instead of editing this page.",
         "",
@@ -1102,24 +1121,9 @@ def write_doc(points, summaries, choices, netlists, lengths, fitted, jobs, wall_
         "",
         paragraph(
             "The kit cell is ``signoff extract``'s netlist, with its diffusion areas and wiring "
-            "capacitors as written. The candidates carry diffusion estimated from the template, "
-            "with the shortest region lengths along the channel that the rules allow. They are "
-            "the same for N and P devices. The drawn cells are longer next to a contact whose net "
-            "crosses the channel, where the column planner leaves room for a gate contact, so "
-            "these estimates understate the drawn diffusion there."),
-        "",
-        *table_lines(["Region", "Length (um)", "Area per device", "Perimeter per device"], [
-            ["contacted end", f"{region['end']:.3f}", "W x length", "2 x length + W"],
-            ["contacted, between two gates", f"{region['shared']:.3f}", "W x length / 2",
-             "length"],
-            ["uncontacted, between two gates", f"{region['series']:.3f}", "W x length / 2",
-             "length"],
-        ]),
-        "",
-        paragraph(
-            "A diffusion net that exactly two devices of one kind use is taken as one region "
-            "between their gates, and it is uncontacted when no gate and no port uses the net. "
-            "Every other terminal is a contacted end."),
+            "capacitors as written. The drain and source areas and perimeters of every candidate "
+            "are the ones that the cell generator draws for it at each pull-up length, as Magic "
+            "extracts them."),
         "",
         paragraph(
             f"The rise delay is measured at tt and {DELAY_TEMP} C in one session per cell, with "
