@@ -28,7 +28,7 @@ def nm_rule(rules, name):
 
 @dataclass(frozen=True)
 class Track:
-    """One li1 track across the channel; `contacts` if it may hold a poly contact."""
+    """One li1 track across the channel, and whether it may hold a poly contact."""
 
     y0: int
     y1: int
@@ -99,6 +99,7 @@ class Grid:
         self.met1 = (nm_rule(rules, "met1.5"), nm_rule(rules, "met1.4"))
         self.met1_wire = nm_rule(rules, "met1.1")
         self.cache = {}
+
         # Keep a pin from landing past the other side's pin in its column
         count = len(channel.tracks)
         self.reach = []

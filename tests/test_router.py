@@ -8,7 +8,6 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from calm import router
 from calm.cells import CellError, einvp, mux, rows, schematic
 from calm.geometry import Rect, nm
 from calm.router import Channel, Pin, RouteError, Track, route

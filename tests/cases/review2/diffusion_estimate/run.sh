@@ -4,7 +4,7 @@ set -u
 echo "diffusion estimate: the chosen candidates as the study sizes them, as drawn and extracted, and the kit cell"
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../../.." && pwd)
-work=$(mktemp -d /tmp/review2_diffusion.XXXXXX)
+work=$(mktemp -d -t review2_diffusion.XXXXXX)
 
 # Copy the project, so that builds stay out of the checkout
 echo "copying the project to $work"

@@ -4,7 +4,7 @@ set -u
 echo "router notch: each case routes clean by the router tests' checker; drc is then run on the built cell"
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../../.." && pwd)
-work=$(mktemp -d /tmp/review2_notch.XXXXXX)
+work=$(mktemp -d -t review2_notch.XXXXXX)
 status=0
 
 # Copy the project, so that builds stay out of the checkout
