@@ -65,7 +65,7 @@ def row(netlist, kind, names, regions):
         raise CellError(f"{netlist.name}: an island must end in contacts")
     widths = {device.width for device in devices}
     if len(widths) != 1:
-        raise CellError(f"{netlist.name}: {names} differ in width {sorted(widths)}; split the island")
+        raise CellError(f"{netlist.name}: {names} differ in width {sorted(widths)}, so they need islands of their own")
     return Row(devices, list(regions))
 
 
@@ -83,7 +83,7 @@ def _up(value):
 
 
 def _away(to_gate, through, beside, contact, length):
-    """Contact-to-gate space; past a contact that crosses the channel, room for a gate contact."""
+    """Contact-to-gate space, with room for a gate contact past a contact that crosses the channel."""
     if not through:
         return to_gate
     return max(to_gate, _up(beside - contact // 2 - length // 2))
