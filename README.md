@@ -68,16 +68,17 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit 96d63fe, with an empty `HOME`, on an 8-core machine, once on all cores and once held to 2 cores with `taskset -c 0,1`.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit f87ef59, with an empty `HOME`, on an 8-core machine, once on all cores and once held to 2 cores with `taskset -c 0,1`.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| system packages (none were missing) | 0 s | 1 s |
-| install (venv and pip) | 17 s | 18 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 8 s | 11 s |
-| unit tests (292 tests, with the six review cases, most of the time in the ngspice and signoff cases) | 70 s | 83 s |
-| build cells | 0 s | 1 s |
-| `signoff run signoff/calm.toml` | 9 s | 11 s |
-| whole run | 104 s | 125 s |
+| system packages (none were missing) | 1 s | 0 s |
+| install (venv and pip) | 16 s | 17 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 11 s |
+| unit tests (393 tests, with the nine review cases, most of the time in the ngspice and signoff cases) | 131 s | 155 s |
+| router misses (mux4_1 in its 16 column orders, one process per order, listed misses that never fail the stage) | 91 s | 258 s |
+| build cells | 1 s | 1 s |
+| `signoff run signoff/calm.toml`, with the three planted faults | 18 s | 26 s |
+| whole run | 266 s | 468 s |
 
 The CI budget is 60 minutes. Later stages (characterisation, the proving block) will add to it.
