@@ -23,7 +23,7 @@ def islands(netlist):
             raise CellError(f"{netlist.name}: one {kind} of the stack must meet Z")
         inner = [device for device in devices if device is not outer[0]][0]
         for device in devices:
-            expect(netlist, kind, device.gate, *_ends(device))
+            expect(netlist, kind, device.gate, device.drain, device.source)
         chains.append(row(netlist, kind, [outer[0].name, inner.name], ["Z", None, rail]))
     gates = {(chains[0].devices[0].gate, chains[1].devices[0].gate), (chains[0].devices[1].gate, chains[1].devices[1].gate)}
     if gates != {("A", "A"), ("TE", "TE_B")}:
@@ -32,10 +32,6 @@ def islands(netlist):
     enable = Island(row(netlist, "nfet", [enable_n.name], ["VGND", "TE_B"]),
                     row(netlist, "pfet", [enable_p.name], ["VPWR", "TE_B"]))
     return stack, enable
-
-
-def _ends(device):
-    return device.drain, device.source
 
 
 ORDERS = ("stack-enable", "enable-stack")
@@ -52,7 +48,7 @@ def arrange(netlist, order):
 
 def build(short="einvp_1", order=ORDERS[0]):
     netlist = schematic(short)
-    drawing, routed = draw(arrange(netlist, order), ["A", "TE", "Z"])
+    drawing, _ = draw(arrange(netlist, order), ["A", "TE", "Z"])
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)

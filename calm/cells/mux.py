@@ -115,7 +115,7 @@ def _other(device, rail):
 def build(short="mux2_1", order="select-left-0"):
     netlist = schematic(short)
     ports = [name for name in netlist.ports if name not in RAILS | {"VNB", "VPB"}]
-    drawing, routed = draw(arrange(netlist, order), ports)
+    drawing, _ = draw(arrange(netlist, order), ports)
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)
