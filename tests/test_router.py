@@ -122,7 +122,8 @@ def test_einvp_1_routes_in_every_order(order):
 
 
 @pytest.mark.miss
-@pytest.mark.xfail(reason="listed miss: mux4_1's selects still clash in a channel of three tracks", strict=False)
+@pytest.mark.xfail(reason="listed miss: mux4_1's selects still clash in a channel of three tracks", strict=False,
+                   raises=(RouteError, AssertionError))
 @pytest.mark.parametrize("order", mux.orders(load(MUX4)))
 def test_mux4_1_routes_in_every_order(order):
     channel = channel_of(load(MUX4), mux, order, "li")
