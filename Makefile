@@ -4,9 +4,10 @@ PYTHON ?= python3
 VENV ?= .venv
 BIN := $(VENV)/bin
 CELLS := inv_1 mux2_1 einvp_1 conb_1 tapvpwrvgnd_1
-VIEWS := lef verilog cdl
+VIEWS := lef verilog cdl lib
+CORNER ?= tt_025C_1v80
 
-.PHONY: install library cells check views test unit doc pulldown-study leakage-study clean
+.PHONY: install library cells check char views test unit doc pulldown-study leakage-study clean
 
 install: $(BIN)/calm
 
@@ -15,7 +16,7 @@ $(BIN)/calm: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-library: install cells check
+library: install cells check char
 
 check: cells
 	for cell in $(CELLS); do $(BIN)/calm check $$cell || exit 1; done
@@ -23,7 +24,10 @@ check: cells
 cells: install
 	$(BIN)/calm build $(CELLS)
 
-views: cells
+char: cells
+	$(BIN)/calm char --corner $(CORNER) all
+
+views: char
 	for view in $(VIEWS); do mkdir -p $$view && cp build/views/$$view/* $$view/; done
 
 unit: install

@@ -8,9 +8,16 @@ import time
 from pathlib import Path
 
 from . import cells, checks, views
+from .char.decks import BenchError
+from .char.leak import bench, leak
+from .char.liberty import LibertyError
+from .char.logic import LogicError
+from .char.measure import MeasureError
+from .char.run import CharError, characterise
 from .pdk import PdkError
 from .rules import RuleError
 from .schematic import SchematicError
+from .spice import SpiceError
 from .signoff_config import cell_entries
 from .template import SITE, full_name, template
 
@@ -100,6 +107,15 @@ def main(argv=None):
     build.add_argument("names", nargs="+", help="short cell names (inv_1), or all")
     check = commands.add_parser("check", help="run signoff's drawn checks on one built cell")
     check.add_argument("name")
+    char = commands.add_parser("char", help="characterise cells on their extracted netlists")
+    char.add_argument("--corner", required=True, help="corner name, for example tt_025C_1v80")
+    char.add_argument("--jobs", type=int, help="ngspice workers (default: CALM_JOBS, else the cores)")
+    char.add_argument("names", nargs="+", help="short cell names (mux2_1), or all")
+    leak_command = commands.add_parser("leak", help="leakage per static state beside the kit counterpart")
+    leak_command.add_argument("--temp", type=float, default=25.0, help="temperature in C (default 25)")
+    leak_command.add_argument("--bench", action="store_true",
+                              help="run as signoff's [[bench]] command, on signoff's header and netlist")
+    leak_command.add_argument("name")
     arguments = parser.parse_args(argv)
 
     try:
@@ -115,7 +131,25 @@ def main(argv=None):
             if arguments.name not in cells.builders():
                 raise cells.CellError(f"no cell '{arguments.name}': CALM has {', '.join(sorted(cells.builders()))}")
             return run_check(arguments.name)
-    except (cells.CellError, PdkError, RuleError, SchematicError, FileNotFoundError, ValueError) as error:
+        if arguments.command == "char":
+            names = sorted(cells.builders()) if arguments.names == ["all"] else arguments.names
+            for name in names:
+                if name not in cells.builders():
+                    raise cells.CellError(f"no cell '{name}': CALM has {', '.join(sorted(cells.builders()))}")
+            if arguments.jobs is not None and arguments.jobs < 1:
+                raise ValueError(f"--jobs {arguments.jobs}: give at least one worker")
+            characterise(names, arguments.corner, arguments.jobs)
+            return 0
+        if arguments.command == "leak":
+            if arguments.name not in cells.builders():
+                raise cells.CellError(f"no cell '{arguments.name}': CALM has {', '.join(sorted(cells.builders()))}")
+            if arguments.bench:
+                bench(arguments.name)
+            else:
+                leak(arguments.name, arguments.temp)
+            return 0
+    except (cells.CellError, PdkError, RuleError, SchematicError, FileNotFoundError, ValueError,
+            CharError, LogicError, MeasureError, BenchError, LibertyError, SpiceError) as error:
         print(f"calm {arguments.command}: {error}", file=sys.stderr)
         return 2
     return 1

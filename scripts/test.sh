@@ -35,6 +35,9 @@ stage "router misses" misses || status=1
 # Build every cell from source
 stage "build cells" make --no-print-directory cells || exit 1
 
+# Characterise every cell at tt
+stage "characterise at tt" make --no-print-directory char || exit 1
+
 # Sign off the library
 stage "signoff run" signoff run signoff/calm.toml || status=1
 

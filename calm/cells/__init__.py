@@ -32,6 +32,7 @@ class Cell:
     ports: list
     function: dict
     lef_class: str = "CORE"
+    three_state: dict = field(default_factory=dict)
     library: str = LIBRARY
 
     @property

@@ -54,4 +54,5 @@ def build(short="einvp_1", order=ORDERS[0]):
     pins = supply_pins(shapes, drawing.width)
     for name, direction in (("A", "INPUT"), ("TE", "INPUT"), ("Z", "OUTPUT")):
         pins[name] = signal_pin(shapes, name, direction, *[rect for layer, rect in drawing.nets[name] if layer == "li"])
-    return Cell(short, drawing.width, shapes, pins, netlist.ports, {"Z": "TE ? !A : 1'bz"})
+    return Cell(short, drawing.width, shapes, pins, netlist.ports, {"Z": "!A"},
+                three_state={"Z": "!TE"})

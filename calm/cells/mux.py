@@ -122,4 +122,4 @@ def build(short="mux2_1", order="select-left-0"):
     for name in ports:
         direction = "OUTPUT" if name == "X" else "INPUT"
         pins[name] = signal_pin(shapes, name, direction, *[rect for layer, rect in drawing.nets[name] if layer == "li"])
-    return Cell(short, drawing.width, shapes, pins, netlist.ports, {"X": "S ? A1 : A0"})
+    return Cell(short, drawing.width, shapes, pins, netlist.ports, {"X": "(!S&A0) | (S&A1)"})

@@ -1,0 +1,128 @@
+"""calm leak: static leakage beside the kit counterpart"""
+
+import os
+import shutil
+from pathlib import Path
+
+from ..pdk import spice_lib
+from ..spice import run_deck
+from ..template import full_name
+from . import decks, measure
+from .logic import when
+from .run import BUILD, CharError, cell_info, extract, held_copies
+
+KIT_LIBRARY = "sky130_fd_sc_hd"
+BENCH_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+def kit_name(short):
+    return f"{KIT_LIBRARY}__{short}"
+
+
+def kit_ports(path, name):
+    """Port order of a subcircuit in an extracted netlist."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharError(f"{path} holds no subcircuit {name}")
+
+
+def bench_deck(title, header_lines, includes, copies_of, corner):
+    lines = [title, *header_lines, *[f".include {path}" for path in includes], ""]
+    body, copies = decks.leakage_lines(copies_of, corner)
+    lines += body
+    lines += ["", ".control", *decks.leakage_control(copies), ".endc", ".end", ""]
+    return "\n".join(lines), copies
+
+
+def pair_copies(info, kit, kit_port_order, vdd):
+    """The same static states for our cell and the kit's, disabled outputs held at both rails."""
+    ours = held_copies(info, vdd)
+    theirs = [(kit, kit_port_order, state, hold, output) for _, _, state, hold, output in ours]
+    missing = [pin for pin in info.ports if pin not in kit_port_order]
+    if missing:
+        raise CharError(f"{kit} has no port {', '.join(missing)}, so it is no counterpart of {info.name}")
+    return ours + theirs
+
+
+def compare(results, copies, info, kit):
+    """Per state (supply, total) of ours and the kit's in pW, and the worst state of each by total."""
+    figures = {}
+    for name in (info.name, kit):
+        states = measure.state_leakage(results, [copy for copy in copies if copy.cell == name], name)
+        measure.resolved(states, "total", name)
+        figures[name] = states
+    return figures
+
+
+def report_lines(figures, info, kit):
+    ours, theirs = figures[info.name], figures[kit]
+    lines = [f"{'state':<16} {'supply pW':>10} {'total pW':>10} {'kit supply pW':>14} {'kit total pW':>13}"]
+    for (_, state), entry in ours.items():
+        other = theirs[(kit, state)]
+        mark = " (bound)" if not (entry["total"].accepted and other["total"].accepted) else ""
+        lines.append(f"{when(dict(state)) or '-':<16} {entry['supply'].figure * 1e12:>10.4g} "
+                     f"{entry['total'].figure * 1e12:>10.4g} {other['supply'].figure * 1e12:>14.4g} "
+                     f"{other['total'].figure * 1e12:>13.4g}{mark}")
+    worst_ours, worst_kit = measure.worst(ours), measure.worst(theirs)
+    ratio = ours[worst_ours]["total"].figure / theirs[worst_kit]["total"].figure
+    lines.append(f"worst state: {when(dict(worst_ours[1]))} at {ours[worst_ours]['total'].figure * 1e12:.4g} pW; "
+                 f"kit {when(dict(worst_kit[1]))} at {theirs[worst_kit]['total'].figure * 1e12:.4g} pW; "
+                 f"ratio {ratio:.3f}")
+    return lines, ratio
+
+
+def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print):
+    """Our cell and its kit counterpart in one bench on signoff extract's netlists."""
+    corner = decks.corner(corner_name)
+    corner = decks.Corner(corner.name, corner.process, temp_c, corner.vdd)
+    info = cell_info(short)
+    kit = kit_name(short)
+    netlists = extract([info.name, kit])
+    ports = kit_ports(netlists[kit], kit)
+    header = [f".lib {spice_lib()} {corner.process}", f".temp {temp_c:g}"]
+    text, copies = bench_deck(f"* calm leak: {info.name} beside {kit} at {temp_c:g} C", header,
+                              [netlists[info.name], netlists[kit]],
+                              pair_copies(info, kit, ports, corner.vdd), corner)
+    folder = out / "leak" / f"{short}_{temp_c:g}C"
+    if folder.exists():
+        shutil.rmtree(folder)
+    results = run_deck(text, folder)
+    lines, ratio = report_lines(compare(results, copies, info, kit), info, kit)
+    for line in lines:
+        report(line)
+    return ratio
+
+
+def bench(short, report=print):
+    """The leak bench as signoff runs it: its header, its netlist of our cell, and the kit's extracted."""
+    missing = [name for name in BENCH_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise CharError(f"calm leak --bench runs under signoff, which sets {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = decks.Corner(os.environ.get("SIGNOFF_CORNER", "bench"), os.environ.get("SIGNOFF_PROCESS", "tt"),
+                          float(os.environ.get("SIGNOFF_TEMP", "25")), vdd)
+    info = cell_info(short)
+    kit = kit_name(short)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not netlist.is_file():
+        raise CharError(f"signoff's netlist {netlist} is missing")
+
+    # Copy the kit cell's netlist away from build/, which other benches extract into
+    kit_path = folder / f"{kit}.spice"
+    shutil.copy(extract([kit])[kit], kit_path)
+    ports = kit_ports(kit_path, kit)
+    text, copies = bench_deck(f"* calm leak bench: {info.name} beside {kit}",
+                              [f".include {os.environ['SIGNOFF_HEADER']}"], [netlist, kit_path],
+                              pair_copies(info, kit, ports, vdd), corner)
+    results = run_deck(text, folder / "leak")
+    figures = compare(results, copies, info, kit)
+    lines, ratio = report_lines(figures, info, kit)
+    for line in lines:
+        report(f"# {line}")
+    report(f"worst_pw = {figures[info.name][measure.worst(figures[info.name])]['total'].figure * 1e12:.6g}")
+    report(f"kit_worst_pw = {figures[kit][measure.worst(figures[kit])]['total'].figure * 1e12:.6g}")
+    report(f"worst_ratio = {ratio:.6g}")
+    return ratio
