@@ -127,6 +127,7 @@ class Edge:
     load_pf: float
     slew_ns: float
     point: tuple
+    kind: str = "driven"
 
 
 def grid():
@@ -184,18 +185,30 @@ def session_deck(cell, ports, arc, corner_, spice_lib, netlist_path, points=None
             rises = arc.sense == "positive_unate"
             edges.append(Edge(f"a{point}", True, rises, start, second, load, slew, (row, column)))
             edges.append(Edge(f"b{point}", False, not rises, second, stop, load, slew, (row, column)))
+        elif arc.kind == "enable":
+            # Release the output again after it settles, for the disable edge's energy
+            second = start + ramp + settle
+            stop = second + ramp + settle
+            low, high = start_level * vdd, (1 - start_level) * vdd
+            lines.append(f"alter @v{node(arc.pin)}[pulse] = [ {_edge(low, high, start, ramp, settle, 4 * stop)} ]")
+            lines.append(f"tran {step_ns(slew):g}n {stop:g}n 0 {step_ns(slew):g}n")
+            input_rises = start_level == 0
+            edges.append(Edge(f"a{point}", input_rises, arc.level == 1, start, second, load, slew,
+                              (row, column)))
+            edges.append(Edge(f"b{point}", not input_rises, arc.level == 0, second, stop, load, slew,
+                              (row, column), "release"))
         else:
             stop = start + ramp + settle
             low, high = start_level * vdd, (1 - start_level) * vdd
             lines.append(f"alter @v{node(arc.pin)}[pulse] = [ {_edge(low, high, start, ramp, 2 * stop, 4 * stop)} ]")
             lines.append(f"tran {step_ns(slew):g}n {stop:g}n 0 {step_ns(slew):g}n")
-            input_rises = start_level == 0
-            output_rises = arc.level == 1 if arc.kind == "enable" else arc.level == 0
-            edges.append(Edge(f"a{point}", input_rises, output_rises, start, stop, load, slew,
-                              (row, column)))
-        for edge in edges[-2 if arc.kind == "combinational" else -1:]:
-            if arc.kind == "disable":
+            edges.append(Edge(f"a{point}", start_level == 0, arc.level == 0, start, stop, load, slew,
+                              (row, column), "disable"))
+        for edge in edges[-1 if arc.kind == "disable" else -2:]:
+            if edge.kind == "disable":
                 lines += _disable_measures(edge, arc, corner_)
+            elif edge.kind == "release":
+                lines += _release_measures(edge, arc)
             else:
                 lines += _edge_measures(edge.tag, arc.pin, arc.output, edge.input_rises,
                                         edge.output_rises, corner_, (edge.start_ns, edge.end_ns))
@@ -211,12 +224,19 @@ def _disable_measures(edge, arc, corner_):
     toward = "fall" if arc.level == 1 else "rise"
     sign = "-" if arc.level == 1 else "+"
     tag = edge.tag
-    tail = edge.start_ns + 0.9 * (edge.end_ns - edge.start_ns)
     return [
         f"meas tran s_{tag} find v({out}) at={edge.start_ns:g}n",
         f"let g_{tag} = s_{tag} {sign} {step:g}",
         f"meas tran d_{tag} trig v({pin}) val={half:g} {'rise' if edge.input_rises else 'fall'}=1 "
         f"targ v({out}) val=$&g_{tag} {toward}=1",
+    ]
+
+
+def _release_measures(edge, arc):
+    """Supply and pin charge of an edge that turns the output off, with nothing pulling it."""
+    pin, tag = node(arc.pin), edge.tag
+    tail = edge.start_ns + 0.9 * (edge.end_ns - edge.start_ns)
+    return [
         f"meas tran q_{tag} integ i(vpwr) from={edge.start_ns:g}n to={edge.end_ns:g}n",
         f"meas tran c_{tag} integ i(v{pin}) from={edge.start_ns:g}n to={edge.end_ns:g}n",
         f"meas tran l_{tag} avg i(vpwr) from={tail:g}n to={edge.end_ns:g}n",

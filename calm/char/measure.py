@@ -30,42 +30,54 @@ class EdgeFigures:
     point: tuple
     input_rises: bool
     output_rises: bool
-    delay_ns: float
+    delay_ns: float | None
     slew_ns: float | None
-    energy_pj: float
-    pin_pf: float
+    energy_pj: float | None
+    pin_pf: float | None
+    kind: str = "driven"
 
 
 def edge_figures(results, edge, arc, vdd, where):
-    """Delay, slew, internal energy and pin capacitance of one measured edge."""
+    """Delay, slew, internal energy and pin capacitance of one measured edge.
+
+    A driven edge gives all four. A disable edge, against its pull resistor,
+    gives only its delay, and a release edge, which turns the output off with
+    nothing pulling it, only its energy and pin capacitance.
+    """
     where = f"{where} point {edge.point}"
+    delay = slew = energy = pin = None
+    if edge.kind not in ("driven", "disable", "release"):
+        raise MeasureError(f"{where}: unknown edge kind '{edge.kind}'")
+
     # A slow edge into a light load can move the output before the pin's mid-swing,
     # so a delay may be negative
-    delay = _value(results, f"d_{edge.tag}", where)
-    slew = None
-    if arc.kind != "disable":
+    if edge.kind in ("driven", "disable"):
+        delay = _value(results, f"d_{edge.tag}", where) * NANO
+    if edge.kind == "driven":
         slew = _value(results, f"t_{edge.tag}", where)
         if slew <= 0:
             raise MeasureError(f"{where}: slew {slew:.3g} s is not positive")
+        slew *= NANO
         target = vdd if edge.output_rises else 0.0
         level = _value(results, f"v_{edge.tag}", where)
         if abs(level - target) > SETTLED_SHARE * vdd:
             raise MeasureError(f"{where}: output at {level:.3f} V has not settled to {target:g} V")
 
-    # Take the supply's charge, less leakage and the load's C V^2
-    window = (edge.end_ns - edge.start_ns) / NANO
-    supplied = -vdd * _value(results, f"q_{edge.tag}", where)
-    leakage = -vdd * _value(results, f"l_{edge.tag}", where) * window
-    load = edge.load_pf / PICO * vdd * vdd if edge.output_rises and arc.kind != "disable" else 0.0
-    energy = (supplied - leakage - load) * PICO
+    if edge.kind in ("driven", "release"):
+        # Take the supply's charge, less leakage and the load's C V^2
+        window = (edge.end_ns - edge.start_ns) / NANO
+        supplied = -vdd * _value(results, f"q_{edge.tag}", where)
+        leakage = -vdd * _value(results, f"l_{edge.tag}", where) * window
+        load = edge.load_pf / PICO * vdd * vdd if edge.output_rises and edge.kind == "driven" else 0.0
+        energy = (supplied - leakage - load) * PICO
 
-    # Take the pin's charge over its swing
-    charge = _value(results, f"c_{edge.tag}", where)
-    pin = (-charge if edge.input_rises else charge) / vdd * PICO
-    if pin <= 0:
-        raise MeasureError(f"{where}: pin charge {charge:.3g} C has the wrong sign")
-    return EdgeFigures(edge.point, edge.input_rises, edge.output_rises, delay * NANO,
-                       None if slew is None else slew * NANO, energy, pin)
+        # Take the pin's charge over its swing
+        charge = _value(results, f"c_{edge.tag}", where)
+        pin = (-charge if edge.input_rises else charge) / vdd * PICO
+        if pin <= 0:
+            raise MeasureError(f"{where}: pin charge {charge:.3g} C has the wrong sign")
+    return EdgeFigures(edge.point, edge.input_rises, edge.output_rises, delay, slew, energy, pin,
+                       edge.kind)
 
 
 def empty_table():
@@ -112,7 +124,8 @@ def timing_groups(measured):
         key = (arc.output, arc.pin, timing_type(arc), arc.sense)
         group = groups.setdefault(key, {"rise": [], "fall": []})
         for edge in ("rise", "fall"):
-            chosen = [figure for figure in figures if figure.output_rises == (edge == "rise")]
+            chosen = [figure for figure in figures if figure.output_rises == (edge == "rise")
+                      and figure.delay_ns is not None]
             if chosen:
                 group[edge].append(chosen)
     result = []
@@ -139,7 +152,8 @@ def power_groups(measured, inputs):
         condition = when({pin: side[pin] for pin in inputs if pin in side})
         group = groups.setdefault((arc.output, arc.pin, condition), {"rise": [], "fall": []})
         for figure in figures:
-            group["rise" if figure.output_rises else "fall"].append(figure)
+            if figure.energy_pj is not None:
+                group["rise" if figure.output_rises else "fall"].append(figure)
     result = []
     for (output, pin, condition), group in groups.items():
         entry = {"output": output, "pin": pin, "when": condition}
@@ -156,7 +170,7 @@ def pin_capacitances(measured):
     pins = {}
     for arc, figures in measured:
         for figure in figures:
-            if figure.point != CAP_POINT:
+            if figure.point != CAP_POINT or figure.pin_pf is None:
                 continue
             edge = "rise" if figure.input_rises else "fall"
             found = pins.setdefault(arc.pin, {})
