@@ -15,7 +15,7 @@ DISABLE_SHARE = 0.1
 SETTLED_SHARE = 0.02
 NEWTON_STEPS = 500
 SETTLE_MARGIN_NS = 0.001
-CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$")
+CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)")
 
 
 class BenchError(ValueError):
@@ -32,7 +32,7 @@ class Corner:
 
 def corner(name):
     """Process, temperature and supply from a corner name such as tt_025C_1v80."""
-    match = CORNER_NAME.match(name or "")
+    match = CORNER_NAME.fullmatch(name or "")
     if not match:
         raise BenchError(f"corner '{name}' is not PROCESS_TEMPC_VvMV, for example tt_025C_1v80 "
                          "or ss_n40C_1v60")

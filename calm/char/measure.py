@@ -200,9 +200,13 @@ class Leakage:
     """A leakage figure in W at gmin 1e-15 S and 1e-16 S."""
     value: float
     lower_gmin_value: float
+    holds_accepted: bool = True
 
     @property
     def accepted(self):
+        """True when the figure moves less than 5 % with gmin, and so did every hold it came from."""
+        if not self.holds_accepted:
+            return False
         try:
             leakage_checked(self.value, self.lower_gmin_value)
         except SpiceError:
@@ -238,7 +242,8 @@ def state_leakage(results, copies, where):
             raise MeasureError(f"{where} {when(dict(copy.state))}: simulated twice")
         for name, _ in FIGURES:
             entry[name] = Leakage(max(entry[name].value, figures[name].value),
-                                  max(entry[name].lower_gmin_value, figures[name].lower_gmin_value))
+                                  max(entry[name].lower_gmin_value, figures[name].lower_gmin_value),
+                                  entry[name].accepted and figures[name].accepted)
         entry["holds"].append(copy.hold)
     return states
 

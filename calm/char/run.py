@@ -28,7 +28,7 @@ def workers():
     """Worker count: CALM_JOBS if set, else the cores this process may use."""
     forced = os.environ.get("CALM_JOBS")
     if forced:
-        if not forced.isdigit() or int(forced) < 1:
+        if not (forced.isascii() and forced.isdecimal()) or int(forced) < 1:
             raise CharError(f"CALM_JOBS='{forced}' is not a positive whole number")
         return int(forced)
     return len(os.sched_getaffinity(0))

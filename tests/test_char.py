@@ -1,0 +1,968 @@
+"""Characterisation unit tests"""
+
+import math
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from calm.char import liberty, run
+from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy, Edge, corner,
+                             current_name, grid)
+from calm.char.liberty import MAX_TRANSITION_NS, LibertyError, library_text, max_capacitance
+from calm.char.logic import Arc, Expression, LogicError, arcs
+from calm.char.measure import (CAP_POINT, EdgeFigures, Leakage, MeasureError, copy_figures,
+                               edge_figures, output_capacitance, pin_capacitances, power_groups,
+                               resolved, slowest, state_leakage, table_of, timing_groups, worst)
+from calm.char.run import SPECIFY_POINT, CharError, specify_paths
+from calm.spice import SpiceError, run_deck
+
+CASES = Path(__file__).parent / "cases" / "char_units"
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+ROWS, COLUMNS = len(SLEWS_NS), len(LOADS_PF)
+
+
+def grid_of(value):
+    return [[value(row, column) for column in range(COLUMNS)] for row in range(ROWS)]
+
+
+def larger(first, second):
+    return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+
+
+# Cross the tables, FIRST slower at high slew and SECOND at high load
+FIRST = grid_of(lambda row, column: round(0.1 + 0.01 * row + 0.001 * column, 6))
+SECOND = grid_of(lambda row, column: round(0.1001 + 0.001 * row + 0.01 * column, 6))
+
+
+def figure(point, input_rises, output_rises, value, kind="driven", pin_pf=0.002):
+    """Figures of one edge of a kind, with slew twice the value and energy a tenth of it."""
+    delay = value if kind in ("driven", "disable") else None
+    slew = 2 * value if kind == "driven" else None
+    energy = value / 10 if kind in ("driven", "release") else None
+    pin = pin_pf if kind in ("driven", "release") else None
+    return EdgeFigures(point, input_rises, output_rises, delay, slew, energy, pin, kind)
+
+
+def figures_of(rise, fall, positive=True, kinds=("driven", "driven")):
+    """Output rise and fall edges at every grid point from two tables, either perhaps None."""
+    found = []
+    for row, column in grid():
+        for output_rises, table, kind in ((True, rise, kinds[0]), (False, fall, kinds[1])):
+            if table is not None:
+                found.append(figure((row, column), output_rises == positive, output_rises,
+                                    table[row][column], kind))
+    return found
+
+
+# Logic functions
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("!A&B", {"A": 0, "B": 0}, 0),
+    ("A&B|C", {"A": 0, "B": 1, "C": 1}, 1),
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 1),
+    ("A|B^C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("A^B|C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("A&B'", {"A": 0, "B": 0}, 0),
+    ("(A&B)'", {"A": 0, "B": 0}, 1),
+    ("A''", {"A": 1}, 1),
+    ("!(A|B)", {"A": 0, "B": 1}, 0),
+    ("A*B+C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("(!S&A0) | (S&A1)", {"S": 1, "A0": 0, "A1": 1}, 1),
+    ("(!S&A0) | (S&A1)", {"S": 0, "A0": 0, "A1": 1}, 0),
+])
+def test_expression_precedence(text, values, expected):
+    print(f"{text} at {values}")
+    assert Expression(text)(values) == expected
+
+
+@pytest.mark.parametrize("text, expected", [("1", 1), ("0", 0), ("A&1", 1), ("A|0", 1), ("!1", 0)])
+def test_expression_constants(text, expected):
+    print(f"{text} with A=1")
+    assert Expression(text)({"A": 1}) == expected
+
+
+def test_expression_pins_in_order():
+    assert Expression("(!S&A0) | (S&A1)").pins() == ["S", "A0", "A1"]
+    assert Expression("1").pins() == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(A&B", "unbalanced"),
+    ("A&B)", "trailing"),
+    ("((A)", "unbalanced"),
+    ("A#B", "unexpected '#'"),
+    ("A&", "expected a pin"),
+    ("", "empty"),
+    ("   ", "empty"),
+    ("A B", "trailing"),
+])
+def test_expression_refuses_garbled_text(text, message):
+    print(f"parsing {text!r}")
+    with pytest.raises(LogicError, match=message):
+        Expression(text)
+
+
+def test_expression_needs_every_pin_value():
+    with pytest.raises(LogicError, match="no value for pin S"):
+        Expression("(!S&A0) | (S&A1)")({"A0": 1, "A1": 0})
+
+
+# Timing arcs
+
+def test_arcs_of_mux2():
+    found = arcs(["A0", "A1", "S"], {"X": "(!S&A0) | (S&A1)"})
+    for arc in found:
+        print(arc.label, arc.sense)
+    assert found == [
+        Arc("combinational", "A0", "X", (("A1", 0), ("S", 0)), "positive_unate"),
+        Arc("combinational", "A0", "X", (("A1", 1), ("S", 0)), "positive_unate"),
+        Arc("combinational", "A1", "X", (("A0", 0), ("S", 1)), "positive_unate"),
+        Arc("combinational", "A1", "X", (("A0", 1), ("S", 1)), "positive_unate"),
+        Arc("combinational", "S", "X", (("A0", 0), ("A1", 1)), "positive_unate"),
+        Arc("combinational", "S", "X", (("A0", 1), ("A1", 0)), "negative_unate"),
+    ]
+
+
+def test_arcs_of_einvp():
+    found = arcs(["A", "TE"], {"Z": "!A"}, {"Z": "!TE"})
+    for arc in found:
+        print(arc.label, arc.sense, arc.level, arc.on)
+    assert found == [
+        Arc("combinational", "A", "Z", (("TE", 1),), "negative_unate"),
+        Arc("enable", "TE", "Z", (("A", 0),), "positive_unate", 1, 1),
+        Arc("disable", "TE", "Z", (("A", 0),), "negative_unate", 1, 1),
+        Arc("enable", "TE", "Z", (("A", 1),), "positive_unate", 0, 1),
+        Arc("disable", "TE", "Z", (("A", 1),), "negative_unate", 0, 1),
+    ]
+
+
+def test_arcs_of_inv():
+    found = arcs(["A"], {"Y": "!A"})
+    print(found)
+    assert found == [Arc("combinational", "A", "Y", (), "negative_unate")]
+    assert found[0].label == "combinational_A_Y_none"
+
+
+@pytest.mark.parametrize("functions, three_states", [
+    ({"X": "(!S&A0) | (S&B)"}, None),
+    ({"Z": "!A"}, {"Z": "!OE"}),
+])
+def test_arcs_refuse_a_pin_that_is_no_input(functions, three_states):
+    with pytest.raises(LogicError, match="not inputs"):
+        arcs(["A0", "A1", "S", "A", "TE"], functions, three_states)
+
+
+# Corner names
+
+@pytest.mark.parametrize("name, process, temp_c, vdd", [
+    ("tt_025C_1v80", "tt", 25, 1.8),
+    ("ss_n40C_1v60", "ss", -40, 1.6),
+])
+def test_corner_reads_good_names(name, process, temp_c, vdd):
+    found = corner(name)
+    print(found)
+    assert (found.name, found.process, found.temp_c) == (name, process, temp_c)
+    assert found.vdd == pytest.approx(vdd)
+
+
+@pytest.mark.parametrize("name", ["nokit_025C_1v80", "tt_25C_1v8", "tt_025C_1v80_x", "tt_025C_1v80 ",
+                                  "tt_025_1v80", "", None])
+def test_corner_refuses_garbled_names(name):
+    print(f"corner {name!r}")
+    with pytest.raises(BenchError, match="is not PROCESS_TEMPC_VvMV"):
+        corner(name)
+
+
+def test_corner_refuses_trailing_newline():
+    with pytest.raises(BenchError):
+        corner("tt_025C_1v80\n")
+
+
+# Edge figures
+
+ARC = Arc("combinational", "A", "Y", (), "negative_unate")
+ENABLE = Arc("enable", "TE", "Z", (("A", 1),), "positive_unate", 0, 1)
+DISABLE = Arc("disable", "TE", "Z", (("A", 1),), "negative_unate", 0, 1)
+RISE = Edge("b3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3))
+FALL = Edge("a3_3", True, False, 0.05, 1.05, 0.01, 0.0531329, (3, 3))
+TURN_OFF = Edge("a3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3), "disable")
+RELEASE = Edge("b3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3), "release")
+MEASURES = {"driven": "dtvqlc", "disable": "d", "release": "qlc"}
+
+
+def edge_results(edge, **changes):
+    """Measures of one settled edge over 1 ns, with 20 fC from the supply and 1 nA of leakage."""
+    rises = edge.output_rises
+    results = {"d": 45e-12, "t": 60e-12, "v": VDD if rises else 0.0, "q": -2e-14, "l": -1e-9,
+               "c": -3.6e-15 if edge.input_rises else 3.6e-15}
+    results.update(changes)
+    return {f"{name}_{edge.tag}": value for name, value in results.items() if name in MEASURES[edge.kind]}
+
+
+def test_edge_figures_of_a_rising_output():
+    found = edge_figures(edge_results(RISE), RISE, ARC, VDD, "inv")
+    print(found)
+    assert found.delay_ns == pytest.approx(0.045)
+    assert found.slew_ns == pytest.approx(0.06)
+    assert found.pin_pf == pytest.approx(0.002)
+
+    # Check energy by hand, 1.8 V x 20 fC less 1.8 V x 1 nA x 1 ns and 10 fF x (1.8 V)^2
+    assert found.energy_pj == pytest.approx(0.036 - 0.0000018 - 0.0324)
+
+
+def test_edge_figures_of_a_falling_output_keep_the_load():
+    found = edge_figures(edge_results(FALL), FALL, ARC, VDD, "inv")
+    print(found)
+    assert found.energy_pj == pytest.approx(0.036 - 0.0000018)
+    assert found.pin_pf == pytest.approx(0.002)
+
+
+def test_edge_figures_of_a_disable_edge_give_only_the_delay():
+    found = edge_figures(edge_results(TURN_OFF), TURN_OFF, DISABLE, VDD, "einvp")
+    print(found)
+    assert found.delay_ns == pytest.approx(0.045)
+    assert (found.slew_ns, found.energy_pj, found.pin_pf, found.kind) == (None, None, None, "disable")
+
+
+def test_edge_figures_of_a_release_edge_keep_the_load():
+    found = edge_figures(edge_results(RELEASE), RELEASE, ENABLE, VDD, "einvp")
+    print(found)
+    assert (found.delay_ns, found.slew_ns, found.kind) == (None, None, "release")
+    assert found.energy_pj == pytest.approx(0.036 - 0.0000018)
+    assert found.pin_pf == pytest.approx(0.002)
+
+
+def test_edge_figures_refuse_an_unknown_edge_kind():
+    edge = Edge("a3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3), "nokind")
+    with pytest.raises(MeasureError, match="unknown edge kind 'nokind'"):
+        edge_figures(edge_results(RISE), edge, ARC, VDD, "inv")
+
+
+def test_edge_figures_keep_a_negative_delay():
+    found = edge_figures(edge_results(RISE, d=-5e-12), RISE, ARC, VDD, "inv")
+    assert found.delay_ns == pytest.approx(-0.005)
+
+
+@pytest.mark.parametrize("edge, name", [(edge, name) for edge in (RISE, TURN_OFF, RELEASE)
+                                        for name in MEASURES[edge.kind]])
+def test_edge_figures_refuse_a_missing_measure(edge, name):
+    results = edge_results(edge)
+    del results[f"{name}_{edge.tag}"]
+    print(f"{edge.kind} edge without {name}_{edge.tag}")
+    with pytest.raises(MeasureError, match=f"printed no '{name}_{edge.tag}'"):
+        edge_figures(results, edge, ARC, VDD, "inv")
+
+
+@pytest.mark.parametrize("name, value", [("d", math.nan), ("t", math.inf), ("q", -math.inf),
+                                         ("c", math.nan)])
+def test_edge_figures_refuse_a_non_finite_measure(name, value):
+    print(f"{name} = {value}")
+    with pytest.raises(MeasureError, match=f"'{name}_{RISE.tag}' is"):
+        edge_figures(edge_results(RISE, **{name: value}), RISE, ARC, VDD, "inv")
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12])
+def test_edge_figures_refuse_a_slew_that_is_not_positive(slew):
+    with pytest.raises(MeasureError, match="not positive"):
+        edge_figures(edge_results(RISE, t=slew), RISE, ARC, VDD, "inv")
+
+
+LIMIT = SETTLED_SHARE * VDD
+
+
+@pytest.mark.parametrize("edge, level", [
+    (RISE, VDD - 0.99 * LIMIT),
+    (RISE, VDD + 0.99 * LIMIT),
+    (FALL, 0.99 * LIMIT),
+    (FALL, -0.99 * LIMIT),
+])
+def test_edge_figures_accept_a_level_just_settled(edge, level):
+    print(f"output at {level:.4f} V")
+    edge_figures(edge_results(edge, v=level), edge, ARC, VDD, "inv")
+
+
+@pytest.mark.parametrize("edge, level", [
+    (RISE, VDD - 1.01 * LIMIT),
+    (RISE, VDD + 1.01 * LIMIT),
+    (FALL, 1.01 * LIMIT),
+    (FALL, -1.01 * LIMIT),
+    (RISE, 0.0),
+    (FALL, VDD),
+])
+def test_edge_figures_refuse_a_level_not_settled(edge, level):
+    print(f"output at {level:.4f} V")
+    with pytest.raises(MeasureError, match="has not settled"):
+        edge_figures(edge_results(edge, v=level), edge, ARC, VDD, "inv")
+
+
+@pytest.mark.parametrize("edge, charge", [(FALL, 3.6e-15), (RISE, -3.6e-15), (RISE, 0.0),
+                                          (RELEASE, -3.6e-15)])
+def test_edge_figures_refuse_pin_charge_of_the_wrong_sign(edge, charge):
+    print(f"input {'rises' if edge.input_rises else 'falls'}, pin charge {charge}")
+    with pytest.raises(MeasureError, match="wrong sign"):
+        edge_figures(edge_results(edge, c=charge), edge, ARC, VDD, "inv")
+
+
+# Tables
+
+def test_slowest_takes_the_greatest_at_each_point():
+    expected = larger(FIRST, SECOND)
+    assert expected not in (FIRST, SECOND)
+    for tables in ([FIRST, SECOND], [SECOND, FIRST]):
+        print(f"slowest of {len(tables)} tables, first [0][6] {tables[0][0][6]}")
+        assert slowest(tables) == expected
+
+
+def test_slowest_refuses_a_missing_point():
+    holed = [row[:] for row in SECOND]
+    holed[4][2] = None
+    for tables in ([FIRST, holed], [holed, FIRST]):
+        with pytest.raises(MeasureError, match=r"\(4, 2\) was not measured"):
+            slowest(tables)
+
+
+def test_slowest_refuses_no_table():
+    with pytest.raises(MeasureError, match="no table"):
+        slowest([])
+
+
+def test_table_of_refuses_a_point_measured_twice():
+    found = figures_of(FIRST, None)
+    print(f"{len(found)} figures, one repeated")
+    assert table_of(found, "delay_ns") == FIRST
+    with pytest.raises(MeasureError, match="measured twice"):
+        table_of(found + found[5:6], "delay_ns")
+
+
+def test_table_of_refuses_a_missing_point():
+    found = figures_of(FIRST, None)
+    with pytest.raises(MeasureError, match="not measured"):
+        table_of(found[:-1], "delay_ns")
+
+
+# Timing and power groups
+
+LOW_SIDE = Arc("combinational", "A0", "X", (("A1", 0), ("S", 0)), "positive_unate")
+HIGH_SIDE = Arc("combinational", "A0", "X", (("A1", 1), ("S", 0)), "positive_unate")
+
+
+def test_timing_groups_keep_the_slower_side_state():
+    measured = [(LOW_SIDE, figures_of(FIRST, SECOND)), (HIGH_SIDE, figures_of(SECOND, FIRST))]
+    expected = larger(FIRST, SECOND)
+    for order in (measured, measured[::-1]):
+        groups = timing_groups(order)
+        print(f"{len(groups)} group from {[arc.label for arc, _ in order]}")
+        assert len(groups) == 1
+        group = groups[0]
+        assert (group["output"], group["pin"], group["type"], group["sense"]) == \
+            ("X", "A0", "combinational", "positive_unate")
+        assert group["cell_rise"] == expected
+        assert group["cell_fall"] == expected
+        assert group["rise_transition"] == [[2 * value for value in row] for row in expected]
+
+
+def test_timing_groups_refuse_a_group_with_no_output_rise():
+    measured = [(LOW_SIDE, figures_of(None, FIRST)), (HIGH_SIDE, figures_of(None, SECOND))]
+    with pytest.raises(MeasureError, match="no side state gives an output rise"):
+        timing_groups(measured)
+
+
+ENABLE_LOW = Arc("enable", "TE", "Z", (("A", 0),), "positive_unate", 1, 1)
+ENABLE_HIGH = Arc("enable", "TE", "Z", (("A", 1),), "positive_unate", 0, 1)
+DISABLE_LOW = Arc("disable", "TE", "Z", (("A", 0),), "negative_unate", 1, 1)
+DISABLE_HIGH = Arc("disable", "TE", "Z", (("A", 1),), "negative_unate", 0, 1)
+
+
+def enable_figures(level, driven, released):
+    """Figures of an enable session, driven to level and then released."""
+    if level == 1:
+        return figures_of(driven, released, kinds=("driven", "release"))
+    return figures_of(released, driven, kinds=("release", "driven"))
+
+
+def test_timing_groups_of_enable_arcs_skip_the_release():
+    measured = [(ENABLE_LOW, enable_figures(1, FIRST, SECOND)),
+                (ENABLE_HIGH, enable_figures(0, SECOND, FIRST))]
+    for order in (measured, measured[::-1]):
+        [group] = timing_groups(order)
+        print(f"{group['type']} {group['sense']}")
+        assert group["type"] == "three_state_enable"
+        assert group["cell_rise"] == FIRST and group["cell_fall"] == SECOND
+        assert group["rise_transition"] == [[2 * value for value in row] for row in FIRST]
+
+
+def test_timing_groups_refuse_an_enable_rise_from_a_release_only():
+    with pytest.raises(MeasureError, match="no side state gives an output rise"):
+        timing_groups([(ENABLE_HIGH, enable_figures(0, SECOND, FIRST))])
+
+
+def test_timing_groups_of_disable_arcs_have_no_transition():
+    measured = [(DISABLE_LOW, figures_of(None, FIRST, positive=False, kinds=(None, "disable"))),
+                (DISABLE_HIGH, figures_of(SECOND, None, positive=False, kinds=("disable", None)))]
+    groups = timing_groups(measured)
+    print(sorted(groups[0]))
+    assert groups[0]["type"] == "three_state_disable"
+    assert groups[0]["cell_rise"] == SECOND and groups[0]["cell_fall"] == FIRST
+    assert "rise_transition" not in groups[0]
+
+
+def test_power_groups_keep_each_side_state():
+    measured = [(LOW_SIDE, figures_of(FIRST, SECOND)), (HIGH_SIDE, figures_of(SECOND, FIRST))]
+    for order in (measured, measured[::-1]):
+        groups = {group["when"]: group for group in power_groups(order, ["A0", "A1", "S"])}
+        print(f"power groups when {sorted(groups)}")
+        assert sorted(groups) == ["!A1&!S", "A1&!S"]
+        assert groups["!A1&!S"]["rise_power"] == table_of(figures_of(FIRST, None), "energy_pj")
+        assert groups["A1&!S"]["rise_power"] == table_of(figures_of(SECOND, None), "energy_pj")
+
+
+def test_power_groups_take_the_release_but_not_the_disable():
+    measured = [(ENABLE_LOW, enable_figures(1, FIRST, SECOND)),
+                (DISABLE_LOW, figures_of(None, FIRST, positive=False, kinds=(None, "disable")))]
+    for order in (measured, measured[::-1]):
+        groups = power_groups(order, ["A", "TE"])
+        print([group["when"] for group in groups])
+        assert [group["when"] for group in groups] == ["!A"]
+        assert groups[0]["rise_power"] == table_of(figures_of(FIRST, None), "energy_pj")
+        assert groups[0]["fall_power"] == table_of(figures_of(None, SECOND), "energy_pj")
+
+
+def test_power_groups_refuse_a_group_with_no_output_rise():
+    with pytest.raises(MeasureError, match="no output rise energy"):
+        power_groups([(LOW_SIDE, figures_of(None, FIRST))], ["A0", "A1", "S"])
+
+
+# Pin capacitance
+
+def capacitance_figures(rise_pf, fall_pf):
+    """Both input edges at the capacitance point, and a far larger pin charge elsewhere."""
+    return [figure(CAP_POINT, True, True, 0.1, pin_pf=rise_pf),
+            figure(CAP_POINT, False, False, 0.1, pin_pf=fall_pf),
+            figure((0, 0), True, True, 0.1, pin_pf=1.0)]
+
+
+def test_pin_capacitances_take_the_larger_session():
+    measured = [(LOW_SIDE, capacitance_figures(0.0020, 0.0025)),
+                (HIGH_SIDE, capacitance_figures(0.0023, 0.0021))]
+    for order in (measured, measured[::-1]):
+        found = pin_capacitances(order)
+        print(found)
+        assert found == {"A0": {"rise": 0.0023, "fall": 0.0025, "capacitance": 0.0025}}
+
+
+def test_pin_capacitances_refuse_a_pin_with_rise_edges_only():
+    rising = [found for found in capacitance_figures(0.002, 0.002) if found.input_rises]
+    with pytest.raises(MeasureError, match="pin A0: capacitance measured on rise edges only"):
+        pin_capacitances([(LOW_SIDE, rising)])
+
+
+def test_pin_capacitances_skip_a_disable_edge():
+    enable = [found for found in enable_figures(1, FIRST, SECOND) if found.input_rises]
+    disable = figures_of(None, FIRST, positive=False, kinds=(None, "disable"))
+    print(f"{len(enable)} rising enable edges, {len(disable)} falling disable edges")
+    with pytest.raises(MeasureError, match="pin TE: capacitance measured on rise edges only"):
+        pin_capacitances([(ENABLE_LOW, enable), (DISABLE_LOW, disable)])
+
+
+# Leakage
+
+@pytest.mark.parametrize("lower_gmin, accepted", [
+    (104.99e-12, True),
+    (95.01e-12, True),
+    (105.01e-12, False),
+    (94.99e-12, False),
+])
+def test_leakage_gmin_limit(lower_gmin, accepted):
+    reading = Leakage(100e-12, lower_gmin)
+    print(f"100 pW against {lower_gmin * 1e12:.2f} pW: accepted {reading.accepted}")
+    assert reading.accepted == accepted
+    assert reading.figure == pytest.approx(100e-12 if accepted else max(100e-12, lower_gmin))
+
+
+def test_leakage_bound_is_the_larger_magnitude():
+    assert Leakage(1e-12, 3e-12).figure == 3e-12
+    assert Leakage(3e-12, 1e-12).figure == 3e-12
+    assert Leakage(-3e-12, 1e-12).figure == 3e-12
+    assert not Leakage(0.0, 0.0).accepted
+
+
+HELD = Copy(0, "units__einvp_1", (("A", 1), ("TE", 0)), VDD,
+            (("supply", "vpwr_0", VDD), ("input", "a_0", VDD), ("input", "te_0", 0.0),
+             ("hold", "hold_0", VDD)))
+
+
+def copy_results(copy, currents, scale=1.0):
+    """Source currents of one copy, with those at gmin 1e-16 S scaled."""
+    assert len(currents) == len(copy.sources)
+    results = {}
+    for tag, factor in (("15", 1.0), ("16", scale)):
+        for number, current in enumerate(currents):
+            results[current_name(copy, number, tag)] = current * factor
+    return results
+
+
+def test_copy_figures_by_hand():
+    results = copy_results(HELD, (-10e-12, -1e-12, 0.0, 2e-12), scale=1.02)
+    found = copy_figures(results, HELD, "einvp")
+    for name, reading in found.items():
+        print(f"{name}: {reading.value * 1e12:.3f} pW, {reading.lower_gmin_value * 1e12:.3f} pW")
+
+    # Sum 18 pW from the supply, 1.8 pW from A and -3.6 pW at the hold
+    assert found["supply"].value == pytest.approx(18e-12)
+    assert found["cell"].value == pytest.approx(14.4e-12)
+    assert found["total"].value == pytest.approx(16.2e-12)
+    assert found["total"].lower_gmin_value == pytest.approx(16.2e-12 * 1.02)
+    assert all(reading.accepted for reading in found.values())
+
+
+def test_copy_figures_refuse_a_missing_current():
+    results = copy_results(HELD, (-10e-12, -1e-12, 0.0, 2e-12))
+    del results[current_name(HELD, 3, "16")]
+    with pytest.raises(MeasureError, match="printed no 'i0_3_g16'"):
+        copy_figures(results, HELD, "einvp")
+
+
+def held_pair(state=(("A", 1), ("TE", 0)), holds=(0.0, VDD)):
+    copies = []
+    for index, hold in enumerate(holds):
+        sources = [("supply", f"vpwr_{index}", VDD)]
+        if hold is not None:
+            sources.append(("hold", f"hold_{index}", hold))
+        copies.append(Copy(index, "units__einvp_1", state, hold, tuple(sources)))
+    return copies
+
+
+def test_state_leakage_takes_the_larger_hold_at_each_gmin():
+    low, high = held_pair()
+    results = {}
+    results.update(copy_results(low, (-20e-12, 0.0), scale=0.5))
+    results.update(copy_results(high, (-15e-12, 1e-12)))
+    for copies in ([low, high], [high, low]):
+        states = state_leakage(results, copies, "einvp")
+        entry = states[("units__einvp_1", low.state)]
+        supply, cell = entry["supply"], entry["cell"]
+        print(f"supply {supply.value * 1e12:.1f} pW and {supply.lower_gmin_value * 1e12:.1f} pW,"
+              f" holds {entry['holds']}")
+        assert (supply.value, supply.lower_gmin_value) == pytest.approx((36e-12, 27e-12))
+
+        # Take the held copy's cell figure at 1e-16 S, less 1.8 pW into its hold
+        assert (cell.value, cell.lower_gmin_value) == pytest.approx((36e-12, 25.2e-12))
+        assert sorted(entry["holds"]) == [0.0, VDD]
+
+
+def test_state_leakage_refuses_a_state_with_a_refused_hold():
+    low, high = held_pair()
+
+    # Give hold 0 V an accepted 10 pW and hold VDD a refused 10.6 pW, 10.0 pW at 1e-16 S
+    results = {}
+    results.update(copy_results(low, (-10e-12 / VDD, 0.0), scale=1.04))
+    results.update(copy_results(high, (-10.6e-12 / VDD, 0.0), scale=10.0 / 10.6))
+    for copies in ([low, high], [high, low]):
+        entry = state_leakage(results, copies, "einvp")[("units__einvp_1", low.state)]
+        supply = entry["supply"]
+        print(f"supply {supply.value * 1e12:.2f} pW and {supply.lower_gmin_value * 1e12:.2f} pW,"
+              f" accepted {supply.accepted}")
+        assert (supply.value, supply.lower_gmin_value) == pytest.approx((10.6e-12, 10.4e-12))
+        assert not supply.accepted
+        assert supply.figure == pytest.approx(10.6e-12)
+
+
+@pytest.mark.parametrize("holds", [(None, None), (0.0, None), (None, VDD)])
+def test_state_leakage_refuses_a_state_simulated_twice(holds):
+    copies = held_pair(holds=holds)
+    results = {}
+    for copy in copies:
+        results.update(copy_results(copy, (-20e-12, 0.0)[:len(copy.sources)]))
+    print(f"holds {holds}")
+    with pytest.raises(MeasureError, match="simulated twice"):
+        state_leakage(results, copies, "einvp")
+
+
+def leakage_states(*readings):
+    return {("units__mux2_1", (("S", index),)): {"total": reading} for index, reading in enumerate(readings)}
+
+
+ACCEPTED = Leakage(10e-12, 10.1e-12)
+
+
+def test_resolved_accepts_a_refused_state_below_the_worst():
+    for readings in ((ACCEPTED, Leakage(2e-12, 9.99e-12)), (Leakage(2e-12, 9.99e-12), ACCEPTED)):
+        states = leakage_states(*readings)
+        resolved(states, "total", "mux2")
+        bound = [entry["total"].figure for entry in states.values() if not entry["total"].accepted]
+        print(f"bound {bound[0] * 1e12:.2f} pW")
+        assert bound == [9.99e-12]
+
+
+@pytest.mark.parametrize("refused", [
+    Leakage(2e-12, 10e-12),
+    Leakage(2e-12, 10.01e-12),
+    Leakage(10.5e-12, 2e-12),
+    Leakage(-11e-12, 2e-12),
+])
+def test_resolved_refuses_a_refused_state_that_could_be_the_worst(refused):
+    for readings in ((ACCEPTED, refused), (refused, ACCEPTED)):
+        print(f"refused {refused}")
+        with pytest.raises(MeasureError, match="could be the worst state"):
+            resolved(leakage_states(*readings), "total", "mux2")
+
+
+def test_resolved_allows_every_state_refused():
+    states = leakage_states(Leakage(1e-15, 3e-15), Leakage(-2e-15, 1e-15), Leakage(0.0, 0.0))
+    resolved(states, "total", "mux2")
+    figures = [entry["total"].figure for entry in states.values()]
+    print(f"bounds {figures}")
+    assert figures == [3e-15, 2e-15, 0.0]
+
+
+def test_resolved_refuses_a_negative_accepted_figure():
+    negative = Leakage(-5e-12, -5.1e-12)
+    assert negative.accepted
+    with pytest.raises(MeasureError, match="is not positive"):
+        resolved(leakage_states(ACCEPTED, negative), "total", "mux2")
+
+
+def test_worst_takes_the_greatest_figure():
+    small, large = Leakage(4e-12, 4e-12 * 1.01), Leakage(9e-12, 9e-12 * 0.99)
+    for readings, expected in (((small, large), 1), ((large, small), 0)):
+        states = leakage_states(*readings)
+        chosen = worst(states)
+        print(f"worst S={chosen[1][0][1]}")
+        assert chosen == ("units__mux2_1", (("S", expected),))
+
+
+def test_worst_uses_the_bound_of_a_refused_state():
+    states = leakage_states(ACCEPTED, Leakage(1e-12, 12e-12))
+    assert worst(states) == ("units__mux2_1", (("S", 1),))
+
+
+def test_worst_refuses_no_state():
+    with pytest.raises(MeasureError, match="no leakage states"):
+        worst({})
+
+
+# Output capacitance
+
+def charge_results(*pairs):
+    """Charge into the output at each disabled state, from capacitances in pF."""
+    results = {}
+    for number, (rise_pf, fall_pf) in enumerate(pairs):
+        results[f"zr_{number}"] = -rise_pf * VDD / 1e12
+        results[f"zf_{number}"] = fall_pf * VDD / 1e12
+    return results
+
+
+def test_output_capacitance_takes_the_larger_state():
+    for pairs in (((0.0010, 0.0012), (0.0015, 0.0011)), ((0.0015, 0.0011), (0.0010, 0.0012))):
+        found = output_capacitance(charge_results(*pairs), 2, VDD, "einvp")
+        print(f"{pairs}: {found:.5f} pF")
+        assert found == pytest.approx(0.0015)
+
+
+@pytest.mark.parametrize("pairs", [((-0.001, 0.001),), ((0.001, -0.001),), ((0.001, 0.001), (0.001, 0.0))])
+def test_output_capacitance_refuses_the_wrong_sign(pairs):
+    with pytest.raises(MeasureError, match="wrong sign"):
+        output_capacitance(charge_results(*pairs), len(pairs), VDD, "einvp")
+
+
+def test_output_capacitance_refuses_no_state():
+    with pytest.raises(MeasureError, match="no disabled state"):
+        output_capacitance({}, 0, VDD, "einvp")
+
+
+def test_output_capacitance_refuses_a_missing_charge():
+    results = charge_results((0.001, 0.001))
+    del results["zf_0"]
+    with pytest.raises(MeasureError, match="printed no 'zf_0'"):
+        output_capacitance(results, 1, VDD, "einvp")
+
+
+# Liberty
+
+TT = corner("tt_025C_1v80")
+SLEWS = grid_of(lambda row, column: round(0.02 + 0.05 * row + 0.01 * column, 6))
+
+
+def timing_group(pin, output, kind="combinational", sense="positive_unate", rise=FIRST, fall=SECOND):
+    group = {"output": output, "pin": pin, "type": kind, "sense": sense, "cell_rise": rise, "cell_fall": fall}
+    if kind != "three_state_disable":
+        group["rise_transition"] = SLEWS
+        group["fall_transition"] = SLEWS
+    return group
+
+
+def cell_result(name, inputs, outputs, timing, three_state=None):
+    pins = {pin: {"direction": "input", "capacitance": 0.0025, "rise": 0.0023, "fall": 0.0025}
+            for pin in inputs}
+    for output, function in outputs.items():
+        pins[output] = {"direction": "output", "function": function}
+        if three_state:
+            pins[output].update(three_state=three_state, capacitance=0.0015)
+    return {"cell": name, "area_um2": 4.4, "pins": pins, "timing": timing, "leakage": [
+        {"when": "!A", "value_nw": 0.0123, "bound": False},
+        {"when": "A", "value_nw": 0.0045, "bound": True}]}
+
+
+def test_library_text_reads_back():
+    result = cell_result("units__inv_1", ["A"], {"Y": "!A"},
+                         [timing_group("A", "Y", sense="negative_unate")])
+    result["power"] = [{"output": "Y", "pin": "A", "when": "", "rise_power": SECOND, "fall_power": FIRST}]
+    text = library_text("units", TT, [result], "unit test")
+    library = liberty.read(text)
+    print(f"{len(text.splitlines())} lines, {len(library.groups)} groups")
+    assert library.names == ["units"]
+    assert library.attributes["nom_voltage"] == "1.8"
+    [cell] = library.find("cell", "units__inv_1")
+    assert cell.attributes["area"] == "4.4"
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx((0.0123 + 0.0045) / 2)
+    assert [group.attributes.get("when") for group in cell.find("leakage_power")] == ["!A", "A"]
+
+    [pin] = cell.find("pin", "A")
+    assert float(pin.attributes["capacitance"]) == 0.0025
+    [output] = cell.find("pin", "Y")
+    assert output.attributes["function"] == "!A"
+    assert float(output.attributes["max_capacitance"]) == LOADS_PF[-1]
+    [timing] = output.find("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    for table, expected in (("cell_rise", FIRST), ("cell_fall", SECOND), ("rise_transition", SLEWS)):
+        assert liberty.values(timing.find(table)[0]) == expected
+    [power] = output.find("internal_power")
+    assert liberty.values(power.find("rise_power")[0]) == SECOND
+
+
+def test_small_liberty_reads():
+    library = liberty.read((CASES / "small.lib").read_text())
+    [timing] = library.find("cell", "units__inv_1")[0].find("pin", "Y")[0].find("timing")
+    print(liberty.values(timing.find("cell_rise")[0]))
+    assert liberty.values(timing.find("cell_rise")[0]) == [[0.021, 0.052], [0.034, 0.075]]
+    assert library.complex["capacitive_load_unit"] == [["1", "pf"]]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  }\n}\n", "  }\n", "ends inside a group"),
+    ("}\n", "}\n}\n", "text after the library group"),
+    ("area : 4.4;", "area : 4.4", "has no ';'"),
+    ('"0.034, 0.075");', '"0.034, 0.075);', "cannot read"),
+    ("timing () {", "timing () :", "unexpected ':' after timing"),
+    ("library (char_units) {", "cell (char_units) {", "does not begin with library"),
+])
+def test_read_refuses_garbled_liberty(old, new, message):
+    text = (CASES / "small.lib").read_text()
+    assert old in text
+    garbled = new.join(text.rsplit(old, 1))
+    print(f"{old!r} -> {new!r}")
+    with pytest.raises(LibertyError, match=message):
+        liberty.read(garbled)
+
+
+@pytest.mark.parametrize("old, new", [("0.052", "0.05x2"), ("0.034, 0.075", "0.034, ")])
+def test_values_refuse_an_entry_that_is_not_a_number(old, new):
+    library = liberty.read((CASES / "small.lib").read_text().replace(old, new))
+    [timing] = library.find("cell", "units__inv_1")[0].find("pin", "Y")[0].find("timing")
+    with pytest.raises(LibertyError, match="not a number"):
+        liberty.values(timing.find("cell_rise")[0])
+
+
+def slews_with(changes):
+    table = grid_of(lambda row, column: 0.1)
+    for (row, column), value in changes.items():
+        table[row][column] = value
+    return table
+
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    ({(6, 6): MAX_TRANSITION_NS - 1e-4}, {}, LOADS_PF[6]),
+    ({(6, 6): MAX_TRANSITION_NS}, {}, LOADS_PF[6]),
+    ({(6, 6): MAX_TRANSITION_NS + 1e-4}, {}, LOADS_PF[5]),
+    ({}, {(6, 3): MAX_TRANSITION_NS + 1e-4}, LOADS_PF[2]),
+    ({(0, 1): MAX_TRANSITION_NS + 1e-4}, {(6, 3): MAX_TRANSITION_NS + 1e-4}, LOADS_PF[0]),
+])
+def test_max_capacitance_limit(rise, fall, expected):
+    groups = [{"output": "Y", "rise_transition": slews_with(rise), "fall_transition": slews_with(fall)},
+              {"output": "Q", "rise_transition": slews_with({(0, 0): 9.0}), "fall_transition": SLEWS}]
+    found = max_capacitance(groups, "Y")
+    print(f"rise {rise}, fall {fall}: {found} pF")
+    assert found == expected
+
+
+def test_max_capacitance_refuses_a_pin_too_slow_at_the_least_load():
+    groups = [{"output": "Y", "rise_transition": SLEWS,
+               "fall_transition": slews_with({(6, 0): MAX_TRANSITION_NS + 1e-4})}]
+    with pytest.raises(LibertyError, match="even at the least load"):
+        max_capacitance(groups, "Y")
+
+
+def test_max_capacitance_refuses_a_pin_with_no_transition():
+    with pytest.raises(LibertyError, match="no transition table"):
+        max_capacitance([{"output": "Q", "rise_transition": SLEWS}], "Y")
+
+
+# Specify paths
+
+def read_back(result):
+    return liberty.read(library_text("units", TT, [result], "unit test"))
+
+
+def marked(value):
+    """A delay table of 0.9 ns with value at the specify point."""
+    table = grid_of(lambda row, column: 0.9)
+    row, column = SPECIFY_POINT
+    table[row][column] = value
+    return table
+
+
+def test_specify_paths_take_the_slower_group():
+    positive = timing_group("S", "X", rise=marked(0.2), fall=marked(0.15))
+    negative = timing_group("S", "X", sense="negative_unate", rise=marked(0.18), fall=marked(0.25))
+    for timing in ([positive, negative], [negative, positive]):
+        library = read_back(cell_result("units__mux2_1", ["A0", "A1", "S"], {"X": "(!S&A0) | (S&A1)"},
+                                        timing))
+        found = specify_paths(library, "units__mux2_1")
+        print(found)
+        assert found == [("S", "X", 0.2, 0.25, None)]
+
+
+def test_specify_paths_turn_off_from_the_disable_arc():
+    timing = [timing_group("A", "Z", sense="negative_unate", rise=marked(0.11), fall=marked(0.12)),
+              timing_group("TE", "Z", kind="three_state_enable", rise=marked(0.21), fall=marked(0.22)),
+              timing_group("TE", "Z", kind="three_state_disable", sense="negative_unate",
+                           rise=marked(0.31), fall=marked(0.32))]
+    library = read_back(cell_result("units__einvp_1", ["A", "TE"], {"Z": "!A"}, timing, "!TE"))
+    found = specify_paths(library, "units__einvp_1")
+    print(found)
+    assert found == [("A", "Z", 0.11, 0.12, None), ("TE", "Z", 0.21, 0.22, 0.32)]
+
+
+def test_specify_paths_refuse_a_disable_arc_with_no_enable_arc():
+    timing = [timing_group("A", "Z", sense="negative_unate"),
+              timing_group("TE", "Z", kind="three_state_disable", sense="negative_unate")]
+    library = read_back(cell_result("units__einvp_1", ["A", "TE"], {"Z": "!A"}, timing, "!TE"))
+    with pytest.raises(CharError, match="TE to Z: a disable arc with no enable arc"):
+        specify_paths(library, "units__einvp_1")
+
+
+def test_specify_paths_refuse_a_missing_cell():
+    library = liberty.read((CASES / "small.lib").read_text())
+    with pytest.raises(CharError, match="0 cells named units__mux2_1"):
+        specify_paths(library, "units__mux2_1")
+
+
+# Netlist extraction
+
+def fake_signoff(folder, body):
+    folder.mkdir()
+    program = folder / "signoff"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    return folder
+
+
+WRITE_NETLISTS = ('shift 2\nmkdir -p build/extracted\n'
+                  'for name in "$@"; do echo "* $name" > build/extracted/$name.spice; done')
+
+
+def test_extract_returns_the_netlists(tmp_path, monkeypatch):
+    folder = fake_signoff(tmp_path / "bin", WRITE_NETLISTS)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    found = run.extract(["units__inv_1", "units__mux2_1"], root=tmp_path)
+    print(found)
+    assert found["units__mux2_1"] == tmp_path / "build" / "extracted" / "units__mux2_1.spice"
+
+
+@pytest.mark.parametrize("body, message", [
+    ("exit 0", r"no netlist for units__inv_1 \(exit 0\)"),
+    (f"{WRITE_NETLISTS}\necho 'FAIL  units__inv_1: layout'\nexit 3", r"\(exit 3\):\n  FAIL  units__inv_1"),
+])
+def test_extract_refuses_a_missing_netlist(tmp_path, monkeypatch, body, message):
+    folder = fake_signoff(tmp_path / "bin", body)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    print(f"signoff does: {body.splitlines()[-1]}")
+    with pytest.raises(CharError, match=message):
+        run.extract(["units__inv_1"], root=tmp_path)
+
+
+def test_extract_needs_signoff(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(CharError, match="not on PATH"):
+        run.extract(["units__inv_1"], root=tmp_path)
+
+
+@pytest.mark.parametrize("jobs", ["two", "0", "-1", "1.5", " 2"])
+def test_workers_refuse_garbled_jobs(monkeypatch, jobs):
+    monkeypatch.setenv("CALM_JOBS", jobs)
+    print(f"CALM_JOBS={jobs!r}")
+    with pytest.raises(CharError, match="not a positive whole number"):
+        run.workers()
+
+
+def test_workers_refuse_a_superscript_digit(monkeypatch):
+    monkeypatch.setenv("CALM_JOBS", "\u00b2")
+    with pytest.raises(CharError, match="not a positive whole number"):
+        run.workers()
+
+
+def test_workers_read_jobs(monkeypatch):
+    monkeypatch.setenv("CALM_JOBS", "3")
+    assert run.workers() == 3
+    monkeypatch.delenv("CALM_JOBS")
+    assert run.workers() == len(os.sched_getaffinity(0))
+
+
+# ngspice errors
+
+def session(label, deck):
+    return (SimpleNamespace(name="units__fake"), label, (CASES / deck).read_text(), None)
+
+
+def test_run_deck_refuses_a_missing_include(tmp_path):
+    with pytest.raises(SpiceError, match="Could not find include file"):
+        run_deck((CASES / "missing_include.spice").read_text(), tmp_path / "run")
+
+
+def test_run_sessions_return_results_in_order(tmp_path):
+    lines = []
+    outputs = run.run_sessions([session("first", "results.spice"), session("second", "results.spice")],
+                               tmp_path, 2, lines.append)
+    print("\n".join(lines))
+    assert [output["current"] for output in outputs] == pytest.approx([1.8e-6, 1.8e-6])
+    assert (tmp_path / "units__fake" / "second" / "deck.spice").is_file()
+
+
+@pytest.mark.parametrize("deck, message", [("failed_measure.spice", "failed"),
+                                           ("missing_include.spice", "include")])
+def test_run_sessions_pass_on_an_ngspice_error(tmp_path, deck, message):
+    sessions = [session("good", "results.spice"), session("bad", deck)]
+    print(f"sessions: good, {deck}")
+    with pytest.raises(SpiceError, match=message):
+        run.run_sessions(sessions, tmp_path, 2, print)
+
+
+# Command line
+
+def calm_char(*arguments):
+    # Leave signoff off PATH, so a check that slipped behind extraction cannot extract
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}/usr/bin{os.pathsep}/bin")
+    process = subprocess.run([sys.executable, "-m", "calm.cli", "char", *arguments], cwd=ROOT,
+                             env=environment, capture_output=True, text=True, timeout=60)
+    print(f"calm char {' '.join(arguments)}: exit {process.returncode}, {process.stderr.strip()}")
+    return process
+
+
+def test_cli_refuses_an_unknown_cell():
+    process = calm_char("--corner", "tt_025C_1v80", "inv_1", "nocell_1")
+    assert process.returncode == 2
+    assert "calm char: no cell 'nocell_1': CALM has" in process.stderr
+
+
+def test_cli_refuses_a_garbled_corner():
+    process = calm_char("--corner", "nokit_025C_1v80", "inv_1")
+    assert process.returncode == 2
+    assert "calm char: corner 'nokit_025C_1v80' is not PROCESS_TEMPC_VvMV" in process.stderr
