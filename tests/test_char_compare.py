@@ -1,0 +1,305 @@
+"""Characterisation against independent benches"""
+
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from calm.char import decks, liberty, measure, run
+from calm.pdk import spice_lib
+from calm.spice import run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "char"
+LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
+EINVP = "calm_sc12t__einvp_1"
+MUX2 = "calm_sc12t__mux2_1"
+HOT = "tt_125C_1v80"
+VDD = 1.8
+POINT = (3, 3)
+EDGE_NS = 0.2
+STOP_NS = 2.0
+PICO = 1e12
+NANO = 1e9
+
+DELAY_TOLERANCE = 0.02
+LEAKAGE_TOLERANCE = 0.01
+# The Liberty figure is the larger of the rise and fall charges on a 0.1 ns ramp, in
+# which the stack nodes behind Z lag the swing, so it reads a few % above the mean of
+# the small-signal capacitance over the same swing
+CAPACITANCE_TOLERANCE = 0.10
+
+
+def report(message):
+    print(f"char compare: {message}", flush=True)
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """Build einvp_1 and mux2_1 and extract them into a folder of this module's own."""
+    start = time.monotonic()
+    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", "einvp_1", "mux2_1"],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert built.returncode == 0, f"calm build failed:\n{built.stdout}{built.stderr}"
+    folder = tmp_path_factory.mktemp("extracted")
+    extracted = subprocess.run(["signoff", "extract", "signoff/calm.toml", EINVP, MUX2, "--to", str(folder)],
+                               cwd=ROOT, capture_output=True, text=True)
+    assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout}{extracted.stderr}"
+    paths = {name: folder / f"{name}.spice" for name in (EINVP, MUX2)}
+    for name, path in paths.items():
+        assert path.is_file(), f"signoff extract wrote no netlist for {name}"
+    report(f"built and extracted einvp_1 and mux2_1 in {time.monotonic() - start:.1f} s")
+    return paths
+
+
+def case(name, **values):
+    """A hand-written deck with its @NAME@ fields filled in."""
+    text = (CASES / name).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    assert not left, f"{name}: no value for {', '.join(left)}"
+    return text
+
+
+def simulate(name, folder, netlist, **values):
+    start = time.monotonic()
+    results = run_deck(case(name, SPICE_LIB=spice_lib(), NETLIST=netlist, **values), folder)
+    report(f"ran {name} in {time.monotonic() - start:.1f} s")
+    return results
+
+
+def figure(results, name):
+    assert name in results, f"ngspice printed no '{name}'"
+    return results[name]
+
+
+def delivered(results, sources):
+    """Power delivered by each named source at its voltage, -V I."""
+    return {source: -volts * figure(results, f"i({source})") for source, volts in sources.items()}
+
+
+def relative_gap(first, second):
+    return abs(first - second) / min(abs(first), abs(second))
+
+
+# Liberty
+
+@pytest.fixture(scope="module")
+def output_pin():
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing"
+    cells = liberty.read(LIBERTY.read_text()).find("cell", EINVP)
+    assert len(cells) == 1, f"the Liberty holds {len(cells)} cells named {EINVP}"
+    pins = cells[0].find("pin", "Z")
+    assert len(pins) == 1, f"{EINVP} has {len(pins)} pins named Z"
+    return pins[0]
+
+
+def numbers(text):
+    return [float(item) for item in text.split(",")]
+
+
+def table_point(pin, kind, table):
+    """The value of one timing table at POINT, checked to lie at the bench's slew and load."""
+    groups = [group for group in pin.find("timing")
+              if group.attributes.get("timing_type") == kind and group.attributes.get("related_pin") == "TE"]
+    assert len(groups) == 1, f"{EINVP} Z has {len(groups)} {kind} groups from TE"
+    found = groups[0].find(table)
+    assert len(found) == 1, f"{kind} has {len(found)} {table} tables"
+    row, column = POINT
+    slew, load = numbers(found[0].complex["index_1"][0][0]), numbers(found[0].complex["index_2"][0][0])
+    assert slew[row] == pytest.approx(decks.SLEWS_NS[row], rel=1e-5)
+    assert load[column] == pytest.approx(decks.LOADS_PF[column], rel=1e-5)
+    return liberty.values(found[0])[row][column]
+
+
+def point_values():
+    """Slew, full ramp and load at POINT; a straight ramp spans its 20-80 % slew over 0.6 of it."""
+    row, column = POINT
+    slew = decks.SLEWS_NS[row]
+    return slew, slew / 0.6, decks.LOADS_PF[column]
+
+
+# Disable delay
+
+def test_disable_delay_matches_liberty(netlists, output_pin, tmp_path):
+    slew, ramp, load = point_values()
+    results = simulate("einvp_disable.spice", tmp_path / "disable", netlists[EINVP], EDGE_NS=EDGE_NS,
+                       EDGE_END_NS=f"{EDGE_NS + ramp:.6g}", LOAD_PF=load, STOP_NS=STOP_NS)
+    ours = {"cell_rise": figure(results, "off_from_low") * NANO,
+            "cell_fall": figure(results, "off_from_high") * NANO}
+
+    # Compare each edge with its table
+    for table, value in ours.items():
+        listed = table_point(output_pin, "three_state_disable", table)
+        report(f"disable {table} at slew {slew} ns, load {load} pF: bench {value:.5f} ns, "
+               f"Liberty {listed:.5f} ns")
+        assert value == pytest.approx(listed, rel=DELAY_TOLERANCE)
+
+    # Check that a swap of the edges would show
+    gap = relative_gap(ours["cell_rise"], ours["cell_fall"])
+    report(f"disable rise and fall differ by {gap:.0%}")
+    assert gap > 10 * DELAY_TOLERANCE
+
+
+# Three-state output capacitance
+
+def test_output_capacitance_matches_liberty(netlists, output_pin, tmp_path):
+    results = simulate("einvp_output_capacitance.spice", tmp_path / "capacitance", netlists[EINVP])
+    means = {level: figure(results, f"mean_{level}") * PICO for level in ("low", "high")}
+    listed = float(output_pin.attributes["capacitance"])
+    report(f"Z capacitance: swing-averaged small-signal {means['low']:.5f} pF (A low), "
+           f"{means['high']:.5f} pF (A high); Liberty {listed:.5f} pF")
+    assert max(means.values()) == pytest.approx(listed, rel=CAPACITANCE_TOLERANCE)
+
+    # Check that the A level taken matters beyond the tolerance
+    assert relative_gap(means["low"], means["high"]) > 2 * CAPACITANCE_TOLERANCE
+
+
+# Disabled-state leakage at 125 C
+
+DISABLED = ({"A": 0, "TE": 0}, {"A": 1, "TE": 0})
+HOLDS = {"at0": 0.0, "at1": VDD}
+COPY_NAMES = {"floating": "floating", "at0": "held at 0 V", "at1": "held at 1.8 V"}
+
+
+def einvp_sources(level, copy):
+    sources = {f"vpwr_{level}_{copy}": VDD, f"va_{level}_{copy}": VDD if level == "high" else 0.0,
+               f"vte_{level}_{copy}": 0.0}
+    if copy in HOLDS:
+        sources[f"vz_{level}_{copy}"] = HOLDS[copy]
+    return sources
+
+
+@pytest.fixture(scope="module")
+def hand_disabled(netlists, tmp_path_factory):
+    """Supply-and-hold power of each disabled copy of the hand deck, by A level and copy, in pW."""
+    results = simulate("einvp_disabled_leakage.spice", tmp_path_factory.mktemp("hand") / "run",
+                       netlists[EINVP])
+    powers = {}
+    for level in ("low", "high"):
+        for copy in ("floating", "at0", "at1"):
+            power = delivered(results, einvp_sources(level, copy))
+            powers[level, copy] = (power[f"vpwr_{level}_{copy}"] + power.get(f"vz_{level}_{copy}", 0.0)) * PICO
+            report(f"hand bench einvp_1 A {level}, Z {COPY_NAMES[copy]}: {powers[level, copy]:.4f} pW")
+    return powers
+
+
+def code_leakage(short, netlist, wanted, folder):
+    """calm's own leakage of the wanted states at 125 C, held outputs as calm char holds them."""
+    corner = decks.corner(HOT)
+    info = run.cell_info(short)
+    copies_of = [copy for copy in run.held_copies(info, corner.vdd) if dict(copy[2]) in wanted]
+    assert len(copies_of) >= len(wanted), f"{short}: calm holds fewer copies than states asked for"
+    text, copies = decks.static_deck(info.name, info.ports, copies_of, [], None, corner, spice_lib(), netlist)
+    start = time.monotonic()
+    states = measure.state_leakage(run_deck(text, folder), copies, info.name)
+    report(f"ran calm's {short} leakage bench at {HOT} in {time.monotonic() - start:.1f} s")
+    return {tuple(sorted(dict(key[1]).items())): entry for key, entry in states.items()}
+
+
+@pytest.fixture(scope="module")
+def code_disabled(netlists, tmp_path_factory):
+    return code_leakage("einvp_1", netlists[EINVP], DISABLED, tmp_path_factory.mktemp("code") / "run")
+
+
+def key_of(state):
+    return tuple(sorted(state.items()))
+
+
+def test_disabled_leakage_takes_larger_hold(hand_disabled, code_disabled):
+    entry = code_disabled[key_of({"A": 1, "TE": 0})]
+    held = {copy: hand_disabled["high", copy] for copy in HOLDS}
+    code = entry["cell"].value * PICO
+    report(f"einvp_1 A=1 TE=0 at 125 C: hand {held['at0']:.4f} pW (Z at 0 V), {held['at1']:.4f} pW "
+           f"(Z at 1.8 V); calm {code:.4f} pW from holds {entry['holds']}")
+    assert entry["cell"].accepted, "calm's figure moves with gmin at 125 C"
+    assert sorted(entry["holds"]) == [0.0, VDD]
+    assert code == pytest.approx(max(held.values()), rel=LEAKAGE_TOLERANCE)
+
+    # Check that the smaller hold would show
+    assert relative_gap(held["at0"], held["at1"]) > 2 * LEAKAGE_TOLERANCE
+
+
+def test_floating_output_leaks_less_than_held(hand_disabled, code_disabled):
+    for state, level in zip(DISABLED, ("low", "high")):
+        floating = hand_disabled[level, "floating"]
+        hand_held = max(hand_disabled[level, copy] for copy in HOLDS)
+        code = code_disabled[key_of(state)]["cell"].value * PICO
+        report(f"einvp_1 A {level} TE=0 at 125 C: Z floating {floating:.4f} pW, held {hand_held:.4f} pW, "
+               f"calm {code:.4f} pW")
+        assert code == pytest.approx(hand_held, rel=LEAKAGE_TOLERANCE)
+        assert code > floating * (1 + 2 * LEAKAGE_TOLERANCE)
+
+
+# Total leakage with input sources
+
+def test_mux_total_leakage_counts_inputs(netlists, tmp_path):
+    state = {"A0": 1, "A1": 0, "S": 1}
+    results = simulate("mux2_leakage.spice", tmp_path / "hand", netlists[MUX2])
+    power = delivered(results, {"vpwr": VDD, "va0": VDD, "va1": 0.0, "vs": VDD})
+    supply = power["vpwr"] * PICO
+    total = sum(power.values()) * PICO
+
+    entry = code_leakage("mux2_1", netlists[MUX2], (state,), tmp_path / "code")[key_of(state)]
+    report(f"mux2_1 A0=1 A1=0 S=1 at 125 C: hand supply {supply:.4f} pW, total {total:.4f} pW; "
+           f"calm supply {entry['supply'].value * PICO:.4f} pW, total {entry['total'].value * PICO:.4f} pW")
+    assert entry["supply"].accepted and entry["total"].accepted
+    assert entry["supply"].value * PICO == pytest.approx(supply, rel=LEAKAGE_TOLERANCE)
+    assert entry["total"].value * PICO == pytest.approx(total, rel=LEAKAGE_TOLERANCE)
+
+    # Check that a swap of supply and total would show
+    assert relative_gap(supply, total) > 5 * LEAKAGE_TOLERANCE
+
+
+# Enable delay with Z held until the edge
+
+def waveforms(path):
+    assert path.is_file(), f"ngspice wrote no {path.name}"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = [[float(item) for item in line.split()] for line in lines[1:] if line.strip()]
+    assert rows, f"{path.name} holds no samples"
+    return {name: [row[column] for row in rows] for column, name in enumerate(names)}
+
+
+def arrival(times, volts, level, rising, after):
+    """When a waveform last reaches level in the given direction after a time, else that time."""
+    found = after
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = volts[index - 1], volts[index]
+        if (before < level <= now) if rising else (before > level >= now):
+            share = (level - before) / (now - before)
+            found = times[index - 1] + share * (times[index] - times[index - 1])
+    return found
+
+
+def test_enable_delay_needs_held_output(netlists, output_pin, tmp_path):
+    slew, ramp, load = point_values()
+    folder = tmp_path / "enable"
+    results = simulate("einvp_enable.spice", folder, netlists[EINVP], EDGE_NS=EDGE_NS,
+                       EDGE_END_NS=f"{EDGE_NS + ramp:.6g}", OPEN_NS=EDGE_NS + 0.001, LOAD_PF=load,
+                       STOP_NS=STOP_NS)
+    waves = waveforms(folder / "enable.txt")
+    times, half = waves["time"], VDD / 2
+    edge = EDGE_NS / NANO
+    te_mid = arrival(times, waves["v(te)"], half, True, 0.0)
+    assert te_mid > edge, "TE never reached mid-swing"
+
+    # Time Z to mid-swing from TE's, held and floating
+    for table, name, rising in (("cell_rise", "rise", True), ("cell_fall", "fall", False)):
+        delays = {}
+        for copy in ("held", "floating"):
+            reached = arrival(times, waves[f"v(z_{name}_{copy})"], half, rising, edge)
+            delays[copy] = (reached - te_mid) * NANO
+        start = figure(results, f"start_{name}_floating")
+        listed = table_point(output_pin, "three_state_enable", table)
+        report(f"enable {table} at slew {slew} ns, load {load} pF: held {delays['held']:.5f} ns, "
+               f"floating from {start:.3f} V {delays['floating']:.5f} ns, Liberty {listed:.5f} ns")
+        assert delays["held"] == pytest.approx(listed, rel=DELAY_TOLERANCE)
+        assert delays["floating"] < delays["held"] / 2
