@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from calm.char import liberty, run
+from calm.char import leak, liberty, run
 from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy, Edge, corner,
                              current_name, grid)
 from calm.char.liberty import MAX_TRANSITION_NS, LibertyError, library_text, max_capacitance
@@ -966,3 +966,37 @@ def test_cli_refuses_a_garbled_corner():
     process = calm_char("--corner", "nokit_025C_1v80", "inv_1")
     assert process.returncode == 2
     assert "calm char: corner 'nokit_025C_1v80' is not PROCESS_TEMPC_VvMV" in process.stderr
+
+
+# Leak comparison
+
+def leak_states(cell, totals):
+    return {(cell, (("S", index),)): {"supply": Leakage(total, total), "total": Leakage(total, total)}
+            for index, total in enumerate(totals)}
+
+
+@pytest.mark.parametrize("ours, theirs, ratio", [((2e-12, 3e-12), (4e-12, 8e-12), 0.375),
+                                                 ((3e-12, 2e-12), (8e-12, 4e-12), 0.375),
+                                                 ((3e-12, 2e-12), (4e-12, 8e-12), 0.375)])
+def test_leak_ratio_takes_each_worst_state(ours, theirs, ratio):
+    info = type("Info", (), {"name": "units__mux2_1"})()
+    figures = {info.name: leak_states(info.name, ours), "kit__mux2_1": leak_states("kit__mux2_1", theirs)}
+    lines, found = leak.report_lines(figures, info, "kit__mux2_1")
+    print("\n".join(lines))
+    assert found == pytest.approx(ratio)
+
+
+def test_leak_bench_needs_signoff(monkeypatch):
+    for name in leak.BENCH_VARIABLES:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(CharError, match="runs under signoff"):
+        leak.bench("mux2_1")
+
+
+def test_kit_ports_refuse_a_missing_subcircuit(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt other A Y\n.ends\n")
+    with pytest.raises(CharError, match="holds no subcircuit"):
+        leak.kit_ports(path, "nokit__inv_1")
+    path.write_text(".subckt nokit__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    assert leak.kit_ports(path, "nokit__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
