@@ -55,13 +55,18 @@ Findings
 | DR-7  | serious  | met1 follow-pins alone leave every second VPWR rail in its own piece, because  | met4 and met5 straps with supply pins join the rails.                          | Not built yet (``plan:block:alu8_sel``).                                                     |
 |       |          | flipped rows share rails in pairs, so a block of more than two rows fails LVS. |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-8  | serious  | The leakage half of the hvt planted fault could never run, because ``signoff   | A second fault entry with ``fails = "arcs"`` runs on signoff's own extraction. | The lvs half is the ``[[fault]]`` ``tests/faults/mux2_1_hvt.patch``, which opens hvtp over   |
+| DR-8  | serious  | The leakage half of the hvt planted fault could never run, because ``signoff   | A second fault entry with ``fails = "arcs"`` runs on signoff's own extraction. | Two ``[[fault]]`` entries apply ``tests/faults/mux2_1_hvt.patch``, which opens hvtp over     |
 |       |          | extract`` refuses a cell that fails LVS and ``calm leak`` then has no netlist. | The swapped pull-up is one that is off in the cell's highest-leakage state.    | XOP, off with VDD across it in the 25 C worst state A0=0 A1=0 S=1. Every CI signoff run      |
-|       |          |                                                                                |                                                                                | shows it caught by lvs. The arcs half waits for the Liberty                                  |
-|       |          |                                                                                |                                                                                | (``plan:fault:mux2_1_hvt_arcs``).                                                            |
+|       |          |                                                                                |                                                                                | shows ``mux2_1_hvt_lvs`` caught by lvs and ``mux2_1_hvt_arcs`` caught by arcs against the    |
+|       |          |                                                                                |                                                                                | committed Liberty, on signoff's own extraction. arcs catches it through delays and slews     |
+|       |          |                                                                                |                                                                                | that move 6 % to 18 %. Its leakage moves by 0.4 % only (7.77 pW to 7.80 pW), because a plain |
+|       |          |                                                                                |                                                                                | pfet_01v8 at L = 0.30 um leaks about as little as the hvt device, so the leakage comparison  |
+|       |          |                                                                                |                                                                                | alone would not catch it.                                                                    |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-9  | serious  | One ngspice start per grid point costs about 10 s of model loading, which puts | One ngspice run per cell, arc and side state steps through the grid points     | Not built yet (``plan:char:tt``). The stage's wall time on 2 and 8 cores is to be recorded   |
-|       |          | 4,361 transients at 92 minutes on 8 cores.                                     | with ``alter``. The stage must fit 15 minutes on 2 cores.                      | with it.                                                                                     |
+| DR-9  | serious  | One ngspice start per grid point costs about 10 s of model loading, which puts | One ngspice run per cell, arc and side state steps through the grid points     | ``calm char`` runs one ngspice session per cell, arc and side state (19 for release 1, with  |
+|       |          | 4,361 transients at 92 minutes on 8 cores.                                     | with ``alter``. The stage must fit 15 minutes on 2 cores.                      | the still arcs) and one static session per cell, each stepping its points with ``alter``, on |
+|       |          |                                                                                |                                                                                | ``nproc`` workers (``CALM_JOBS`` forces a count). The stage's wall time on 8 and on 2        |
+|       |          |                                                                                |                                                                                | workers is in the README with the run that measured it.                                      |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-10 | moderate | ``calm check`` right after building one cell failed, because the library       | ``calm check NAME`` writes ``build/check/NAME.toml`` with the cell and the tap | ``scripts/test.sh`` runs ``calm build inv_1`` and ``calm check inv_1`` first, on a fresh     |
 |       |          | configuration judges every cell and the routed block.                          | cell and runs signoff's drawn checks other than routed.                        | clone before any other cell is built.                                                        |
@@ -75,20 +80,31 @@ Findings
 |       |          | rows, and the tap cell does not fit under the common implant split.            | them. The tap cell reverses the split and keeps its nsdm nsdm.1 above its      |                                                                                              |
 |       |          |                                                                                | neighbours' nsdm.                                                              |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-13 | moderate | An enable arc measured from a floating output starts past 50 % (einvp_1 with   | The output is held at the opposite rail until the enable edge.                 | Not built yet (``plan:char:tt``).                                                            |
-|       |          | TE = 0 floats at 1.43 V or 0.43 V), so its delay reads near zero.              |                                                                                |                                                                                              |
+| DR-13 | moderate | An enable arc measured from a floating output starts past 50 % (einvp_1 with   | The output is held at the opposite rail until the enable edge.                 | ``test_enable_delay_needs_held_output`` in ``tests/test_char_compare.py`` runs einvp_1's     |
+|       |          | TE = 0 floats at 1.43 V or 0.43 V), so its delay reads near zero.              |                                                                                | enable at one point from a held and from a floating Z. Floating, Z starts past mid-swing on  |
+|       |          |                                                                                |                                                                                | both edges and reads -0.102 ns; held, a hand-written deck matches the Liberty within 2 %.    |
+|       |          |                                                                                |                                                                                | signoff's arcs check, which starts an enabled output at the other rail, passes the enable    |
+|       |          |                                                                                |                                                                                | tables in CI.                                                                                |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-14 | moderate | Disabled-state leakage with Z floating reads 0.17 pW against 2.80 pW with Z    | Each disabled state is simulated with Z at 0 V and at VDD, and the larger      | The leakage study holds Z at 0 V and at 1.8 V in each disabled state and writes the larger   |
-|       |          | held at 0 V (einvp_1, TE = 0, A = 1), and signoff skips states whose output is | figure is written.                                                             | (``test_disabled_state_takes_the_larger_hold`` in both orders,                               |
-|       |          | z.                                                                             |                                                                                | ``test_disabled_state_needs_both_holds``). The Liberty half waits for ``calm char``          |
-|       |          |                                                                                |                                                                                | (``plan:char:tt``).                                                                          |
+| DR-14 | moderate | Disabled-state leakage with Z floating reads 0.17 pW against 2.80 pW with Z    | Each disabled state is simulated with Z at 0 V and at VDD, and the larger      | ``calm char`` simulates each disabled state with Z at 0 V and at 1.8 V and writes the larger |
+|       |          | held at 0 V (einvp_1, TE = 0, A = 1), and signoff skips states whose output is | figure is written.                                                             | (``test_state_leakage_takes_the_larger_hold_at_each_gmin`` in both orders,                   |
+|       |          | z.                                                                             |                                                                                | ``test_state_leakage_refuses_a_state_with_a_refused_hold``).                                 |
+|       |          |                                                                                |                                                                                | ``test_disabled_leakage_takes_larger_hold`` and                                              |
+|       |          |                                                                                |                                                                                | ``test_floating_output_leaks_less_than_held`` in ``tests/test_char_compare.py`` compare the  |
+|       |          |                                                                                |                                                                                | code with a hand-written deck at 125 C, where the two holds differ by 4.5 % and a floating Z |
+|       |          |                                                                                |                                                                                | reads less. At 25 C einvp_1's disabled states move with gmin and are written as bounds below |
+|       |          |                                                                                |                                                                                | 0.06 pW.                                                                                     |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-15 | moderate | signoff does not simulate disable arcs or three-state pin capacitance again,   | The disable delay is defined against a stated pull resistor. The project       | Not built yet (``plan:char:tt``, ``calm:arcs``).                                             |
-|       |          | so nothing would check them.                                                   | checks it and the capacitance at one point against a second simulation or a    |                                                                                              |
-|       |          |                                                                                | calculation.                                                                   |                                                                                              |
+| DR-15 | moderate | signoff does not simulate disable arcs or three-state pin capacitance again,   | The disable delay is defined against a stated pull resistor. The project       | The disable delay is measured against a 100 kOhm pull resistor to the far rail, until Z has  |
+|       |          | so nothing would check them.                                                   | checks it and the capacitance at one point against a second simulation or a    | moved 10 % of VDD. ``test_disable_delay_matches_liberty`` compares both disable tables at    |
+|       |          |                                                                                | calculation.                                                                   | one point with a hand-written deck within 2 %, where rise and fall differ by 230 %.          |
+|       |          |                                                                                |                                                                                | ``test_output_capacitance_matches_liberty`` compares Z's capacitance with an AC analysis     |
+|       |          |                                                                                |                                                                                | within 10 %. ``tests/test_char.py`` holds the unit tests of the measurement code.            |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-16 | moderate | Committed ff, ss and 125 C Liberty that CI does not rebuild would fail the     | Only the tt Liberty is rebuilt in CI. The other corners are committed with     | Not built yet (``plan:char:corners``).                                                       |
-|       |          | rebuilt check, or add 45 minutes to CI.                                        | their run and checked by their own configuration outside CI.                   |                                                                                              |
+| DR-16 | moderate | Committed ff, ss and 125 C Liberty that CI does not rebuild would fail the     | Only the tt Liberty is rebuilt in CI. The other corners are committed with     | ``[[rebuilt]]`` names only ``lib/calm_sc12t__tt_025C_1v80.lib``, which CI characterises      |
+|       |          | rebuilt check, or add 45 minutes to CI.                                        | their run and checked by their own configuration outside CI.                   | again and signoff's rebuilt check compares in every run. The ss corner is judged by logic on |
+|       |          |                                                                                |                                                                                | the Verilog alone. ``make all-corners`` and ``signoff/calm_corners.toml`` are not built yet  |
+|       |          |                                                                                |                                                                                | (``plan:char:corners``).                                                                     |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-17 | moderate | The block comparison read the kit's Liberty (7.17 pW for mux2_1's worst state  | Both sides of the comparison use Liberty from ``calm char`` on netlists from   | Not built yet (``plan:block:kit_comparison``).                                               |
 |       |          | against 12.4 pW from the project's bench), so it compared two                  | ``signoff extract``.                                                           |                                                                                              |
@@ -273,4 +289,53 @@ caught for its own reason, which signoff's faults check prints in every CI run.
 |       |          | refused one, so for both cells it chose a candidate whose 25 C figure lay      | and beats another figure only when that bound is below it. Where the ranges    | ``test_tie_between_refused_cold_figures_goes_by_bound`` and                                  |
 |       |          | above both gmin values of a refused rival.                                     | overlap, the shorter pull-up length decides.                                   | ``test_tie_keeps_only_candidates_that_none_beats`` in ``tests/test_leakage_study.py``, and   |
 |       |          |                                                                                |                                                                                | the ``refused_tie`` review case.                                                             |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+
+Review of the characterisation change
+-------------------------------------
+
+The characterisation change adds ``calm char``, ``calm leak``, the tt Liberty and the leak
+benches. It settles what the plan leaves open. A disable arc is measured against a 100 kOhm
+resistor to the far rail, a delay may be negative, each ``internal_power`` group holds one side
+state as its ``when``, and a leakage figure that the 5 % gmin rule refuses is written as a bound
+that must lie below the cell's worst accepted state. An output's ``max_capacitance`` is the
+greatest load at which its slews stay within 1.5 ns.
+
+A fresh review read only the issue, the plan and this change. Its cases are kept under
+``tests/cases/review3/`` and run in CI. It also found the disable edge's energy counting the
+pull resistor's current, a stale committed Liberty, and a state accepted from two refused
+holds, each fixed before it finished. It found sound the table and sense conventions, the
+``alter`` stepping (a point run alone equals the same point in the grid), the time step, the
+bounds on einvp_1's disabled states (which hold at gmin 1e-17 to 1e-19), the failures on a
+missing netlist or an ngspice error, and the stage on 2 workers. Argued without a case, the hot
+Liberty's leakage definition is the pending row ``plan:char:corners``.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| R3-1  | serious  | signoff runs each leak bench at 25 C and 125 C at once, because the stretch    | ``calm leak --bench`` extracts the kit cell with its own ``--out`` and         | The ``spec_extract_clash`` review case, which runs signoff's spec check three times and      |
+|       |          | rows ask for 125 C, and both runs extracted the kit cell in signoff extract's  | ``--to`` folders inside the run's folder.                                      | needs every bench run to extract and both locked rows to pass. It failed before the fix with |
+|       |          | one work folder. In three spec runs, 6 of 12 bench runs failed and a locked    |                                                                                | "6 of 12 leak bench runs failed".                                                            |
+|       |          | row was left without a value about half the time.                              |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R3-2  | moderate | The energy tables took leakage as the mean supply current over the last tenth  | The leakage taken off is the DC supply leakage of the state the edge ends in,  | The ``energy_tail`` review case (now +0.9 % against the long window, within 10 %),           |
+|       |          | of each window, which on einvp_1's pull-up into 60 fF was still the load's     | from the cell's static session, and each window allows 200 kOhm times the load | ``test_edge_figures_of_a_rising_output`` and ``test_final_state_of_an_edge`` in              |
+|       |          | charging current (about 220 nA against 1.8 pA). A to Z rise energy at slew     | to settle.                                                                     | ``tests/test_char.py``, and signoff's energy items in the arcs check.                        |
+|       |          | 0.01 ns read 5.71 fJ against 8.62 fJ from a 60 ns window.                      |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R3-3  | moderate | The arcs entry of the hvt fault is caught through nine delay and slew items,   | None in the design, which must not be made weaker for a fault. The entry       | The ``hvt_fault_leakage`` review case, a listed miss run in the listed misses stage          |
+|       |          | and every leakage item passes: the worst state moves from 7.77 to 7.80 pW,     | stays, caught by arcs through timing, and the missing leakage catch is the     | (``test_review_finding_still_open``), and signoff's faults check in CI.                      |
+|       |          | because at L = 0.30 um a plain pfet_01v8 leaks about as little as the hvt      | pending row ``gap:fault:mux2_1_hvt_leakage``.                                  |                                                                                              |
+|       |          | device. DR-8 expected a leakage catch.                                         |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R3-4  | minor    | Toggling S while A0 = A1 draws about 11 fJ a cycle with X still, and nothing   | A still arc, a pin that moves no output, is run for every such side state, and | The ``hidden_power`` review case, ``test_input_power_groups_by_slew``,                       |
+|       |          | in the Liberty carried it. The same held for a deselected A0 or A1 and for     | its energy over the slew index is an ``internal_power`` group of the input pin | ``test_still_arcs_stay_out_of_timing_and_output_power`` and ``test_arcs_of_mux2`` in         |
+|       |          | einvp_1's A with TE = 0.                                                       | with the side state as ``when``.                                               | ``tests/test_char.py``, and signoff's arcs check, which now compares the energy of S, A0, A1 |
+|       |          |                                                                                |                                                                                | and einvp_1's A.                                                                             |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R3-5  | minor    | The tap cell's Liberty entry declared VPB and VNB, which the cell does not     | Each cell declares only its own supply pins. Each result records the hash of   | ``test_liberty_gives_a_cell_only_its_own_supplies`` and                                      |
+|       |          | have, and a partial ``calm char NAME`` could write the Liberty from another    | the GDS it was made from, and the Liberty is refused while a result does not   | ``test_write_views_refuse_a_result_of_another_layout`` in ``tests/test_char.py``, each seen  |
+|       |          | cell's result made on an older layout. The pull resistor of the disable arcs   | match. The Liberty's header states the disable arcs' definition.               | failing with its check removed.                                                              |
+|       |          | was stated nowhere in the Liberty.                                             |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

@@ -27,10 +27,10 @@ stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider || status=1
 
 # Run the listed misses, one process per case, which report but never fail
 misses() {
-  "$BIN/python" -m pytest -q -p no:cacheprovider -m miss --collect-only tests/test_router.py \
+  "$BIN/python" -m pytest -q -p no:cacheprovider -m miss --collect-only tests/test_router.py tests/test_review_cases.py \
     | grep '::' | xargs -P "$(nproc)" -I{} "$BIN/python" -m pytest -q -p no:cacheprovider -m miss -rxX {}
 }
-stage "router misses" misses || status=1
+stage "listed misses" misses || status=1
 
 # Build every cell from source
 stage "build cells" make --no-print-directory cells || exit 1

@@ -16,8 +16,9 @@ from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy
 from calm.char.liberty import MAX_TRANSITION_NS, LibertyError, library_text, max_capacitance
 from calm.char.logic import Arc, Expression, LogicError, arcs
 from calm.char.measure import (CAP_POINT, EdgeFigures, Leakage, MeasureError, copy_figures,
-                               edge_figures, output_capacitance, pin_capacitances, power_groups,
-                               resolved, slowest, state_leakage, table_of, timing_groups, worst)
+                               edge_figures, input_power_groups, output_capacitance, pin_capacitances,
+                               power_groups, resolved, slowest, state_leakage, table_of, timing_groups,
+                               worst)
 from calm.char.run import SPECIFY_POINT, CharError, specify_paths
 from calm.spice import SpiceError, run_deck
 
@@ -127,6 +128,12 @@ def test_arcs_of_mux2():
         Arc("combinational", "A1", "X", (("A0", 1), ("S", 1)), "positive_unate"),
         Arc("combinational", "S", "X", (("A0", 0), ("A1", 1)), "positive_unate"),
         Arc("combinational", "S", "X", (("A0", 1), ("A1", 0)), "negative_unate"),
+        Arc("still", "A0", "X", (("A1", 0), ("S", 1)), "none"),
+        Arc("still", "A0", "X", (("A1", 1), ("S", 1)), "none"),
+        Arc("still", "A1", "X", (("A0", 0), ("S", 0)), "none"),
+        Arc("still", "A1", "X", (("A0", 1), ("S", 0)), "none"),
+        Arc("still", "S", "X", (("A0", 0), ("A1", 0)), "none"),
+        Arc("still", "S", "X", (("A0", 1), ("A1", 1)), "none"),
     ]
 
 
@@ -140,6 +147,7 @@ def test_arcs_of_einvp():
         Arc("disable", "TE", "Z", (("A", 0),), "negative_unate", 1, 1),
         Arc("enable", "TE", "Z", (("A", 1),), "positive_unate", 0, 1),
         Arc("disable", "TE", "Z", (("A", 1),), "negative_unate", 0, 1),
+        Arc("still", "A", "Z", (("TE", 0),), "none"),
     ]
 
 
@@ -194,31 +202,32 @@ RISE = Edge("b3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3))
 FALL = Edge("a3_3", True, False, 0.05, 1.05, 0.01, 0.0531329, (3, 3))
 TURN_OFF = Edge("a3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3), "disable")
 RELEASE = Edge("b3_3", False, True, 0.05, 1.05, 0.01, 0.0531329, (3, 3), "release")
-MEASURES = {"driven": "dtvqlc", "disable": "d", "release": "qlc"}
+MEASURES = {"driven": "dtvqc", "disable": "d", "release": "qc", "still": "qc"}
+LEAKAGE_W = 1.8e-9
 
 
 def edge_results(edge, **changes):
-    """Measures of one settled edge over 1 ns, with 20 fC from the supply and 1 nA of leakage."""
+    """Measures of one settled edge over 1 ns, with 20 fC from the supply."""
     rises = edge.output_rises
-    results = {"d": 45e-12, "t": 60e-12, "v": VDD if rises else 0.0, "q": -2e-14, "l": -1e-9,
+    results = {"d": 45e-12, "t": 60e-12, "v": VDD if rises else 0.0, "q": -2e-14,
                "c": -3.6e-15 if edge.input_rises else 3.6e-15}
     results.update(changes)
     return {f"{name}_{edge.tag}": value for name, value in results.items() if name in MEASURES[edge.kind]}
 
 
 def test_edge_figures_of_a_rising_output():
-    found = edge_figures(edge_results(RISE), RISE, ARC, VDD, "inv")
+    found = edge_figures(edge_results(RISE), RISE, ARC, VDD, "inv", LEAKAGE_W)
     print(found)
     assert found.delay_ns == pytest.approx(0.045)
     assert found.slew_ns == pytest.approx(0.06)
     assert found.pin_pf == pytest.approx(0.002)
 
-    # Check energy by hand, 1.8 V x 20 fC less 1.8 V x 1 nA x 1 ns and 10 fF x (1.8 V)^2
+    # Check energy by hand, 1.8 V x 20 fC less 1.8 nW x 1 ns and 10 fF x (1.8 V)^2
     assert found.energy_pj == pytest.approx(0.036 - 0.0000018 - 0.0324)
 
 
 def test_edge_figures_of_a_falling_output_keep_the_load():
-    found = edge_figures(edge_results(FALL), FALL, ARC, VDD, "inv")
+    found = edge_figures(edge_results(FALL), FALL, ARC, VDD, "inv", LEAKAGE_W)
     print(found)
     assert found.energy_pj == pytest.approx(0.036 - 0.0000018)
     assert found.pin_pf == pytest.approx(0.002)
@@ -232,7 +241,7 @@ def test_edge_figures_of_a_disable_edge_give_only_the_delay():
 
 
 def test_edge_figures_of_a_release_edge_keep_the_load():
-    found = edge_figures(edge_results(RELEASE), RELEASE, ENABLE, VDD, "einvp")
+    found = edge_figures(edge_results(RELEASE), RELEASE, ENABLE, VDD, "einvp", LEAKAGE_W)
     print(found)
     assert (found.delay_ns, found.slew_ns, found.kind) == (None, None, "release")
     assert found.energy_pj == pytest.approx(0.036 - 0.0000018)
@@ -1000,3 +1009,96 @@ def test_kit_ports_refuse_a_missing_subcircuit(tmp_path):
         leak.kit_ports(path, "nokit__inv_1")
     path.write_text(".subckt nokit__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
     assert leak.kit_ports(path, "nokit__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+# Still arcs and input energy
+
+STILL = Arc("still", "S", "X", (("A0", 1), ("A1", 1)), "none")
+
+
+def test_arcs_leave_no_still_arc_for_a_pin_that_moves_another_output():
+    found = arcs(["A", "B"], {"X": "A", "Y": "B"})
+    print([arc.label for arc in found])
+    assert [arc.kind for arc in found] == ["combinational"] * 4
+
+
+def test_edge_figures_of_a_still_edge_keep_the_load():
+    edge = Edge("a3_0", True, True, 0.05, 1.05, 0.0005, 0.122474, (3, 0), "still")
+    found = edge_figures(edge_results(edge), edge, STILL, VDD, "mux2", LEAKAGE_W)
+    print(found)
+    assert (found.delay_ns, found.slew_ns) == (None, None)
+    assert found.energy_pj == pytest.approx(0.036 - 0.0000018)
+
+
+def still_figures(rows=range(len(SLEWS_NS))):
+    figures = []
+    for row in rows:
+        for rises in (True, False):
+            figures.append(EdgeFigures((row, 0), rises, rises, None, None, row + (0.5 if rises else 0.0),
+                                       0.002, "still"))
+    return figures
+
+
+def test_input_power_groups_by_slew():
+    groups = input_power_groups([(STILL, still_figures())], ["A0", "A1", "S"])
+    print(groups)
+    assert groups == [{"pin": "S", "when": "A0&A1", "rise_power": [row + 0.5 for row in range(7)],
+                       "fall_power": [float(row) for row in range(7)]}]
+
+
+def test_input_power_groups_refuse_a_missing_slew():
+    with pytest.raises(MeasureError, match="no rise energy at slew 6"):
+        input_power_groups([(STILL, still_figures(range(6)))], ["A0", "A1", "S"])
+
+
+def test_still_arcs_stay_out_of_timing_and_output_power():
+    measured = [(STILL, still_figures())]
+    assert timing_groups(measured) == []
+    assert power_groups(measured, ["A0", "A1", "S"]) == []
+
+
+def test_final_state_of_an_edge():
+    info = SimpleNamespace(inputs=["A0", "A1", "S"])
+    arc = Arc("combinational", "S", "X", (("A0", 0), ("A1", 1)), "positive_unate")
+    assert run.final_state(info, arc, RISE) == (("A0", 0), ("A1", 1), ("S", 0))
+    assert run.final_state(info, arc, FALL) == (("A0", 0), ("A1", 1), ("S", 1))
+
+
+# Liberty of the tap cell and stale results
+
+def test_liberty_gives_a_cell_only_its_own_supplies():
+    from calm.char.decks import corner as corner_of
+    text = library_text("units__tt_025C_1v80", corner_of("tt_025C_1v80"),
+                        [{"cell": "units__tap_1", "area_um2": 1.8768, "physical_only": True, "pins": {},
+                          "supplies": ["VGND", "VPWR"]}], "unit test")
+    cell = liberty.read(text).find("cell", "units__tap_1")[0]
+    pins = {group.names[0]: group.attributes for group in cell.find("pg_pin")}
+    print(pins)
+    assert set(pins) == {"VGND", "VPWR"}
+    assert all("related_bias_pin" not in attributes and "physical_connection" not in attributes
+               for attributes in pins.values())
+
+
+def test_write_views_refuse_a_result_of_another_layout(tmp_path, monkeypatch):
+    from calm.char.decks import corner as corner_of
+    monkeypatch.setattr(run, "library_cells", lambda: ["tap_1"])
+    (tmp_path / "gds").mkdir()
+    gds = tmp_path / "gds" / "calm_sc12t__tap_1.gds"
+    gds.write_bytes(b"first layout")
+    folder = tmp_path / "char" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    result = {"cell": "calm_sc12t__tap_1", "area_um2": 1.0, "physical_only": True, "pins": {},
+              "layout_sha256": run.layout_digest("calm_sc12t__tap_1", tmp_path)}
+    (folder / "calm_sc12t__tap_1.json").write_text(__import__("json").dumps(result))
+    gds.write_bytes(b"second layout")
+    with pytest.raises(CharError, match="characterised on another layout"):
+        run.write_views(corner_of("tt_025C_1v80"), tmp_path)
+
+
+def test_write_views_wait_for_every_cell(tmp_path, monkeypatch):
+    from calm.char.decks import corner as corner_of
+    monkeypatch.setattr(run, "library_cells", lambda: ["tap_1"])
+    lines = []
+    assert run.write_views(corner_of("tt_025C_1v80"), tmp_path, lines.append) is None
+    print(lines)
+    assert "Liberty not written, because tap_1 is not characterised" in lines[0]

@@ -9,20 +9,41 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
-               for folder in ("review", "review2") for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
+               for folder in ("review", "review2", "review3")
+               for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
+
+# Findings still open, each with its pending row
+MISSES = {
+    "review3/hvt_fault_leakage": "the hvt fault's arcs entry is caught through delays and slews only; "
+                                 "its leakage moves 0.4 % (gap:fault:mux2_1_hvt_leakage)",
+}
 
 
 def test_every_review_case_is_run():
     assert CASES == ["review/bin_edge", "review/conb_settle", "review/edge_contact", "review/outside_root",
                      "review/plain_pfet", "review/row_stack", "review2/diffusion_estimate", "review2/refused_tie",
-                     "review2/router_notch"]
+                     "review2/router_notch", "review3/energy_tail", "review3/hidden_power",
+                     "review3/hvt_fault_leakage", "review3/spec_extract_clash"]
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_review_finding_stays_fixed(case):
+def run_case(case):
     environment = dict(os.environ, BIN=str(Path(sys.executable).parent))
     result = subprocess.run(["bash", str(ROOT / "tests" / "cases" / case / "run.sh")],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
     print(result.stdout)
     print(result.stderr)
     assert result.returncode == 0, f"review case {case} exited {result.returncode}"
+
+
+@pytest.mark.parametrize("case", [case for case in CASES if case not in MISSES])
+def test_review_finding_stays_fixed(case):
+    run_case(case)
+
+
+@pytest.mark.miss
+@pytest.mark.parametrize("case", sorted(MISSES))
+def test_review_finding_still_open(case):
+    # Fail only on a crash or an undecided case, which exits 2
+    with pytest.raises(AssertionError, match=r"exited 1\n"):
+        run_case(case)
+    pytest.xfail(MISSES[case])

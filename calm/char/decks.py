@@ -11,6 +11,8 @@ LOADS_PF = (0.0005, 0.00111, 0.00247, 0.00548, 0.0122, 0.027, 0.06)
 RAMP_SHARE = 0.6
 EDGE_START_NS = 0.05
 PULL_OHMS = 100e3
+SETTLE_OHMS = 200e3
+STILL_LOAD = 0
 DISABLE_SHARE = 0.1
 SETTLED_SHARE = 0.02
 NEWTON_STEPS = 500
@@ -52,7 +54,7 @@ def ramp_ns(slew_ns):
 
 def settle_ns(slew_ns, load_pf):
     """Time after an edge's start within which every output must settle."""
-    return 1.0 + 2 * ramp_ns(slew_ns) + load_pf * PULL_OHMS * 1e-3
+    return 1.0 + 2 * ramp_ns(slew_ns) + load_pf * SETTLE_OHMS * 1e-3
 
 
 def step_ns(slew_ns):
@@ -97,13 +99,12 @@ def _threshold_names(corner_, rising):
 
 
 def _edge_measures(tag, arc_pin, arc_output, input_rises, output_rises, corner_, window):
-    """Delay, slew, supply and pin charge, leakage and settled level of one edge."""
+    """Delay, slew, supply and pin charge, and settled level of one edge."""
     half = corner_.vdd / 2
     start, end = window
     first, second = _threshold_names(corner_, output_rises)
     direction = "rise" if output_rises else "fall"
     pin, out = node(arc_pin), node(arc_output)
-    tail = start + 0.9 * (end - start)
     return [
         f"meas tran d_{tag} trig v({pin}) val={half:g} {'rise' if input_rises else 'fall'}=1 "
         f"targ v({out}) val={half:g} {direction}=1",
@@ -111,7 +112,6 @@ def _edge_measures(tag, arc_pin, arc_output, input_rises, output_rises, corner_,
         f"targ v({out}) val={second:g} {direction}=1",
         f"meas tran q_{tag} integ i(vpwr) from={start:g}n to={end:g}n",
         f"meas tran c_{tag} integ i(v{pin}) from={start:g}n to={end:g}n",
-        f"meas tran l_{tag} avg i(vpwr) from={tail:g}n to={end:g}n",
         f"meas tran v_{tag} find v({out}) at={end - SETTLE_MARGIN_NS:g}n",
     ]
 
@@ -134,10 +134,16 @@ def grid():
     return [(row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))]
 
 
+def still_points():
+    """The slews of a still arc, at the least load."""
+    return [(row, STILL_LOAD) for row in range(len(SLEWS_NS))]
+
+
 def session_deck(cell, ports, arc, corner_, spice_lib, netlist_path, points=None):
     """One ngspice session for one arc and side state, stepping the grid with alter."""
     vdd = corner_.vdd
-    points = grid() if points is None else points
+    if points is None:
+        points = still_points() if arc.kind == "still" else grid()
     connections = supply_nodes()
     lines = head(f"* calm char: {cell} {arc.kind} {arc.pin} to {arc.output}, side {arc.label}",
                  corner_, spice_lib, netlist_path)
@@ -177,14 +183,16 @@ def session_deck(cell, ports, arc, corner_, spice_lib, netlist_path, points=None
         start = EDGE_START_NS
         point = f"{row}_{column}"
         lines.append(f"alter cload = {load:g}p")
-        if arc.kind == "combinational":
+        if arc.kind in ("combinational", "still"):
             second = start + ramp + settle
             stop = second + ramp + settle
             lines.append(f"alter @v{node(arc.pin)}[pulse] = [ {_edge(0, vdd, start, ramp, settle, 4 * stop)} ]")
             lines.append(f"tran {step_ns(slew):g}n {stop:g}n 0 {step_ns(slew):g}n")
             rises = arc.sense == "positive_unate"
-            edges.append(Edge(f"a{point}", True, rises, start, second, load, slew, (row, column)))
-            edges.append(Edge(f"b{point}", False, not rises, second, stop, load, slew, (row, column)))
+            kind = "still" if arc.kind == "still" else "driven"
+            edges.append(Edge(f"a{point}", True, rises, start, second, load, slew, (row, column), kind))
+            edges.append(Edge(f"b{point}", False, not rises, second, stop, load, slew, (row, column),
+                              kind))
         elif arc.kind == "enable":
             # Release the output again after it settles, for the disable edge's energy
             second = start + ramp + settle
@@ -207,7 +215,7 @@ def session_deck(cell, ports, arc, corner_, spice_lib, netlist_path, points=None
         for edge in edges[-1 if arc.kind == "disable" else -2:]:
             if edge.kind == "disable":
                 lines += _disable_measures(edge, arc, corner_)
-            elif edge.kind == "release":
+            elif edge.kind in ("release", "still"):
                 lines += _release_measures(edge, arc)
             else:
                 lines += _edge_measures(edge.tag, arc.pin, arc.output, edge.input_rises,
@@ -233,13 +241,11 @@ def _disable_measures(edge, arc, corner_):
 
 
 def _release_measures(edge, arc):
-    """Supply and pin charge of an edge that turns the output off, with nothing pulling it."""
+    """Supply and pin charge of an edge that turns the output off, or moves no output."""
     pin, tag = node(arc.pin), edge.tag
-    tail = edge.start_ns + 0.9 * (edge.end_ns - edge.start_ns)
     return [
         f"meas tran q_{tag} integ i(vpwr) from={edge.start_ns:g}n to={edge.end_ns:g}n",
         f"meas tran c_{tag} integ i(v{pin}) from={edge.start_ns:g}n to={edge.end_ns:g}n",
-        f"meas tran l_{tag} avg i(vpwr) from={tail:g}n to={edge.end_ns:g}n",
     ]
 
 

@@ -110,9 +110,8 @@ def bench(short, report=print):
     if not netlist.is_file():
         raise CharError(f"signoff's netlist {netlist} is missing")
 
-    # Copy the kit cell's netlist away from build/, which other benches extract into
-    kit_path = folder / f"{kit}.spice"
-    shutil.copy(extract([kit])[kit], kit_path)
+    # Extract the kit cell in this run's own folders, since signoff runs benches at once
+    kit_path = extract([kit], work=folder / "extract", to=folder)[kit]
     ports = kit_ports(kit_path, kit)
     text, copies = bench_deck(f"* calm leak bench: {info.name} beside {kit}",
                               [f".include {os.environ['SIGNOFF_HEADER']}"], [netlist, kit_path],

@@ -163,10 +163,13 @@ def arcs(inputs, functions, three_states=None):
     """Every sensitised arc of a cell, one per related pin, output and side state.
 
     A combinational arc's sense is that of the output against its pin. An enable
-    arc turns the output on at level; a disable arc turns it off from level.
+    arc turns the output on at level; a disable arc turns it off from level. A
+    still arc moves its pin and no output, for the energy that this draws, and
+    names the first output as the one it loads.
     """
     three_states = three_states or {}
     found = []
+    moved = set()
     for output, text in functions.items():
         function = Expression(text)
         enable = Expression(three_states[output]) if output in three_states else None
@@ -184,6 +187,7 @@ def arcs(inputs, functions, three_states=None):
                 if off_low and off_high:
                     continue
                 if off_low != off_high:
+                    moved.add((pin, key))
                     on = high if off_low else low
                     rising_enables = off_low
                     level = function(on)
@@ -198,6 +202,17 @@ def arcs(inputs, functions, three_states=None):
                 before, after = function(low), function(high)
                 if before == after:
                     continue
+                moved.add((pin, key))
                 sense = "positive_unate" if after > before else "negative_unate"
                 found.append(Arc("combinational", pin, output, key, sense))
+
+    # Find pins that move no output
+    if functions:
+        first = next(iter(functions))
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            for side in states(others):
+                key = tuple(side.items())
+                if (pin, key) not in moved:
+                    found.append(Arc("still", pin, first, key, "none"))
     return found

@@ -37,16 +37,20 @@ class EdgeFigures:
     kind: str = "driven"
 
 
-def edge_figures(results, edge, arc, vdd, where):
+def edge_figures(results, edge, arc, vdd, where, leakage_w=0.0):
     """Delay, slew, internal energy and pin capacitance of one measured edge.
 
+    leakage_w is the DC supply leakage of the state the edge ends in, which is
+    taken off the supply's energy over the edge's window.
+
     A driven edge gives all four. A disable edge, against its pull resistor,
-    gives only its delay, and a release edge, which turns the output off with
-    nothing pulling it, only its energy and pin capacitance.
+    gives only its delay. A release edge, which turns the output off with
+    nothing pulling it, and a still edge, which moves no output, give only
+    their energy and pin capacitance.
     """
     where = f"{where} point {edge.point}"
     delay = slew = energy = pin = None
-    if edge.kind not in ("driven", "disable", "release"):
+    if edge.kind not in ("driven", "disable", "release", "still"):
         raise MeasureError(f"{where}: unknown edge kind '{edge.kind}'")
 
     # A slow edge into a light load can move the output before the pin's mid-swing,
@@ -63,11 +67,11 @@ def edge_figures(results, edge, arc, vdd, where):
         if abs(level - target) > SETTLED_SHARE * vdd:
             raise MeasureError(f"{where}: output at {level:.3f} V has not settled to {target:g} V")
 
-    if edge.kind in ("driven", "release"):
+    if edge.kind in ("driven", "release", "still"):
         # Take the supply's charge, less leakage and the load's C V^2
         window = (edge.end_ns - edge.start_ns) / NANO
         supplied = -vdd * _value(results, f"q_{edge.tag}", where)
-        leakage = -vdd * _value(results, f"l_{edge.tag}", where) * window
+        leakage = leakage_w * window
         load = edge.load_pf / PICO * vdd * vdd if edge.output_rises and edge.kind == "driven" else 0.0
         energy = (supplied - leakage - load) * PICO
 
@@ -121,6 +125,8 @@ def timing_groups(measured):
     """Timing groups from [(arc, [EdgeFigures])], each table the slowest side state's."""
     groups = {}
     for arc, figures in measured:
+        if arc.kind == "still":
+            continue
         key = (arc.output, arc.pin, timing_type(arc), arc.sense)
         group = groups.setdefault(key, {"rise": [], "fall": []})
         for edge in ("rise", "fall"):
@@ -148,6 +154,8 @@ def power_groups(measured, inputs):
     """Internal energy per output, related pin and side state, with the side state as when."""
     groups = {}
     for arc, figures in measured:
+        if arc.kind == "still":
+            continue
         side = {pin: value for pin, value in arc.side}
         condition = when({pin: side[pin] for pin in inputs if pin in side})
         group = groups.setdefault((arc.output, arc.pin, condition), {"rise": [], "fall": []})
@@ -161,6 +169,30 @@ def power_groups(measured, inputs):
             if not group[edge]:
                 raise MeasureError(f"{pin} to {output} when '{condition}': no output {edge} energy")
             entry[f"{edge}_power"] = table_of(group[edge], "energy_pj")
+        result.append(entry)
+    return result
+
+
+def input_power_groups(measured, inputs):
+    """Energy of each pin that moves no output, per side state, over the slew index."""
+    result = []
+    for arc, figures in measured:
+        if arc.kind != "still":
+            continue
+        side = {pin: value for pin, value in arc.side}
+        entry = {"pin": arc.pin, "when": when({pin: side[pin] for pin in inputs if pin in side})}
+        for edge in ("rise", "fall"):
+            row = [None] * len(SLEWS_NS)
+            for figure in figures:
+                if figure.input_rises != (edge == "rise"):
+                    continue
+                index = figure.point[0]
+                if row[index] is not None:
+                    raise MeasureError(f"{arc.label}: slew {index} measured twice")
+                row[index] = figure.energy_pj
+            if None in row:
+                raise MeasureError(f"{arc.label}: no {edge} energy at slew {row.index(None)}")
+            entry[f"{edge}_power"] = row
         result.append(entry)
     return result
 

@@ -1,5 +1,6 @@
 """calm char: characterise cells on their extracted netlists"""
 
+import hashlib
 import json
 import os
 import shutil
@@ -34,15 +35,24 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def extract(names, root=cells.ROOT, config=CONFIG):
-    """Run signoff extract and return each cell's extracted netlist, refusing a missing one."""
+def extract(names, root=cells.ROOT, config=CONFIG, work=None, to=None):
+    """Run signoff extract and return each cell's extracted netlist, refusing a missing one.
+
+    Runs at the same time need their own work and netlist folders, because
+    signoff extract empties its work folder first.
+    """
     if shutil.which("signoff") is None:
         raise CharError("the signoff command is not on PATH, so no netlist can be extracted")
-    process = subprocess.run(["signoff", "extract", config, *names], cwd=root,
-                             capture_output=True, text=True)
+    command = ["signoff", "extract", config, *names]
+    if work is not None:
+        command += ["--out", str(work)]
+    if to is not None:
+        command += ["--to", str(to)]
+    process = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    folder = Path(to) if to is not None else Path(root) / "build" / "extracted"
     paths = {}
     for name in names:
-        path = Path(root) / "build" / "extracted" / f"{name}.spice"
+        path = folder / f"{name}.spice"
         if process.returncode != 0 or not path.is_file():
             tail = "\n  ".join((process.stdout + process.stderr).strip().splitlines()[-8:])
             raise CharError(f"signoff extract gave no netlist for {name} (exit {process.returncode}):\n  {tail}")
@@ -132,23 +142,21 @@ def run_sessions(sessions, folder, jobs, report=print):
         return list(pool.map(work, sessions))
 
 
+def final_state(info, arc, edge):
+    """The static input state an edge ends in, in the cell's input order."""
+    values = dict(arc.side)
+    values[arc.pin] = 1 if edge.input_rises else 0
+    return tuple((pin, values[pin]) for pin in info.inputs)
+
+
 def cell_result(info, corner, sessions, outputs):
     """Tables, capacitances, energies and leakage of one cell from its sessions' results."""
-    measured = []
     static = None
-    for (session_info, label, _, detail), results in zip(sessions, outputs):
-        if session_info is not info:
-            continue
-        if detail[0] == "arc":
-            _, arc, edges = detail
-            where = f"{info.name} {label}"
-            measured.append((arc, [measure.edge_figures(results, edge, arc, corner.vdd, where)
-                                   for edge in edges]))
-        else:
+    for (session_info, _, _, detail), results in zip(sessions, outputs):
+        if session_info is info and detail[0] == "static":
             static = (results, detail[1], detail[2])
     if static is None:
         raise CharError(f"{info.name}: no leakage session")
-
     results, copies, off_count = static
     states_ = measure.state_leakage(results, copies, info.name)
     for figure in ("cell", "total"):
@@ -160,6 +168,20 @@ def cell_result(info, corner, sessions, outputs):
                         "total_pw": entry["total"].figure * 1e12,
                         "holds": [hold for hold in entry["holds"] if hold is not None],
                         "bound": not entry["cell"].accepted})
+
+    measured = []
+    for (session_info, label, _, detail), session_results in zip(sessions, outputs):
+        if session_info is not info or detail[0] != "arc":
+            continue
+        _, arc, edges = detail
+        figures = []
+        for edge in edges:
+            state = states_.get((info.name, final_state(info, arc, edge)))
+            if state is None:
+                raise CharError(f"{info.name} {label}: no leakage for the state an edge ends in")
+            figures.append(measure.edge_figures(session_results, edge, arc, corner.vdd,
+                                                f"{info.name} {label}", state["supply"].figure))
+        measured.append((arc, figures))
 
     pins = {}
     capacitances = measure.pin_capacitances(measured) if measured else {}
@@ -180,12 +202,25 @@ def cell_result(info, corner, sessions, outputs):
         "pins": pins,
         "timing": measure.timing_groups(measured) if measured else [],
         "power": measure.power_groups(measured, info.inputs) if measured else [],
+        "input_power": measure.input_power_groups(measured, info.inputs) if measured else [],
         "leakage": leakage,
     }
 
 
 def physical_result(info):
     return {"cell": info.name, "area_um2": info.area_um2, "physical_only": True, "pins": {}}
+
+
+def supplies(info):
+    return [port for port in info.ports if port in ("VGND", "VNB", "VPB", "VPWR")]
+
+
+def layout_digest(name, out=BUILD):
+    """The hash of a cell's built GDS, which ties a result to the layout it came from."""
+    path = out / "gds" / f"{name}.gds"
+    if not path.is_file():
+        raise CharError(f"{path} is missing: run calm build first")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def library_name(corner_name):
@@ -240,10 +275,14 @@ def write_views(corner, out=BUILD, report=print):
     results, missing = [], []
     for short in library_cells():
         path = folder / f"{full_name(short)}.json"
-        if path.is_file():
-            results.append(json.loads(path.read_text()))
-        else:
+        if not path.is_file():
             missing.append(short)
+            continue
+        result = json.loads(path.read_text())
+        if result.get("layout_sha256") != layout_digest(full_name(short), out):
+            raise CharError(f"{path} was characterised on another layout of {short}: "
+                            f"run calm char --corner {corner.name} {short}")
+        results.append(result)
     if missing:
         report(f"calm char: Liberty not written, because {', '.join(missing)} "
                f"{'is' if len(missing) == 1 else 'are'} not characterised at {corner.name}")
@@ -272,6 +311,7 @@ def characterise(shorts, corner_name, jobs=None, out=BUILD, report=print):
     jobs = jobs or workers()
     start = time.monotonic()
     infos = [cell_info(short) for short in shorts]
+    digests = {info.name: layout_digest(info.name, out) for info in infos}
     logical = [info for info in infos if not info.physical_only]
     netlists = extract([info.name for info in logical]) if logical else {}
     lib = spice_lib()
@@ -285,6 +325,8 @@ def characterise(shorts, corner_name, jobs=None, out=BUILD, report=print):
     folder.mkdir(parents=True, exist_ok=True)
     for info in infos:
         result = physical_result(info) if info.physical_only else cell_result(info, corner, sessions, outputs)
+        result["supplies"] = supplies(info)
+        result["layout_sha256"] = digests[info.name]
         (folder / f"{info.name}.json").write_text(json.dumps(result, indent=1))
     path = write_views(corner, out, report)
     report(f"calm char: {len(infos)} cells at {corner.name} in {time.monotonic() - start:.0f} s "

@@ -1,0 +1,142 @@
+Characterisation
+================
+
+Every logic cell is characterised with ngspice on the netlist that ``signoff extract`` writes,
+with the kit's combined model library, and the results are written as one Liberty file for the
+library at each corner. signoff's ``liberty`` and ``arcs`` checks read that file and simulate
+part of it again, so the Liberty is only as good as the netlist it came from. You characterise
+every cell at the typical corner with:
+
+.. code-block:: console
+
+   $ calm char --corner tt_025C_1v80 all
+
+``calm char`` first runs ``signoff extract signoff/calm.toml CELL`` for each cell and stops if a
+netlist is missing. It then runs one ngspice session per cell, arc and side state, which steps
+through the 49 grid points with ``alter``, and one static session per cell for leakage and, on a
+three-state cell, the output capacitance. Release 1 has 23 sessions. The sessions are spread over as many workers as the
+process may use (``CALM_JOBS`` or ``--jobs`` sets the count), each ngspice on one thread, in its
+own folder under ``build/char/CORNER/runs/``. Each cell's figures go to
+``build/char/CORNER/CELL.json``. Each result records the hash of the GDS it was made from. Once every cell of the library
+has a result at the corner that matches its current layout, the Liberty ``build/views/lib/calm_sc12t__CORNER.lib`` is written, and then the Verilog models in
+``build/views/verilog/``, whose ``specify`` delays are read back from that Liberty. ``make
+views`` copies both into the committed folders ``lib/`` and ``verilog/``.
+
+Benches
+-------
+
+Every input is driven by an ideal source. VPB is tied to VPWR and VNB to VGND. The output carries
+only its load capacitor.
+
+==========================  ======================================================================================
+Figure                      Bench
+==========================  ======================================================================================
+Delay and slew tables       A straight ramp whose 0 to 100 % time is the table slew divided by 0.6, so that its
+                            20 % to 80 % time is the table slew. Delay is 50 % to 50 %, slew 20 % to 80 %. Every
+                            side state that lets the pin move the output is run over the whole grid, and a table
+                            holds the slowest side state at each point. The select pin of mux2_1 has a positive
+                            and a negative timing group, each from its own side state.
+Enable arcs                 The output is held at the rail opposite its final value by a switch that opens when
+                            the enable edge starts.
+Disable arcs                A 100 kOhm resistor pulls the output toward the rail opposite its driven level for the
+                            whole run. The delay runs from the enable pin's 50 % point until the output has moved
+                            10 % of VDD from its settled level. ``cell_rise`` is the 0 to Z edge and ``cell_fall``
+                            the 1 to Z edge. The transition tables are zero.
+Pin capacitance             Charge into the pin over its swing divided by VDD, at slew 0.122 ns and load 5.48 fF,
+                            the largest over the pin's sessions, for the rise and the fall edge.
+                            ``capacitance`` is the larger of the two.
+Three-state output          With the driver off in each disabled state, the output is ramped from 0 V to VDD and
+capacitance                 back in 0.1 ns. The largest charge over swing is written.
+Internal energy             Supply charge times VDD over the edge's window, less the DC supply leakage of the
+                            state the edge ends in over the window and, on a rising driven output, the load's
+                            C VDD^2. One ``internal_power`` group per related pin and side state carries the side
+                            state as its ``when``. The energy of a disable edge is taken in the enable session,
+                            with nothing pulling the output.
+Input energy                A pin that moves no output in a side state (S with A0 = A1, a deselected data input,
+                            A with TE = 0) is toggled over the slew index at the least load. Its energy is an
+                            ``internal_power`` group of the input pin, with the side state as ``when``.
+Leakage                     A DC operating point at gmin 1e-15 S, and again at 1e-16 S, in every static input
+                            state. A disabled state is simulated with the output held at 0 V and at VDD, and the
+                            larger figure is written. The ``leakage_power`` figure is the power drawn from VPWR and
+                            from the source that holds a disabled output. ``cell_leakage_power`` is the mean.
+==========================  ======================================================================================
+
+The grid is the kit's slew index and a load index that keeps the slowest output slew of these
+drive-1 cells near the 1.5 ns ``max_transition``. An output's ``max_capacitance`` is the
+greatest load at which every slew in its tables stays within 1.5 ns.
+
+========  ======================================================================
+Index     Values
+========  ======================================================================
+Slew      0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 ns
+Load      0.0005, 0.00111, 0.00247, 0.00548, 0.0122, 0.027, 0.06 pF
+========  ======================================================================
+
+Each edge's window allows for 200 kOhm times the load after the ramp, and each output must
+settle within 2 % of its rail before the window ends, or the run fails. A delay may be negative, because a slow ramp into a light load can move the output
+before the pin's mid-swing.
+
+Figures that move with gmin
+---------------------------
+
+A leakage figure is accepted only if it moves by less than 5 % between gmin 1e-15 S and
+1e-16 S. A figure that is refused is carried as a bound, the larger magnitude of the two, and is
+marked in the Liberty with a comment. The run fails if a bound could be the cell's worst state,
+that is, if it is not below the greatest accepted figure. At tt 25 C the disabled states of
+einvp_1 (below 0.06 pW) and the only state of conb_1 (below 0.0001 pW) are bounds. conb_1 holds
+no transistor that is off between the rails, so only junctions leak.
+
+Results at tt, 25 C, 1.8 V
+--------------------------
+
+These figures come from ``make char`` on commit 3041e29, on 8 workers. The delays are at slew
+0.122 ns and load 5.48 fF, the point that the Verilog ``specify`` blocks use.
+
+=========  ====================  ==============  ==============  ================
+Cell       Arc                   Rise (ps)       Fall (ps)       Pin cap (fF)
+=========  ====================  ==============  ==============  ================
+inv_1      A to Y                115             70              A 2.77
+mux2_1     A0 to X               305             364             A0 6.17
+mux2_1     A1 to X               319             358             A1 6.26
+mux2_1     S to X, positive      366             547             S 4.85
+mux2_1     S to X, negative      416             354
+einvp_1    A to Z                256             127             A 2.84
+einvp_1    TE to Z, enable       294             114             TE 3.18
+einvp_1    TE to Z, disable      92 (0 to Z)     303 (1 to Z)    Z 2.90 (off)
+=========  ====================  ==============  ==============  ================
+
+``calm leak`` gives the worst state's total leakage beside the kit counterpart's, from the same
+bench on ``signoff extract``'s netlists of both cells. The ratio at 25 C is what the locked
+spec rows judge, through the ``leak_mux2_1`` and ``leak_einvp_1`` benches.
+
+=======  ===========  ===============  ======================  ======  ======================  ======
+Cell     Temperature  Worst state      Ours, total (pW)        Ratio   Kit worst state         Kit (pW)
+=======  ===========  ===============  ======================  ======  ======================  ======
+mux2_1   25 C         !A0&!A1&S        7.77                    0.628   A0&A1&S                 12.4
+mux2_1   125 C        A0&!A1&S         125                     0.720   A0&!A1&S                174
+einvp_1  25 C         A&TE             3.28                    0.485   A&TE                    6.77
+einvp_1  125 C        !A&!TE           50.3                    0.430   A&TE                    117
+=======  ===========  ===============  ======================  ======  ======================  ======
+
+Both cells meet the target. Neither meets the stretch goal of a third of the kit's figure.
+
+What is checked
+---------------
+
+signoff's ``arcs`` check simulates one point of every delay and slew table, three leakage
+states, the input pin capacitances and one energy sum per pin again, and ``liberty`` reads
+the file with OpenSTA and Yosys. signoff does not simulate disable arcs, the three-state output
+capacitance, disabled-state leakage or the total leakage that includes input sources. Each of
+these is compared at one point with a second, hand-written simulation in
+``tests/test_char_compare.py``.
+
+The planted fault that draws mux2_1's output pull-up as a plain ``pfet_01v8`` is caught by
+``arcs`` through its delays and slews, which move 6 % to 18 %. Its leakage moves by 0.4 % only
+(7.77 pW to 7.80 pW in the worst state), because an off ``pfet_01v8`` at L = 0.30 um leaks about
+as little as the hvt device (0.08 pA against 0.06 pA for W = 1 um at 25 C).
+
+Time
+----
+
+The stage's wall time on 8 and on 2 workers is given in the README with the run that measured
+it.

@@ -8,8 +8,8 @@ On a fresh machine, these two commands do all the set-up:
 
 | Command | Does |
 |---|---|
-| `make library` | installs the package in `.venv`, builds every cell and runs `calm check` on each (the main job) |
-| `make test` | installs, runs the unit tests and the review cases, builds every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
+| `make library` | installs the package in `.venv`, builds every cell, runs `calm check` on each and characterises every cell at tt (the main job) |
+| `make test` | installs, runs the unit tests and the review cases, builds and characterises every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
 
 `.ci/run` calls `make test` and works with an empty `HOME`.
 
@@ -20,7 +20,7 @@ The package itself needs Python 3.11 and gdstk, which `make` installs from PyPI 
 | Tool | Used for |
 |---|---|
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec, rebuilt views and planted faults |
-| ngspice | the pull-down length and whole-cell leakage studies and, later, characterisation |
+| ngspice | characterisation, `calm leak` and the pull-down length and whole-cell leakage studies |
 | Magic, Netgen, KLayout | run by `signoff` |
 
 `signoff` is the sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The library is not released while that file holds a row.
@@ -31,11 +31,11 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
-| inv_1 | Y = !A | 3 | drawn, passes signoff's drawn checks and logic at tt and ss |
-| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 13 | drawn, passes signoff's drawn checks and logic at tt and ss. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.2 times the kit cell's area (`gap:mux2_1:area`). |
-| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn, passes signoff's drawn checks and logic at tt and ss |
-| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn, passes signoff's drawn checks and logic at tt and ss. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
-| tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks |
+| inv_1 | Y = !A | 3 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, and logic at tt and ss |
+| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 13 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.2 times the kit cell's area (`gap:mux2_1:area`). |
+| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row |
+| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
+| tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
 
 Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and pull-up lengths of mux2_1 (0.30 um) and einvp_1 (0.25 um) come from the whole-cell leakage study in `doc/leakage.rst`, where the worst-state leakage of each is below its kit counterpart's at 25 C and 125 C. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
 
@@ -45,7 +45,10 @@ Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nf
 |---|---|
 | `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/` |
 | `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
-| `make views` | copies the built LEF, Verilog and CDL into the committed folders `lef/`, `verilog/` and `cdl/` |
+| `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`) |
+| `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio |
+| `make char` | builds every cell and runs `calm char --corner tt_025C_1v80 all` |
+| `make views` | characterises, then copies the built LEF, Verilog, CDL and Liberty into the committed folders `lef/`, `verilog/`, `cdl/` and `lib/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
 | `make leakage-study` | reruns the whole-cell leakage study of mux2_1 and einvp_1 against the kit cells, and rewrites `calm/data/leakage.csv`, `doc/leakage.rst` and the two schematics |
 
@@ -64,6 +67,7 @@ Committed views are never written by a build. After a change that moves a view, 
 | `doc/template.rst` | the cell template, generated from the rule table |
 | `doc/pulldown_length.rst` | the pull-down length study and its result |
 | `doc/leakage.rst` | the whole-cell leakage study that sizes mux2_1 and einvp_1 |
+| `doc/characterisation.rst` | the characterisation benches, the Liberty, and the leakage beside the kit cells |
 | `doc/design_review.rst` | the design review's findings and what covers each |
 
 ## Build and test times
