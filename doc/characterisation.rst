@@ -126,9 +126,23 @@ What is checked
 signoff's ``arcs`` check simulates one point of every delay and slew table, three leakage
 states, the input pin capacitances and one energy sum per pin again, and ``liberty`` reads
 the file with OpenSTA and Yosys. signoff does not simulate disable arcs, the three-state output
-capacitance, disabled-state leakage or the total leakage that includes input sources. Each of
-these is compared at one point with a second, hand-written simulation in
-``tests/test_char_compare.py``.
+capacitance, the energy of the enable pin, disabled-state leakage or the total leakage that
+includes input sources. Each of these is compared at one point with a second, hand-written
+simulation in ``tests/test_char_compare.py``.
+
+=============================  =====================================  ==========  ===========
+Figure                         Compared with                          Tolerance   Agreement
+=============================  =====================================  ==========  ===========
+Disable delay, 0 to Z, 1 to Z  hand-written deck, same definition     2 %         0.1 %
+Z capacitance, driver off      AC analysis over the swing             10 %        4 %
+TE energy, turn-on, turn-off   hand-written deck, 5 ns windows        3 %         0.1 %
+Disabled-state leakage, 125 C  hand-written deck, both holds          1 %         0.0 %
+Total leakage, mux2_1, 125 C   hand-written deck, every source        1 %         0.0 %
+Enable delay, Z held           hand-written deck, switch on Z         2 %         0.1 %
+=============================  =====================================  ==========  ===========
+
+In each pair the two figures that a swap would exchange (rise and fall, the two holds, supply
+and total) differ by more than the tolerance, so a swapped edge or sense fails the test.
 
 The planted fault that draws mux2_1's output pull-up as a plain ``pfet_01v8`` is caught by
 ``arcs`` through its delays and slews, which move 6 % to 18 %. Its leakage moves by 0.4 % only

@@ -99,7 +99,9 @@ Findings
 |       |          | so nothing would check them.                                                   | checks it and the capacitance at one point against a second simulation or a    | moved 10 % of VDD. ``test_disable_delay_matches_liberty`` compares both disable tables at    |
 |       |          |                                                                                | calculation.                                                                   | one point with a hand-written deck within 2 %, where rise and fall differ by 230 %.          |
 |       |          |                                                                                |                                                                                | ``test_output_capacitance_matches_liberty`` compares Z's capacitance with an AC analysis     |
-|       |          |                                                                                |                                                                                | within 10 %. ``tests/test_char.py`` holds the unit tests of the measurement code.            |
+|       |          |                                                                                |                                                                                | within 10 %. ``test_enable_and_disable_energy_match_liberty`` compares TE's turn-on and      |
+|       |          |                                                                                |                                                                                | turn-off energy, which signoff does not simulate either, within 3 %. ``tests/test_char.py``  |
+|       |          |                                                                                |                                                                                | holds the unit tests of the measurement code.                                                |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-16 | moderate | Committed ff, ss and 125 C Liberty that CI does not rebuild would fail the     | Only the tt Liberty is rebuilt in CI. The other corners are committed with     | ``[[rebuilt]]`` names only ``lib/calm_sc12t__tt_025C_1v80.lib``, which CI characterises      |
 |       |          | rebuilt check, or add 45 minutes to CI.                                        | their run and checked by their own configuration outside CI.                   | again and signoff's rebuilt check compares in every run. The ss corner is judged by logic on |

@@ -23,7 +23,11 @@ rm -rf build
 stage "one-cell check" bash -c "$BIN/calm build inv_1 && $BIN/calm check inv_1" || status=1
 
 # Run unit tests
-stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider || status=1
+stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider -k "not review_finding" || status=1
+
+# Run the review cases, one after another, because some build in the checkout
+stage "review cases" "$BIN/python" -m pytest -q -p no:cacheprovider -k review_finding_stays_fixed \
+  tests/test_review_cases.py || status=1
 
 # Run the listed misses, one process per case, which report but never fail
 misses() {

@@ -303,3 +303,42 @@ def test_enable_delay_needs_held_output(netlists, output_pin, tmp_path):
                f"floating from {start:.3f} V {delays['floating']:.5f} ns, Liberty {listed:.5f} ns")
         assert delays["held"] == pytest.approx(listed, rel=DELAY_TOLERANCE)
         assert delays["floating"] < delays["held"] / 2
+
+
+# Enable and disable energy
+
+ENERGY_TOLERANCE = 0.03
+WINDOW_NS = 5.0
+
+
+def power_point(pin, related, condition, table):
+    """The value of one internal_power table at POINT."""
+    groups = [group for group in pin.find("internal_power")
+              if group.attributes.get("related_pin") == related and group.attributes.get("when") == condition]
+    assert len(groups) == 1, f"{EINVP} Z has {len(groups)} internal_power groups from {related} when {condition}"
+    found = groups[0].find(table)
+    assert len(found) == 1, f"internal_power has {len(found)} {table} tables"
+    return liberty.values(found[0])[POINT[0]][POINT[1]]
+
+
+def test_enable_and_disable_energy_match_liberty(netlists, output_pin, tmp_path):
+    slew, ramp, load = point_values()
+    second = EDGE_NS + ramp + WINDOW_NS
+    stop = second + ramp + WINDOW_NS
+    results = simulate("einvp_enable_energy.spice", tmp_path / "energy", netlists[EINVP], EDGE_NS=EDGE_NS,
+                       EDGE_END_NS=f"{EDGE_NS + ramp:.6g}", OPEN_NS=EDGE_NS + 0.001, SECOND_NS=f"{second:.6g}",
+                       SECOND_END_NS=f"{second + ramp:.6g}", LOAD_PF=load, STOP_NS=f"{stop:.6g}")
+    assert figure(results, "on_level") == pytest.approx(VDD, abs=0.01), "Z did not reach VDD"
+
+    # Take off the load's C V^2 from the turn-on, whose supply charges it
+    turn_on = (-VDD * figure(results, "on_charge") - load / PICO * VDD * VDD) * PICO
+    turn_off = -VDD * figure(results, "off_charge") * PICO
+    listed_on = power_point(output_pin, "TE", "!A", "rise_power")
+    listed_off = power_point(output_pin, "TE", "!A", "fall_power")
+    report(f"TE energy when !A at slew {slew} ns, load {load} pF: turn-on {turn_on * 1e3:.3f} fJ "
+           f"(Liberty {listed_on * 1e3:.3f} fJ), turn-off {turn_off * 1e3:.3f} fJ (Liberty {listed_off * 1e3:.3f} fJ)")
+    assert turn_on == pytest.approx(listed_on, rel=ENERGY_TOLERANCE)
+    assert turn_off == pytest.approx(listed_off, rel=ENERGY_TOLERANCE)
+
+    # Check that a swap of the two would be caught
+    assert relative_gap(turn_on, turn_off) > 2 * ENERGY_TOLERANCE

@@ -81,11 +81,11 @@ class CellInfo:
     def three_state_outputs(self):
         return [output for output in self.outputs if output in self.cell.three_state]
 
-    def _off(self, output, state):
+    def off(self, output, state):
         return bool(Expression(self.cell.three_state[output])(state))
 
     def off_states(self, output):
-        return [tuple(state.items()) for state in states(self.inputs) if self._off(output, state)]
+        return [tuple(state.items()) for state in states(self.inputs) if self.off(output, state)]
 
 
 def cell_info(short):
@@ -97,7 +97,7 @@ def held_copies(info, vdd):
     copies = []
     for state in states(info.inputs):
         items = tuple(state.items())
-        held = [output for output in info.three_state_outputs() if info._off(output, state)]
+        held = [output for output in info.three_state_outputs() if info.off(output, state)]
         if len(held) > 1:
             raise CharError(f"{info.name}: more than one three-state output is not handled")
         if held:
