@@ -89,7 +89,7 @@ no transistor that is off between the rails, so only junctions leak.
 Results at tt, 25 C, 1.8 V
 --------------------------
 
-These figures come from ``make char`` on commit 3041e29, on 8 workers. The delays are at slew
+These figures come from ``make char`` on commit 3c7c479, on 8 workers. The delays are at slew
 0.122 ns and load 5.48 fF, the point that the Verilog ``specify`` blocks use.
 
 =========  ====================  ==============  ==============  ================
@@ -141,7 +141,9 @@ Total leakage, mux2_1, 125 C   hand-written deck, every source        1 %       
 Enable delay, Z held           hand-written deck, switch on Z         2 %         0.1 %
 =============================  =====================================  ==========  ===========
 
-In each pair the two figures that a swap would exchange (rise and fall, the two holds, supply
+The agreement column is from a run of ``pytest -s tests/test_char_compare.py`` on commit
+3c7c479. In each pair the two figures that a
+swap would exchange (rise and fall, the two holds, supply
 and total) differ by more than the tolerance, so a swapped edge or sense fails the test.
 
 The planted fault that draws mux2_1's output pull-up as a plain ``pfet_01v8`` is caught by
@@ -152,5 +154,5 @@ as little as the hvt device (0.08 pA against 0.06 pA for W = 1 um at 25 C).
 Time
 ----
 
-The stage's wall time on 8 and on 2 workers is given in the README with the run that measured
-it.
+``make char`` took 36 s on 8 workers and 146 s on 2, in the two CI runs of commit 3c7c479 that
+the README lists. The plan allows 15 minutes on 2 cores.

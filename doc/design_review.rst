@@ -30,12 +30,14 @@ Findings
 |       |          | from the supplies against 27.1 pW in all), so a supply-only figure flatters    | uses total.                                                                    | ``test_total_counts_a_delivering_and_an_absorbing_source`` checks the sum, and               |
 |       |          | the cell.                                                                      |                                                                                | ``test_off_transmission_gate_matches_its_two_devices`` compares an off transmission gate fed |
 |       |          |                                                                                |                                                                                | from its input with its two devices simulated alone                                          |
-|       |          |                                                                                |                                                                                | (``tests/cases/leakage/off_transmission_gate.spice``). ``calm leak`` is not built yet        |
-|       |          |                                                                                |                                                                                | (``plan:char:tt``).                                                                          |
+|       |          |                                                                                |                                                                                | (``tests/cases/leakage/off_transmission_gate.spice``). ``calm leak`` and the leak benches    |
+|       |          |                                                                                |                                                                                | compare total leakage with the kit's, and ``test_mux_total_leakage_counts_inputs`` in        |
+|       |          |                                                                                |                                                                                | ``tests/test_char_compare.py`` checks the code's supply and total for mux2_1 at 125 C, where |
+|       |          |                                                                                |                                                                                | inputs feed 23 pW of 125 pW, against a hand-written deck.                                    |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-4  | serious  | ``calm build`` and ``calm char`` wrote into the committed folders, so the      | Builds write under ``build/`` (``build/gds`` and                               | signoff's rebuilt check compares the two in every CI run of ``signoff run                    |
-|       |          | rebuilt check would compare a file with itself.                                | ``build/views/{lef,verilog,cdl}``), and ``make views`` copies the views into   | signoff/calm.toml`` and passes. The Verilog written after characterisation is not built yet  |
-|       |          |                                                                                | ``lef/``, ``verilog/`` and ``cdl/``. Verilog is written after                  | (``plan:char:tt``), so the current Verilog is a functional model without a specify block.    |
+| DR-4  | serious  | ``calm build`` and ``calm char`` wrote into the committed folders, so the      | Builds write under ``build/`` (``build/gds`` and                               | signoff's rebuilt check compares the committed LEF, Verilog, CDL and tt Liberty with the     |
+|       |          | rebuilt check would compare a file with itself.                                | ``build/views/{lef,verilog,cdl}``), and ``make views`` copies the views into   | ones built in the same CI run, after ``calm char`` has written the Verilog with its specify  |
+|       |          |                                                                                | ``lef/``, ``verilog/`` and ``cdl/``. Verilog is written after                  | delays, and passes.                                                                          |
 |       |          |                                                                                | characterisation.                                                              |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-5  | serious  | mux2_1's split transmission-gate gates form a cycle in the vertical constraint | ``calm/router.py`` routes the channel on a grid of slots and tracks, ripping   | ``test_mux2_1_routes_in_every_order`` (all four orders, each checked for spacing and for     |

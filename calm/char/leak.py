@@ -6,7 +6,6 @@ from pathlib import Path
 
 from ..pdk import spice_lib
 from ..spice import run_deck
-from ..template import full_name
 from . import decks, measure
 from .logic import when
 from .run import BUILD, CharError, cell_info, extract, held_copies

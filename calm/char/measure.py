@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from ..spice import GMIN, SpiceError, leakage_checked
+from ..spice import SpiceError, leakage_checked
 from .decks import LOADS_PF, SETTLED_SHARE, SLEWS_NS, current_name, grid
 from .logic import when
 
