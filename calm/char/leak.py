@@ -46,7 +46,7 @@ def pair_copies(info, kit, kit_port_order, vdd):
 
 
 def compare(results, copies, info, kit):
-    """Per state (supply, total) of ours and the kit's in pW, and the worst state of each by total."""
+    """Leakage states of ours and the kit's, each refused if a figure that moves with gmin could be its worst."""
     figures = {}
     for name in (info.name, kit):
         states = measure.state_leakage(results, [copy for copy in copies if copy.cell == name], name)
@@ -60,7 +60,9 @@ def report_lines(figures, info, kit):
     lines = [f"{'state':<16} {'supply pW':>10} {'total pW':>10} {'kit supply pW':>14} {'kit total pW':>13}"]
     for (_, state), entry in ours.items():
         other = theirs[(kit, state)]
-        mark = " (bound)" if not (entry["total"].accepted and other["total"].accepted) else ""
+        bounds = [side for side, reading in (("ours", entry["total"]), ("kit", other["total"]))
+                  if not reading.accepted]
+        mark = f" ({' and '.join(bounds)} a bound)" if bounds else ""
         lines.append(f"{when(dict(state)) or '-':<16} {entry['supply'].figure * 1e12:>10.4g} "
                      f"{entry['total'].figure * 1e12:>10.4g} {other['supply'].figure * 1e12:>14.4g} "
                      f"{other['total'].figure * 1e12:>13.4g}{mark}")

@@ -72,19 +72,19 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit 3c7c479, with an empty `HOME`, on an 8-core machine, once on all cores and once held to 2 cores with `taskset -c 0,1`, where `calm char` runs 2 workers.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones, with an empty `HOME`, on an 8-core machine: one on all cores, of commit 1d582ed, and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs 2 workers, of commit 3c7c479, whose code and tests are the same.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
 | system packages (none were missing) | 0 s | 0 s |
-| install (venv and pip) | 17 s | 16 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 8 s | 11 s |
-| unit tests (565 tests, most of the time in the ngspice and signoff cases) | 115 s | 122 s |
-| review cases (12 cases of the three design reviews, one after another) | 137 s | 175 s |
+| install (venv and pip) | 16 s | 16 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 11 s |
+| unit tests (565 tests, most of the time in the ngspice and signoff cases) | 123 s | 122 s |
+| review cases (12 cases of the three design reviews, one after another) | 135 s | 175 s |
 | listed misses (mux4_1 in its 16 column orders and one open review case, one process per case, which never fail the stage) | 99 s | 291 s |
 | build cells | 1 s | 2 s |
-| characterise at tt (`make char`: 23 ngspice sessions) | 36 s | 146 s |
+| characterise at tt (`make char`: 23 ngspice sessions) | 38 s | 146 s |
 | `signoff run signoff/calm.toml`, with the four planted faults | 20 s | 46 s |
-| whole run | about 435 s | 809 s |
+| whole run | 441 s | 809 s |
 
 The CI budget is 60 minutes, and characterisation must fit 15 minutes on 2 cores. The proving block will add its stage.
