@@ -72,7 +72,7 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones, with an empty `HOME`, on an 8-core machine: one on all cores, of commit 1d582ed, and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs 2 workers, of commit 3c7c479, whose code and tests are the same.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones, with an empty `HOME`, on an 8-core machine: one on all cores, of commit 1d582ed, and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs 2 workers, of commit 3c7c479, which differs from 1d582ed only in documents and two unused imports.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
