@@ -100,6 +100,11 @@ def run_check(short):
     return subprocess.run(["signoff", "run", str(config), "--only", DRAWN_CHECKS], cwd=cells.ROOT).returncode
 
 
+def known(name):
+    if name not in cells.builders():
+        raise cells.CellError(f"no cell '{name}': CALM has {', '.join(sorted(cells.builders()))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="calm", description="CALM cell library tools")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -128,21 +133,18 @@ def main(argv=None):
                 build_cell(name)
             return 0
         if arguments.command == "check":
-            if arguments.name not in cells.builders():
-                raise cells.CellError(f"no cell '{arguments.name}': CALM has {', '.join(sorted(cells.builders()))}")
+            known(arguments.name)
             return run_check(arguments.name)
         if arguments.command == "char":
             names = sorted(cells.builders()) if arguments.names == ["all"] else arguments.names
             for name in names:
-                if name not in cells.builders():
-                    raise cells.CellError(f"no cell '{name}': CALM has {', '.join(sorted(cells.builders()))}")
+                known(name)
             if arguments.jobs is not None and arguments.jobs < 1:
                 raise ValueError(f"--jobs {arguments.jobs}: give at least one worker")
             characterise(names, arguments.corner, arguments.jobs)
             return 0
         if arguments.command == "leak":
-            if arguments.name not in cells.builders():
-                raise cells.CellError(f"no cell '{arguments.name}': CALM has {', '.join(sorted(cells.builders()))}")
+            known(arguments.name)
             if arguments.bench:
                 bench(arguments.name)
             else:
