@@ -1,6 +1,7 @@
 """calm command line"""
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import cells, checks, views
-from .char.decks import BenchError
+from .char.decks import TEMPERATURES_C, BenchError
 from .char.leak import bench, leak
 from .char.liberty import LibertyError
 from .char.logic import LogicError
@@ -24,6 +25,7 @@ from .template import SITE, full_name, template
 BUILD = Path("build")
 TAP = "tapvpwrvgnd_1"
 DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
+TEMPERATURE = re.compile(r"[+-]?\d+(\.\d+)?", re.ASCII)
 
 
 def build_cell(short, out=BUILD):
@@ -105,6 +107,13 @@ def known(name):
         raise cells.CellError(f"no cell '{name}': CALM has {', '.join(sorted(cells.builders()))}")
 
 
+def temperature(text):
+    """A temperature in C as plain decimal digits, refusing nan, inf and 1_25."""
+    if not TEMPERATURE.fullmatch(text):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a temperature in C, for example 25 or -40.5")
+    return float(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="calm", description="CALM cell library tools")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -117,7 +126,9 @@ def main(argv=None):
     char.add_argument("--jobs", type=int, help="ngspice workers (default: CALM_JOBS, else the cores)")
     char.add_argument("names", nargs="+", help="short cell names (mux2_1), or all")
     leak_command = commands.add_parser("leak", help="leakage per static state beside the kit counterpart")
-    leak_command.add_argument("--temp", type=float, default=25.0, help="temperature in C (default 25)")
+    low, high = TEMPERATURES_C
+    leak_command.add_argument("--temp", type=temperature, default=25.0,
+                              help=f"temperature in C, from {low} to {high} (default 25)")
     leak_command.add_argument("--bench", action="store_true",
                               help="run as signoff's [[bench]] command, on signoff's header and netlist")
     leak_command.add_argument("name")

@@ -11,12 +11,12 @@ from types import SimpleNamespace
 import pytest
 
 from calm.char import leak, liberty, run
-from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy, Edge, corner,
-                             current_name, grid)
+from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy, Edge, checked_temperature,
+                             corner, current_name, grid)
 from calm.char.liberty import MAX_TRANSITION_NS, LibertyError, library_text, max_capacitance
 from calm.char.logic import Arc, Expression, LogicError, arcs
 from calm.char.measure import (CAP_POINT, EdgeFigures, Leakage, MeasureError, copy_figures,
-                               edge_figures, input_power_groups, output_capacitance, pin_capacitances,
+                               edge_figures, floor_of, input_power_groups, output_capacitance, pin_capacitances,
                                power_groups, resolved, slowest, state_leakage, table_of, timing_groups,
                                worst)
 from calm.char.run import SPECIFY_POINT, CharError, specify_paths
@@ -181,7 +181,7 @@ def test_corner_reads_good_names(name, process, temp_c, vdd):
 
 
 @pytest.mark.parametrize("name", ["nokit_025C_1v80", "tt_25C_1v8", "tt_025C_1v80_x", "tt_025C_1v80 ",
-                                  "tt_025_1v80", "", None])
+                                  "tt_025_1v80", "tt_\u0662\u0665C_1v80", "tt_2x5C_1v80", "", None])
 def test_corner_refuses_garbled_names(name):
     print(f"corner {name!r}")
     with pytest.raises(BenchError, match="is not PROCESS_TEMPC_VvMV"):
@@ -191,6 +191,32 @@ def test_corner_refuses_garbled_names(name):
 def test_corner_refuses_trailing_newline():
     with pytest.raises(BenchError):
         corner("tt_025C_1v80\n")
+
+
+@pytest.mark.parametrize("name, temp_c", [("tt_n40C_1v80", -40), ("ss_125C_1v60", 125)])
+def test_corner_reads_the_ends_of_the_temperature_range(name, temp_c):
+    found = corner(name)
+    print(found)
+    assert found.temp_c == temp_c
+
+
+@pytest.mark.parametrize("name, shown", [("tt_n41C_1v80", "-41"), ("ss_126C_1v60", "126")])
+def test_corner_refuses_a_temperature_outside_the_range(name, shown):
+    print(f"corner {name}")
+    with pytest.raises(BenchError, match=f"corner '{name}': temperature {shown} C is outside the range "
+                                         "-40 C to 125 C"):
+        corner(name)
+
+
+@pytest.mark.parametrize("temp_c, accepted", [(-40.0, True), (125.0, True), (-40.01, False), (125.01, False),
+                                              (math.nan, False), (math.inf, False)])
+def test_checked_temperature_limits(temp_c, accepted):
+    print(f"{temp_c} C: accepted {accepted}")
+    if accepted:
+        assert checked_temperature(temp_c) == temp_c
+    else:
+        with pytest.raises(BenchError, match="is outside the range -40 C to 125 C"):
+            checked_temperature(temp_c)
 
 
 # Edge figures
@@ -502,6 +528,27 @@ def test_leakage_bound_is_the_larger_magnitude():
     assert not Leakage(0.0, 0.0).accepted
 
 
+FLOOR_W = 1e-15 * VDD ** 2
+
+
+def watts(value):
+    """A match for a figure in W, without approx's absolute 1e-12, which would pass any leakage."""
+    return pytest.approx(value, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("value, accepted", [
+    (1.01 * FLOOR_W, True),
+    (0.99 * FLOOR_W, False),
+    (-0.99 * FLOOR_W, False),
+    (-1.01 * FLOOR_W, True),
+])
+def test_leakage_floor_limit(value, accepted):
+    reading = Leakage(value, value, floor=FLOOR_W)
+    print(f"{value * 1e15:.4f} fW against a floor of {FLOOR_W * 1e15:.4f} fW: accepted {reading.accepted}")
+    assert reading.accepted == accepted
+    assert reading.figure == watts(value if accepted else abs(value))
+
+
 HELD = Copy(0, "units__einvp_1", (("A", 1), ("TE", 0)), VDD,
             (("supply", "vpwr_0", VDD), ("input", "a_0", VDD), ("input", "te_0", 0.0),
              ("hold", "hold_0", VDD)))
@@ -529,6 +576,16 @@ def test_copy_figures_by_hand():
     assert found["total"].value == pytest.approx(16.2e-12)
     assert found["total"].lower_gmin_value == pytest.approx(16.2e-12 * 1.02)
     assert all(reading.accepted for reading in found.values())
+    assert all(reading.floor == watts(FLOOR_W) for reading in found.values())
+
+
+@pytest.mark.parametrize("supplies", [0, 2])
+def test_floor_of_refuses_a_copy_without_one_supply(supplies):
+    sources = tuple(("supply", f"vpwr_{number}", VDD) for number in range(supplies)) + (("input", "a_0", VDD),)
+    copy = Copy(0, "units__inv_1", (("A", 1),), None, sources)
+    print(f"{supplies} supplies")
+    with pytest.raises(MeasureError, match=f"has {supplies} supplies, not one"):
+        floor_of(copy, "inv")
 
 
 def test_copy_figures_refuse_a_missing_current():
@@ -583,6 +640,23 @@ def test_state_leakage_refuses_a_state_with_a_refused_hold():
         assert supply.figure == pytest.approx(10.6e-12)
 
 
+def test_state_leakage_takes_a_hold_below_the_floor_as_refused():
+    low, high = held_pair()
+
+    # Give hold 0 V an accepted 10 pW and hold VDD half the floor
+    results = {}
+    results.update(copy_results(low, (-10e-12 / VDD, 0.0)))
+    results.update(copy_results(high, (-0.5 * FLOOR_W / VDD, 0.0)))
+    for copies in ([low, high], [high, low]):
+        entry = state_leakage(results, copies, "einvp")[("units__einvp_1", low.state)]
+        supply = entry["supply"]
+        print(f"supply {supply.value * 1e12:.2f} pW, floor {supply.floor * 1e15:.3f} fW, "
+              f"accepted {supply.accepted}")
+        assert supply.floor == watts(FLOOR_W)
+        assert not supply.accepted
+        assert supply.figure == watts(10e-12)
+
+
 @pytest.mark.parametrize("holds", [(None, None), (0.0, None), (None, VDD)])
 def test_state_leakage_refuses_a_state_simulated_twice(holds):
     copies = held_pair(holds=holds)
@@ -629,6 +703,22 @@ def test_resolved_allows_every_state_refused():
     figures = [entry["total"].figure for entry in states.values()]
     print(f"bounds {figures}")
     assert figures == [3e-15, 2e-15, 0.0]
+
+
+def test_resolved_takes_figures_below_the_floor_as_bounds():
+    for value in (-0.99 * FLOOR_W, 0.99 * FLOOR_W):
+        states = leakage_states(Leakage(value, value, floor=FLOOR_W))
+        resolved(states, "total", "conb")
+        [entry] = states.values()
+        print(f"{value * 1e15:.4f} fW: bound {entry['total'].figure * 1e15:.4f} fW")
+        assert not entry["total"].accepted
+        assert entry["total"].figure == watts(0.99 * FLOOR_W)
+
+
+def test_resolved_refuses_a_figure_below_zero_by_more_than_the_floor():
+    negative = Leakage(-1.01 * FLOOR_W, -1.01 * FLOOR_W, floor=FLOOR_W)
+    with pytest.raises(MeasureError, match="is not positive"):
+        resolved(leakage_states(negative), "total", "conb")
 
 
 def test_resolved_refuses_a_negative_accepted_figure():
@@ -849,6 +939,30 @@ def test_specify_paths_turn_off_from_the_disable_arc():
     assert found == [("A", "Z", 0.11, 0.12, None), ("TE", "Z", 0.21, 0.22, 0.32)]
 
 
+# Each case lists disable groups as (cell_rise, cell_fall) and the turn-off delay expected
+TURN_OFF_CASES = {
+    "rise above fall": ([(0.33, 0.32)], 0.33),
+    "fall above rise": ([(0.31, 0.32)], 0.32),
+    "two groups, greatest a rise": ([(0.36, 0.30), (0.31, 0.34)], 0.36),
+    "two groups, greatest a fall": ([(0.30, 0.38), (0.35, 0.31)], 0.38),
+}
+
+
+@pytest.mark.parametrize("case", TURN_OFF_CASES)
+def test_specify_paths_turn_off_at_the_greatest_disable_edge(case):
+    groups, expected = TURN_OFF_CASES[case]
+    orders = [groups, groups[::-1]] if len(groups) > 1 else [groups]
+    for order in orders:
+        timing = [timing_group("A", "Z", sense="negative_unate", rise=marked(0.11), fall=marked(0.12)),
+                  timing_group("TE", "Z", kind="three_state_enable", rise=marked(0.21), fall=marked(0.22))]
+        timing += [timing_group("TE", "Z", kind="three_state_disable", sense="negative_unate",
+                                rise=marked(rise), fall=marked(fall)) for rise, fall in order]
+        library = read_back(cell_result("units__einvp_1", ["A", "TE"], {"Z": "!A"}, timing, "!TE"))
+        found = dict(((pin, output), off) for pin, output, _, _, off in specify_paths(library, "units__einvp_1"))
+        print(f"{case}, disable groups {order}: turn-off {found[('TE', 'Z')]} ns")
+        assert found == {("A", "Z"): None, ("TE", "Z"): expected}
+
+
 def test_specify_paths_refuse_a_disable_arc_with_no_enable_arc():
     timing = [timing_group("A", "Z", sense="negative_unate"),
               timing_group("TE", "Z", kind="three_state_disable", sense="negative_unate")]
@@ -956,13 +1070,17 @@ def test_run_sessions_pass_on_an_ngspice_error(tmp_path, deck, message):
 
 # Command line
 
-def calm_char(*arguments):
+def calm(command, *arguments, cwd=ROOT):
     # Leave signoff off PATH, so a check that slipped behind extraction cannot extract
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}/usr/bin{os.pathsep}/bin")
-    process = subprocess.run([sys.executable, "-m", "calm.cli", "char", *arguments], cwd=ROOT,
+    process = subprocess.run([sys.executable, "-m", "calm.cli", command, *arguments], cwd=cwd,
                              env=environment, capture_output=True, text=True, timeout=60)
-    print(f"calm char {' '.join(arguments)}: exit {process.returncode}, {process.stderr.strip()}")
+    print(f"calm {command} {' '.join(arguments)}: exit {process.returncode}, {process.stderr.strip()}")
     return process
+
+
+def calm_char(*arguments, cwd=ROOT):
+    return calm("char", *arguments, cwd=cwd)
 
 
 def test_cli_refuses_an_unknown_cell():
@@ -975,6 +1093,51 @@ def test_cli_refuses_a_garbled_corner():
     process = calm_char("--corner", "nokit_025C_1v80", "inv_1")
     assert process.returncode == 2
     assert "calm char: corner 'nokit_025C_1v80' is not PROCESS_TEMPC_VvMV" in process.stderr
+
+
+# Temperatures on the command line
+
+@pytest.mark.parametrize("name", ["tt_n40C_1v80", "tt_125C_1v80"])
+def test_cli_char_takes_a_corner_at_the_ends_of_the_range(tmp_path, name):
+    # Run where there is no build, so the first refusal after the corner is the missing layout
+    process = calm_char("--corner", name, "inv_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert "calm char: build/gds/calm_sc12t__inv_1.gds is missing" in process.stderr
+
+
+@pytest.mark.parametrize("name, shown", [("tt_n41C_1v80", "-41"), ("tt_126C_1v80", "126")])
+def test_cli_char_refuses_a_corner_outside_the_range(tmp_path, name, shown):
+    process = calm_char("--corner", name, "inv_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert (f"calm char: corner '{name}': temperature {shown} C is outside the range -40 C to 125 C"
+            in process.stderr)
+
+
+def test_cli_char_refuses_a_garbled_temperature(tmp_path):
+    process = calm_char("--corner", "tt_2x5C_1v80", "inv_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert "calm char: corner 'tt_2x5C_1v80' is not PROCESS_TEMPC_VvMV" in process.stderr
+
+
+@pytest.mark.parametrize("temp", ["-40", "125", "125.0"])
+def test_cli_leak_takes_a_temperature_at_the_ends_of_the_range(tmp_path, temp):
+    process = calm("leak", f"--temp={temp}", "mux2_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert "calm leak: the signoff command is not on PATH" in process.stderr
+
+
+@pytest.mark.parametrize("temp", ["-40.1", "125.1", "400"])
+def test_cli_leak_refuses_a_temperature_outside_the_range(tmp_path, temp):
+    process = calm("leak", f"--temp={temp}", "mux2_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert f"calm leak: temperature {temp} C is outside the range -40 C to 125 C" in process.stderr
+
+
+@pytest.mark.parametrize("temp", ["hot", "25C", "nan", "inf", "1_25", "\u0662\u0665", ""])
+def test_cli_leak_refuses_a_garbled_temperature(tmp_path, temp):
+    process = calm("leak", f"--temp={temp}", "mux2_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert f"argument --temp: '{temp}' is not a temperature in C" in process.stderr
 
 
 # Leak comparison
@@ -993,6 +1156,86 @@ def test_leak_ratio_takes_each_worst_state(ours, theirs, ratio):
     lines, found = leak.report_lines(figures, info, "kit__mux2_1")
     print("\n".join(lines))
     assert found == pytest.approx(ratio)
+
+
+BELOW_FLOOR = Leakage(-2.5e-17, -2.5e-17, floor=FLOOR_W)
+NOTHING = Leakage(0.0, 0.0, floor=FLOOR_W)
+KIT = "kit__conb_1"
+CONB = SimpleNamespace(name="units__conb_1")
+
+
+def bound_states(cell, reading):
+    return {(cell, ()): {"supply": reading, "total": reading}}
+
+
+def test_leak_prints_a_cell_below_the_floor_as_bounds():
+    figures = {CONB.name: bound_states(CONB.name, BELOW_FLOOR), KIT: bound_states(KIT, NOTHING)}
+    lines, ratio = leak.report_lines(figures, CONB, KIT)
+    print("\n".join(lines))
+    assert lines[1].split() == ["-", "<2.5e-05", "<2.5e-05", "<0", "<0"]
+    assert lines[2] == ("worst state: - at <2.5e-05 pW; kit - at <0 pW; "
+                        "no ratio, because the kit's worst figure is a bound")
+    assert lines[3].startswith("< marks an upper bound")
+    assert ratio is None
+
+
+@pytest.mark.parametrize("ours, kit, ratio, shown", [
+    (Leakage(2e-12, 2e-12), Leakage(4e-12, 4e-12), 0.5, "ratio 0.500"),
+    (Leakage(1e-15, 3e-15), Leakage(4e-12, 4e-12), 0.00075, "ratio <0.00075"),
+    (Leakage(2e-12, 2e-12), Leakage(1e-15, 3e-15), None, "no ratio, because the kit's worst figure is a bound"),
+])
+def test_leak_forms_a_ratio_over_an_accepted_kit_figure(ours, kit, ratio, shown):
+    figures = {CONB.name: bound_states(CONB.name, ours), KIT: bound_states(KIT, kit)}
+    lines, found = leak.report_lines(figures, CONB, KIT)
+    print("\n".join(lines))
+    assert lines[2].endswith(f"; {shown}")
+    assert found == (None if ratio is None else pytest.approx(ratio))
+    assert lines[-1].startswith("< marks") == (not (ours.accepted and kit.accepted))
+
+
+def bench_copies(cell, start, currents):
+    """One copy per S state of a cell, its supply drawing the given (1e-15 S, 1e-16 S) currents."""
+    copies, results = [], {}
+    for offset, (at15, at16) in enumerate(currents):
+        copy = Copy(start + offset, cell, (("S", offset),), None, (("supply", f"vpwr_{start + offset}", VDD),))
+        results[current_name(copy, 0, "15")] = at15
+        results[current_name(copy, 0, "16")] = at16
+        copies.append(copy)
+    return copies, results
+
+
+def bench_report(ours, theirs):
+    info = SimpleNamespace(name="units__mux2_1")
+    copies, results = bench_copies(info.name, 0, ours)
+    kit_copies, kit_results = bench_copies("kit__mux2_1", len(ours), theirs)
+    return leak.bench_report({**results, **kit_results}, copies + kit_copies, info, "kit__mux2_1")
+
+
+PICOAMP = -1e-12 / VDD
+RESOLVED = (10 * PICOAMP, 10 * PICOAMP)
+KIT_RESOLVED = ((20 * PICOAMP, 20 * PICOAMP), (16 * PICOAMP, 16 * PICOAMP))
+
+
+def test_leak_bench_reports_the_worst_ratio():
+    for ours in ((RESOLVED, (2 * PICOAMP, 9 * PICOAMP)), ((2 * PICOAMP, 9 * PICOAMP), RESOLVED)):
+        lines = bench_report(ours, KIT_RESOLVED)
+        print("\n".join(lines))
+        assert lines[-3:] == ["worst_pw = 10", "kit_worst_pw = 20", "worst_ratio = 0.5"]
+
+
+@pytest.mark.parametrize("ours, theirs, error, message", [
+    ((RESOLVED, (2 * PICOAMP, 10.5 * PICOAMP)), KIT_RESOLVED, MeasureError, "could be the worst state"),
+    (((2 * PICOAMP, 9 * PICOAMP), (1 * PICOAMP, 3 * PICOAMP)), KIT_RESOLVED, CharError,
+     "units__mux2_1 !?S: the worst total leakage is a bound"),
+    (((-1e-17, -1e-17), (1e-17, 1e-17)), KIT_RESOLVED, CharError, "units__mux2_1 .*is a bound"),
+    ((RESOLVED, RESOLVED), ((0.0, 0.0), (1e-3 * PICOAMP, 3e-3 * PICOAMP)), CharError,
+     "kit__mux2_1 .*is a bound"),
+])
+def test_leak_bench_refuses_a_bound_that_could_be_the_worst(ours, theirs, error, message):
+    for order in (ours, ours[::-1]):
+        print(f"ours {order}, kit {theirs}")
+        with pytest.raises(error, match=message):
+            bench_report(order, theirs)
 
 
 def test_leak_bench_needs_signoff(monkeypatch):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from calm.char import decks, liberty, measure, run
+from calm.char import decks, leak, liberty, measure, run
 from calm.pdk import spice_lib
 from calm.spice import run_deck
 
@@ -17,6 +17,8 @@ CASES = Path(__file__).parent / "cases" / "char"
 LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
 EINVP = "calm_sc12t__einvp_1"
 MUX2 = "calm_sc12t__mux2_1"
+INV = "calm_sc12t__inv_1"
+CONB = "calm_sc12t__conb_1"
 HOT = "tt_125C_1v80"
 VDD = 1.8
 POINT = (3, 3)
@@ -39,19 +41,22 @@ def report(message):
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    """Build einvp_1 and mux2_1 and extract them into a folder of this module's own."""
+    """Build every logic cell and extract it into a folder of this module's own."""
     start = time.monotonic()
-    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", "einvp_1", "mux2_1"],
+    names = (INV, MUX2, EINVP, CONB)
+    shorts = [name.split("__", 1)[1] for name in names]
+    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", *shorts],
                            cwd=ROOT, capture_output=True, text=True)
     assert built.returncode == 0, f"calm build failed:\n{built.stdout}{built.stderr}"
     folder = tmp_path_factory.mktemp("extracted")
-    extracted = subprocess.run(["signoff", "extract", "signoff/calm.toml", EINVP, MUX2, "--to", str(folder)],
+    extracted = subprocess.run(["signoff", "extract", "signoff/calm.toml", *names, "--to", str(folder),
+                                "--out", str(tmp_path_factory.mktemp("extract_work"))],
                                cwd=ROOT, capture_output=True, text=True)
     assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout}{extracted.stderr}"
-    paths = {name: folder / f"{name}.spice" for name in (EINVP, MUX2)}
+    paths = {name: folder / f"{name}.spice" for name in names}
     for name, path in paths.items():
         assert path.is_file(), f"signoff extract wrote no netlist for {name}"
-    report(f"built and extracted einvp_1 and mux2_1 in {time.monotonic() - start:.1f} s")
+    report(f"built and extracted {', '.join(shorts)} in {time.monotonic() - start:.1f} s")
     return paths
 
 
@@ -65,9 +70,11 @@ def case(name, **values):
     return text
 
 
-def simulate(name, folder, netlist, **values):
+def simulate(name, folder, netlist=None, **values):
     start = time.monotonic()
-    results = run_deck(case(name, SPICE_LIB=spice_lib(), NETLIST=netlist, **values), folder)
+    if netlist is not None:
+        values["NETLIST"] = netlist
+    results = run_deck(case(name, SPICE_LIB=spice_lib(), **values), folder)
     report(f"ran {name} in {time.monotonic() - start:.1f} s")
     return results
 
@@ -89,9 +96,14 @@ def relative_gap(first, second):
 # Liberty
 
 @pytest.fixture(scope="module")
-def output_pin():
+def library():
     assert LIBERTY.is_file(), f"{LIBERTY} is missing"
-    cells = liberty.read(LIBERTY.read_text()).find("cell", EINVP)
+    return liberty.read(LIBERTY.read_text())
+
+
+@pytest.fixture(scope="module")
+def output_pin(library):
+    cells = library.find("cell", EINVP)
     assert len(cells) == 1, f"the Liberty holds {len(cells)} cells named {EINVP}"
     pins = cells[0].find("pin", "Z")
     assert len(pins) == 1, f"{EINVP} has {len(pins)} pins named Z"
@@ -233,6 +245,129 @@ def test_floating_output_leaks_less_than_held(hand_disabled, code_disabled):
                f"calm {code:.4f} pW")
         assert code == pytest.approx(hand_held, rel=LEAKAGE_TOLERANCE)
         assert code > floating * (1 + 2 * LEAKAGE_TOLERANCE)
+
+
+# Leakage read back from the Liberty by its when string
+
+# Read the committed Liberty, because the unit tests run before make char writes one under build/,
+# and lib/ is what the library ships. After a change to a cell's netlist, run make views before
+# this test can pass.
+
+GMIN_VALUES = ("1e-15", "1e-16")
+GMIN_SHIFT = 0.05
+FLOOR_W = float(GMIN_VALUES[0]) * VDD ** 2
+DECK_PORTS = {INV: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+              MUX2: ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"],
+              EINVP: ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"],
+              CONB: ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]}
+
+
+def mux_when(a0, a1, s):
+    return "&".join(pin if value else f"!{pin}" for pin, value in (("A0", a0), ("A1", a1), ("S", s)))
+
+
+# Copies of the read-back deck for each cell and when string, with the voltage that holds the output
+READ_BACK = {
+    INV: {"!A": {"inv_0": None}, "A": {"inv_1": None}},
+    MUX2: {mux_when(a0, a1, s): {f"mux_{a0}{a1}{s}": None}
+           for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1)},
+    EINVP: {"!A&!TE": {"einvp_00_z0": 0.0, "einvp_00_z1": VDD}, "!A&TE": {"einvp_01": None},
+            "A&!TE": {"einvp_10_z0": 0.0, "einvp_10_z1": VDD}, "A&TE": {"einvp_11": None}},
+    CONB: {"": {"conb": None}},
+}
+
+
+def resolves(at_high_gmin, at_low_gmin):
+    """Whether a figure lies above one gmin's power and moves by less than 5 % with gmin."""
+    return (abs(at_high_gmin) >= FLOOR_W
+            and abs(at_low_gmin - at_high_gmin) < GMIN_SHIFT * abs(at_high_gmin))
+
+
+@pytest.fixture(scope="module")
+def hand_states(netlists, tmp_path_factory):
+    """Each state's written figure in W from the hand deck, whether it is accepted, and its two values."""
+    for name, ports in DECK_PORTS.items():
+        assert leak.kit_ports(netlists[name], name) == ports, f"{name} has other ports than the deck's"
+    folder = tmp_path_factory.mktemp("read_back")
+    runs = {gmin: simulate("leakage_read_back.spice", folder / f"gmin_{gmin}", GMIN=gmin,
+                           INV_1=netlists[INV], MUX2_1=netlists[MUX2], EINVP_1=netlists[EINVP],
+                           CONB_1=netlists[CONB])
+            for gmin in GMIN_VALUES}
+
+    # Take the larger hold at each gmin, as the Liberty does
+    states = {}
+    for cell, conditions in READ_BACK.items():
+        for condition, copies in conditions.items():
+            values, accepted = {gmin: [] for gmin in GMIN_VALUES}, True
+            for copy, hold in copies.items():
+                sources = {f"vpwr_{copy}": VDD}
+                if hold is not None:
+                    sources[f"vz_{copy}"] = hold
+                pair = [sum(delivered(runs[gmin], sources).values()) for gmin in GMIN_VALUES]
+                accepted = accepted and resolves(*pair)
+                for gmin, value in zip(GMIN_VALUES, pair):
+                    values[gmin].append(value)
+            high, low = (max(values[gmin]) for gmin in GMIN_VALUES)
+            accepted = accepted and resolves(high, low)
+            written = high if accepted else max(abs(high), abs(low))
+            states[cell, condition] = (written, accepted, (high, low))
+            report(f"hand bench {cell} '{condition}': {written * PICO:.5g} pW, "
+                   f"{'accepted' if accepted else 'a bound'}")
+    return states
+
+
+def written_leakage(library, cell):
+    """The leakage_power values of one cell in W, by when string."""
+    assert library.attributes.get("leakage_power_unit") == "1nW", "the Liberty's leakage unit is not 1nW"
+    cells = library.find("cell", cell)
+    assert len(cells) == 1, f"the Liberty holds {len(cells)} cells named {cell}"
+    found = {}
+    for group in cells[0].find("leakage_power"):
+        condition = group.attributes.get("when", "")
+        assert condition not in found, f"{cell} has two leakage_power groups when '{condition}'"
+        found[condition] = float(group.attributes["value"]) / NANO
+    return found
+
+
+@pytest.mark.parametrize("cell", READ_BACK)
+def test_leakage_reads_back_by_when(library, hand_states, cell):
+    listed = written_leakage(library, cell)
+    assert set(listed) == set(READ_BACK[cell]), f"{cell} has leakage_power groups for other states"
+    for condition in READ_BACK[cell]:
+        hand, accepted, pair = hand_states[cell, condition]
+        report(f"{cell} '{condition}': Liberty {listed[condition] * PICO:.5g} pW, hand {hand * PICO:.5g} pW"
+               f" ({'accepted' if accepted else 'a bound'})")
+
+        # Compare a figure below one gmin's power only with that floor, since it is round-off
+        if max(abs(value) for value in pair) < FLOOR_W:
+            assert listed[condition] < FLOOR_W
+        else:
+            assert listed[condition] * PICO == pytest.approx(hand * PICO, rel=LEAKAGE_TOLERANCE, abs=0)
+
+
+def test_disabled_states_differ_beyond_the_tolerance(hand_states):
+    low, high = (hand_states[EINVP, condition][0] for condition in ("!A&!TE", "A&!TE"))
+    gap = relative_gap(low, high)
+    report(f"einvp_1 disabled: !A&!TE {low * PICO:.5g} pW, A&!TE {high * PICO:.5g} pW, {gap:.0%} apart")
+    assert gap > 2 * LEAKAGE_TOLERANCE
+
+
+# calm leak on a cell below what gmin resolves
+
+def test_leak_prints_conb_as_bounds(netlists):
+    start = time.monotonic()
+    process = subprocess.run([sys.executable, "-m", "calm.cli", "leak", "conb_1"], cwd=ROOT,
+                             capture_output=True, text=True, timeout=300)
+    report(f"calm leak conb_1 in {time.monotonic() - start:.1f} s, exit {process.returncode}:\n"
+           f"{process.stdout}{process.stderr}")
+    assert process.returncode == 0
+    lines = process.stdout.splitlines()
+    assert len(lines) == 4, "calm leak printed other than a heading, one state, the worst states and a key"
+    state, supply, total = lines[1].split()[:3]
+    assert state == "-" and supply.startswith("<") and total.startswith("<")
+    assert re.fullmatch(r"worst state: - at <\S+ pW; kit - at \S+ pW; "
+                        r"(ratio <\S+|no ratio, because the kit's worst figure is a bound)", lines[2])
+    assert lines[3].startswith("< marks an upper bound")
 
 
 # Total leakage with input sources

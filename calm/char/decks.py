@@ -17,7 +17,11 @@ DISABLE_SHARE = 0.1
 SETTLED_SHARE = 0.02
 NEWTON_STEPS = 500
 SETTLE_MARGIN_NS = 0.001
-CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)")
+CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)", re.ASCII)
+
+# Reach from the kit's coldest cell corner up to the library's own 125 C point, 25 C above the
+# kit's hottest corner
+TEMPERATURES_C = (-40, 125)
 
 
 class BenchError(ValueError):
@@ -32,6 +36,14 @@ class Corner:
     vdd: float
 
 
+def checked_temperature(temp_c):
+    """The temperature, refused outside the range in which the library is simulated."""
+    low, high = TEMPERATURES_C
+    if not low <= temp_c <= high:
+        raise BenchError(f"temperature {temp_c:g} C is outside the range {low} C to {high} C")
+    return temp_c
+
+
 def corner(name):
     """Process, temperature and supply from a corner name such as tt_025C_1v80."""
     match = CORNER_NAME.fullmatch(name or "")
@@ -40,6 +52,10 @@ def corner(name):
                          "or ss_n40C_1v60")
     process, minus, temp, volts, hundredths = match.groups()
     temp_c = -int(temp) if minus else int(temp)
+    try:
+        checked_temperature(temp_c)
+    except BenchError as error:
+        raise BenchError(f"corner '{name}': {error}") from None
     return Corner(name, process, temp_c, int(volts) + int(hundredths) / 100)
 
 

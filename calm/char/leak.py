@@ -55,27 +55,49 @@ def compare(results, copies, info, kit):
     return figures
 
 
+def shown(reading):
+    """A figure in pW, with a bound marked by a leading <."""
+    text = f"{reading.figure * 1e12:.4g}"
+    return text if reading.accepted else f"<{text}"
+
+
+def state_name(state):
+    return when(dict(state)) or "-"
+
+
 def report_lines(figures, info, kit):
+    """The table of states, the worst states and their ratio, or None where no ratio can be formed.
+
+    A ratio is formed only over the kit's accepted worst figure, and is itself a
+    bound when ours is one.
+    """
     ours, theirs = figures[info.name], figures[kit]
     lines = [f"{'state':<16} {'supply pW':>10} {'total pW':>10} {'kit supply pW':>14} {'kit total pW':>13}"]
     for (_, state), entry in ours.items():
         other = theirs[(kit, state)]
-        bounds = [side for side, reading in (("ours", entry["total"]), ("kit", other["total"]))
-                  if not reading.accepted]
-        mark = f" ({' and '.join(bounds)} a bound)" if bounds else ""
-        lines.append(f"{when(dict(state)) or '-':<16} {entry['supply'].figure * 1e12:>10.4g} "
-                     f"{entry['total'].figure * 1e12:>10.4g} {other['supply'].figure * 1e12:>14.4g} "
-                     f"{other['total'].figure * 1e12:>13.4g}{mark}")
+        lines.append(f"{state_name(state):<16} {shown(entry['supply']):>10} {shown(entry['total']):>10} "
+                     f"{shown(other['supply']):>14} {shown(other['total']):>13}")
     worst_ours, worst_kit = measure.worst(ours), measure.worst(theirs)
-    ratio = ours[worst_ours]["total"].figure / theirs[worst_kit]["total"].figure
-    lines.append(f"worst state: {when(dict(worst_ours[1]))} at {ours[worst_ours]['total'].figure * 1e12:.4g} pW; "
-                 f"kit {when(dict(worst_kit[1]))} at {theirs[worst_kit]['total'].figure * 1e12:.4g} pW; "
-                 f"ratio {ratio:.3f}")
+    ours_total, kit_total = ours[worst_ours]["total"], theirs[worst_kit]["total"]
+    ratio = None
+    if not kit_total.accepted:
+        ratio_text = "no ratio, because the kit's worst figure is a bound"
+    else:
+        ratio = ours_total.figure / kit_total.figure
+        ratio_text = f"ratio {ratio:.3f}" if ours_total.accepted else f"ratio <{ratio:.3g}"
+    lines.append(f"worst state: {state_name(worst_ours[1])} at {shown(ours_total)} pW; "
+                 f"kit {state_name(worst_kit[1])} at {shown(kit_total)} pW; {ratio_text}")
+    readings = [entry[figure] for side in (ours, theirs) for entry in side.values()
+                for figure in ("supply", "total")]
+    if not all(reading.accepted for reading in readings):
+        lines.append("< marks an upper bound: the figure moves with gmin, or is smaller than the power "
+                     "of one gmin conductance across the supply")
     return lines, ratio
 
 
 def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print):
     """Our cell and its kit counterpart in one bench on signoff extract's netlists."""
+    decks.checked_temperature(temp_c)
     corner = decks.corner(corner_name)
     corner = decks.Corner(corner.name, corner.process, temp_c, corner.vdd)
     info = cell_info(short)
@@ -94,6 +116,23 @@ def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print
     for line in lines:
         report(line)
     return ratio
+
+
+def bench_report(results, copies, info, kit):
+    """The bench's lines for signoff, refused where a figure gmin cannot resolve decides the ratio."""
+    figures = compare(results, copies, info, kit)
+    worsts = {}
+    for name in (info.name, kit):
+        key = measure.worst(figures[name])
+        reading = figures[name][key]["total"]
+        if not reading.accepted:
+            raise CharError(f"{name} {when(dict(key[1])) or 'its only state'}: the worst total leakage "
+                            f"is a bound ({reading.value:.4g} W at 1e-15 S, {reading.lower_gmin_value:.4g} W "
+                            "at 1e-16 S), so no worst_ratio can be formed")
+        worsts[name] = reading.value
+    lines, ratio = report_lines(figures, info, kit)
+    return [*(f"# {line}" for line in lines), f"worst_pw = {worsts[info.name] * 1e12:.6g}",
+            f"kit_worst_pw = {worsts[kit] * 1e12:.6g}", f"worst_ratio = {ratio:.6g}"]
 
 
 def bench(short, report=print):
@@ -118,11 +157,5 @@ def bench(short, report=print):
                               [f".include {os.environ['SIGNOFF_HEADER']}"], [netlist, kit_path],
                               pair_copies(info, kit, ports, vdd), corner)
     results = run_deck(text, folder / "leak")
-    figures = compare(results, copies, info, kit)
-    lines, ratio = report_lines(figures, info, kit)
-    for line in lines:
-        report(f"# {line}")
-    report(f"worst_pw = {figures[info.name][measure.worst(figures[info.name])]['total'].figure * 1e12:.6g}")
-    report(f"kit_worst_pw = {figures[kit][measure.worst(figures[kit])]['total'].figure * 1e12:.6g}")
-    report(f"worst_ratio = {ratio:.6g}")
-    return ratio
+    for line in bench_report(results, copies, info, kit):
+        report(line)

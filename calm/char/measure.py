@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from ..spice import SpiceError, leakage_checked
+from ..spice import GMIN, SpiceError, leakage_checked
 from .decks import LOADS_PF, SETTLED_SHARE, SLEWS_NS, current_name, grid
 from .logic import when
 
@@ -229,15 +229,17 @@ FIGURES = (("supply", ("supply",)), ("cell", ("supply", "hold")),
 
 @dataclass(frozen=True)
 class Leakage:
-    """A leakage figure in W at gmin 1e-15 S and 1e-16 S."""
+    """A leakage figure in W at gmin 1e-15 S and 1e-16 S, with the least magnitude gmin resolves."""
     value: float
     lower_gmin_value: float
     holds_accepted: bool = True
+    floor: float = 0.0
 
     @property
     def accepted(self):
-        """True when the figure moves less than 5 % with gmin, and so did every hold it came from."""
-        if not self.holds_accepted:
+        """True when the figure moves less than 5 % with gmin, is no smaller than the floor, and so
+        was every hold it came from."""
+        if not self.holds_accepted or abs(self.value) < self.floor:
             return False
         try:
             leakage_checked(self.value, self.lower_gmin_value)
@@ -253,10 +255,23 @@ class Leakage:
         return max(abs(self.value), abs(self.lower_gmin_value))
 
 
+def floor_of(copy, where):
+    """The power that one gmin conductance draws across the copy's supply.
+
+    A figure below it is round-off or gmin's own current, which is below what
+    gmin lets ngspice resolve, whatever its sign.
+    """
+    volts = [volts for kind, _, volts in copy.sources if kind == "supply"]
+    if len(volts) != 1:
+        raise MeasureError(f"{where}: copy {copy.index} has {len(volts)} supplies, not one")
+    return GMIN * volts[0] ** 2
+
+
 def copy_figures(results, copy, where):
     """Supply, supply-and-bus and total leakage of one copy, at both gmin values."""
     low, high = source_powers(results, copy, "15", where), source_powers(results, copy, "16", where)
-    return {name: Leakage(sum(low[kind] for kind in kinds), sum(high[kind] for kind in kinds))
+    floor = floor_of(copy, where)
+    return {name: Leakage(sum(low[kind] for kind in kinds), sum(high[kind] for kind in kinds), floor=floor)
             for name, kinds in FIGURES}
 
 
@@ -275,7 +290,8 @@ def state_leakage(results, copies, where):
         for name, _ in FIGURES:
             entry[name] = Leakage(max(entry[name].value, figures[name].value),
                                   max(entry[name].lower_gmin_value, figures[name].lower_gmin_value),
-                                  entry[name].accepted and figures[name].accepted)
+                                  entry[name].accepted and figures[name].accepted,
+                                  max(entry[name].floor, figures[name].floor))
         entry["holds"].append(copy.hold)
     return states
 
@@ -283,10 +299,11 @@ def state_leakage(results, copies, where):
 def resolved(states, figure, where):
     """Refuse a set of states in which a figure that moves with gmin could be the worst.
 
-    Every accepted figure must be positive. A refused figure is carried as its
-    bound, and must lie below the greatest accepted one. Where no state is
-    accepted, every figure is a bound and the cell is below what gmin lets
-    ngspice resolve.
+    Every accepted figure must be positive, so a figure below zero by more than
+    the floor is an error of sign and never a bound. A refused figure is
+    carried as its bound, and must lie below the greatest accepted one. Where
+    no state is accepted, every figure is a bound and the cell is below what
+    gmin lets ngspice resolve.
     """
     accepted = {key: entry[figure] for key, entry in states.items() if entry[figure].accepted}
     for key, reading in accepted.items():
