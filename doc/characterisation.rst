@@ -22,6 +22,21 @@ has a result at the corner that matches its current layout, the Liberty ``build/
 ``build/views/verilog/``, whose ``specify`` delays are read back from that Liberty. ``make
 views`` copies both into the committed folders ``lib/`` and ``verilog/``.
 
+Temperatures
+------------
+
+``calm char`` and ``calm leak`` simulate from -40 C to 125 C, both ends included. ``calm char``
+reads the temperature from the corner name (``n40`` in ``ss_n40C_1v60`` is -40 C), and ``calm
+leak`` takes it from ``--temp``. Either command refuses a temperature outside the range, or one
+that is not written as plain decimal digits (``nan``, ``1_25``), with a message that names the
+temperature and the range, and exits with status 2.
+
+The lower end is the coldest corner of the kit's own cells. The kit's sky130_fd_sc_hd Liberty
+files give ``nom_temperature`` as -40 C, 25 C or 100 C, and no other. The upper end is the
+library's own hot point, which ``calm leak --temp 125``, the whole-cell leakage study and the
+specification's stretch goals at 125 C use. Above 100 C there is no kit corner to compare with,
+so a figure there rests on the models' temperature terms alone.
+
 Benches
 -------
 
@@ -80,11 +95,14 @@ Figures that move with gmin
 ---------------------------
 
 A leakage figure is accepted only if it moves by less than 5 % between gmin 1e-15 S and
-1e-16 S. A figure that is refused is carried as a bound, the larger magnitude of the two, and is
+1e-16 S, and if its magnitude is at least the power of one gmin conductance across the supply
+(3.24 fW at 1.8 V). A smaller figure is round-off or gmin's own current, whatever its sign. A
+figure that is refused is carried as a bound, the larger magnitude of the two, and is
 marked in the Liberty with a comment. The run fails if a bound could be the cell's worst state,
-that is, if it is not below the greatest accepted figure. At tt 25 C the disabled states of
-einvp_1 (below 0.06 pW) and the only state of conb_1 (below 0.0001 pW) are bounds. conb_1 holds
-no transistor that is off between the rails, so only junctions leak.
+that is, if it is not below the greatest accepted figure, and also if an accepted figure is
+negative, which points to a wrong sign rather than to a small current. At tt 25 C the disabled
+states of einvp_1 (below 0.06 pW) and the only state of conb_1 (below 0.0001 pW) are bounds.
+conb_1 holds no transistor that is off between the rails, so only junctions leak.
 
 Results at tt, 25 C, 1.8 V
 --------------------------
@@ -120,6 +138,17 @@ einvp_1  125 C        !A&!TE           50.3                    0.430   A&TE     
 
 Both cells meet the target. Neither meets the stretch goal of a third of the kit's figure.
 
+``calm leak`` applies the same gmin rule to both cells, and prints a bound with a leading ``<``,
+followed by a line that says what the mark means. It stops, like ``calm char``, if a bound
+could be a cell's worst state. Where every state of a cell is a bound, as for conb_1, it prints
+the states and the worst-state line. The ratio is formed only over an accepted kit figure, and
+is itself marked ``<`` when the worst figure of our cell is a bound. When the kit's worst figure
+is a bound, the line says that no ratio is formed.
+
+``calm leak --bench``, which signoff's spec check runs, refuses a cell whose worst state on
+either side is a bound, because that figure would decide ``worst_ratio``. It prints no figures
+for signoff in that case and exits with status 2.
+
 What is checked
 ---------------
 
@@ -138,13 +167,26 @@ Z capacitance, driver off      AC analysis over the swing             10 %      
 TE energy, turn-on, turn-off   hand-written deck, 5 ns windows        3 %         0.1 %
 Disabled-state leakage, 125 C  hand-written deck, both holds          1 %         0.0 %
 Total leakage, mux2_1, 125 C   hand-written deck, every source        1 %         0.0 %
+Leakage of every state, 25 C   committed Liberty read back by         1 %         0.07 %
+                               ``when``, hand-written deck
 Enable delay, Z held           hand-written deck, switch on Z         2 %         0.1 %
 =============================  =====================================  ==========  ===========
 
 The agreement column is from a run of ``pytest -s tests/test_char_compare.py`` on commit
-3c7c479. In each pair the two figures that a
+3c7c479, and that of the read-back row on commit e14c71d, where conb_1 is left out because its
+figure is below the gmin floor. In each pair the two figures that a
 swap would exchange (rise and fall, the two holds, supply
 and total) differ by more than the tolerance, so a swapped edge or sense fails the test.
+
+The read-back test takes every ``leakage_power`` group of inv_1, mux2_1, einvp_1 and conb_1
+from the committed Liberty in ``lib/`` by its ``when`` string, and compares it with a hand-written
+deck run at both gmin values, with disabled outputs held at 0 V and at VDD. It reads the
+committed file because the unit tests run before ``make char`` writes one under ``build/``.
+After a change that moves a cell's netlist, you must run ``make views`` before this test
+passes. The test also checks that the two disabled states of einvp_1 differ by more than twice
+the tolerance, so a pin swapped in a disabled state's ``when`` fails it. A
+figure below the power of one gmin conductance, such as conb_1's, is compared only with that
+floor, since both sides are round-off.
 
 The planted fault that draws mux2_1's output pull-up as a plain ``pfet_01v8`` is caught by
 ``arcs`` through its delays and slews, which move 6 % to 18 %. Its leakage moves by 0.4 % only

@@ -45,8 +45,8 @@ Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nf
 |---|---|
 | `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/` |
 | `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
-| `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`) |
-| `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio |
+| `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`). It refuses a corner whose temperature lies outside -40 C to 125 C. |
+| `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio. A figure that gmin does not resolve is printed as a bound marked `<`, and the ratio is left out when the kit's worst figure is one. T must lie from -40 C to 125 C (default 25). |
 | `make char` | builds every cell and runs `calm char --corner tt_025C_1v80 all` |
 | `make views` | characterises, then copies the built LEF, Verilog, CDL and Liberty into the committed folders `lef/`, `verilog/`, `cdl/` and `lib/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
