@@ -12,168 +12,247 @@ from calm.cells.rows import diffusion
 from calm.schematic import parse
 from calm.spice import SpiceError, parse_output, run_deck
 from calm.study import leakage
-from calm.study.leakage import (A_AT_OUTPUT, DRAFTED, EINVP, ENABLE_AT_OUTPUT, GEOMETRY, KIT, MET,
-                                MISSED, MUX2, UNDECIDED, Copy, Design, Point, Reading, State,
-                                StudyError, Summary, Worst, candidate_geometry, candidate_subckt,
-                                choose, current_name, geometry_name, kit_subckt, leakage_figures,
-                                leakage_points, length_step, read_points, rewrite_schematic,
-                                state_figures, target, worst_state, write_csv)
+from calm.study.leakage import (A_AT_OUTPUT, EINVP, ENABLE_AT_OUTPUT, GEOMETRY, MET, MISSED,
+                                MUX2, TERMS, UNDECIDED, Breakdown, Candidate, Copy, Reading,
+                                State, StudyError, Summary, Worst, candidate_geometry,
+                                candidate_settings, check_split, choose, current_name,
+                                device_terms, front, kit_candidate, kit_subckt, leakage_figures,
+                                leakage_points, read_summaries, rewrite_schematic, setting_name,
+                                slowest_ratio, state_figures, step_lines, steps_of, target,
+                                worst_state, write_csv)
 
 CASES = Path(__file__).parent / "cases" / "leakage"
 CELLS = Path(__file__).resolve().parents[1] / "cells"
+ARCS = tuple(arc.name for arc in MUX2.arcs)
 
 
 def accepted(value):
     return Reading(value, value, True)
 
 
-def summary(sizing, length, cold, hot, rise=100.0, order="", hot_refused=0):
-    """A design with given worst-state totals at 25 C and 125 C and a rise delay.
+def sized(name, width=1.0, length=0.25):
+    """A mux2_1 candidate with every role at one size, its first role renamed."""
+    sizes = tuple((role.name, width, length) for role in MUX2.roles)
+    return Candidate("mux2_1", ((name, width, length),) + sizes[1:], "")
+
+
+def summary(name, cold, hot, delay=100.0, hot_refused=0, area=0.25, delays=None):
+    """A candidate with given worst-state totals at 25 C and 125 C and its delays.
 
     A total given as a number is accepted at both gmin values, and one given
-    as a Reading is taken as it is.
+    as a Reading is taken as it is. Every arc takes the one delay unless
+    delays gives some of them.
     """
     cold, hot = (figure if isinstance(figure, Reading) else accepted(figure)
                  for figure in (cold, hot))
     state = "A0=0 A1=0 S=1"
-    return Summary(Design("mux2_1", sizing, order, length),
+    candidate = Candidate("mux2_1", ((name, 1.0, area),), "") if name != "kit" else \
+        kit_candidate(MUX2)
+    arcs = {arc: delay for arc in ARCS}
+    arcs.update(delays or {})
+    return Summary(candidate,
                    {25: Worst(state, cold, cold, 0 if cold.accepted else 1),
                     125: Worst(state, hot, hot, hot_refused or (0 if hot.accepted else 1))},
-                   rise)
+                   arcs)
 
 
-KIT_CELL = summary(KIT, 0.15, 10.0, 100.0, rise=100.0)
+def name_of(choice):
+    return choice.chosen.candidate.sizes[0][0]
+
+
+KIT_CELL = summary("kit", 10.0, 100.0, delay=100.0)
+
+
+def chosen_in_both_orders(*candidates):
+    """The candidate chosen, refused if it depends on the order they come in."""
+    picks = {name_of(choose([KIT_CELL, *order])) for order in (candidates, candidates[::-1])}
+    assert len(picks) == 1, f"the choice depends on the order: {sorted(picks)}"
+    return picks.pop()
 
 
 # Choice rule
+
+@pytest.mark.parametrize("first_cold, second_cold, expected", [
+    (3.0, 4.0, "first"),
+    (4.0, 3.0, "second"),
+])
+def test_choice_takes_the_lower_cold_figure(first_cold, second_cold, expected):
+    # The one that is lower at 25 C wins even where it is higher at 125 C
+    first = summary("first", first_cold, 60.0 if expected == "first" else 30.0)
+    second = summary("second", second_cold, 60.0 if expected == "second" else 30.0)
+    pick = chosen_in_both_orders(first, second)
+    print(f"25 C {first_cold} against {second_cold}: chose {pick}")
+    assert pick == expected
+
 
 @pytest.mark.parametrize("first_hot, second_hot, expected", [
     (30.0, 40.0, "first"),
     (40.0, 30.0, "second"),
 ])
-def test_choice_takes_lower_hot_leakage(first_hot, second_hot, expected):
-    first = summary("first", 0.25, 5.0, first_hot)
-    second = summary("second", 0.30, 4.0, second_hot)
-    for candidates in ([first, second], [second, first]):
-        choice = choose([KIT_CELL, *candidates])
-        print(f"hot {first_hot} against {second_hot}: chose {choice.chosen.design.sizing}")
-        assert choice.chosen.design.sizing == expected
-        assert choice.target == MET
+def test_tie_at_25_c_goes_to_the_lower_hot_figure(first_hot, second_hot, expected):
+    first = summary("first", 0.5, first_hot)
+    second = summary("second", 0.5, second_hot)
+    pick = chosen_in_both_orders(first, second)
+    print(f"tied at 25 C, 125 C {first_hot} against {second_hot}: chose {pick}")
+    assert pick == expected
 
 
-def test_choice_passes_over_an_undecided_target():
-    # Lowest at 125 C, but its refused 25 C bound straddles the kit's 10 pW
-    straddling = summary("straddling", 0.25, Reading(9.0, 11.0, False), 20.0)
-    decided = summary("decided", 0.30, 0.3, 40.0)
-    choice = choose([KIT_CELL, straddling, decided])
-    print(f"chose {choice.chosen.design.sizing}, target {choice.target}")
-    assert choice.chosen.design.sizing == "decided" and choice.target == MET
-
-    # Fall back to every settled candidate when none meets the target, and say so
-    alone = choose([KIT_CELL, straddling])
-    assert alone.chosen.design.sizing == "straddling" and alone.target == UNDECIDED
-
-
-def chosen_in_both_orders(*candidates):
-    """The sizing chosen from the candidates, refused if it depends on their order."""
-    picks = {choose([KIT_CELL, *order]).chosen.design.sizing
-             for order in (candidates, candidates[::-1])}
-    assert len(picks) == 1, f"the choice depends on the order: {sorted(picks)}"
-    return picks.pop()
+@pytest.mark.parametrize("hot, eligible", [
+    (100.0, False),
+    (100.0 * (1 + 1e-9), False),
+    (100.0 * (1 - 1e-9), True),
+])
+def test_hot_figure_just_past_the_kit_cells_is_not_eligible(hot, eligible):
+    print(f"candidate at {hot!r} pW against the kit's 100.0 pW at 125 C")
+    candidate = summary("past", 0.1, hot)
+    assert leakage.cooler_than_kit(candidate, KIT_CELL) is eligible
+    other = summary("other", 5.0, 50.0)
+    assert chosen_in_both_orders(candidate, other) == ("past" if eligible else "other")
+    if not eligible:
+        with pytest.raises(StudyError, match="leaks less than the kit cell at 125 C"):
+            choose([KIT_CELL, candidate])
 
 
-def test_tie_at_125_c_goes_to_the_lowest_accepted_cold_figure():
-    higher = summary("higher", 0.22, 0.35, 22.11)
-    lower = summary("lower", 0.25, 0.14, 22.11)
-    assert chosen_in_both_orders(higher, lower) == "lower"
-
-    # Fall to the shorter pull-up length on an equal figure
-    same = summary("same", 0.20, 0.14, 22.11)
-    assert chosen_in_both_orders(lower, same) == "same"
-
-
-@pytest.mark.parametrize("refused, accepted, expected", [
+@pytest.mark.parametrize("refused, other, expected", [
     (Reading(0.08, 0.07, False), 0.14, "refused"),
     (Reading(0.07, 0.08, False), 0.14, "refused"),
-    (Reading(0.30, 0.20, False), 0.14, "accepted"),
-    (Reading(0.20, 0.30, False), 0.25, "shorter"),
-    (Reading(0.20, 0.14, False), 0.14, "shorter"),
-    (Reading(0.20, 0.14, False), 0.20, "shorter"),
+    (Reading(0.30, 0.20, False), 0.14, "other"),
+    (Reading(0.20, 0.30, False), 0.25, "tie"),
+    (Reading(0.20, 0.14, False), 0.14, "tie"),
+    (Reading(0.20, 0.14, False), 0.20, "tie"),
 ])
-def test_tie_compares_a_refused_cold_figure_by_its_bound(refused, accepted, expected):
-    # Put each one on the shorter pull-up in turn, so that only a clear order decides
-    for shorter in ("refused", "accepted"):
-        lengths = {"refused": 0.25, "accepted": 0.25}
-        lengths[shorter] = 0.22
-        candidates = (summary("refused", lengths["refused"], refused, 22.11),
-                      summary("accepted", lengths["accepted"], accepted, 22.11))
-        pick = chosen_in_both_orders(*candidates)
-        print(f"refused {refused.value}/{refused.lower_gmin_value} against accepted {accepted}, "
-              f"{shorter} on the shorter pull-up: chose {pick}")
-        assert pick == (shorter if expected == "shorter" else expected)
+def test_a_refused_cold_figure_counts_at_its_bound(refused, other, expected):
+    # Give each the lower 125 C figure in turn, so that only a tie lets 125 C decide
+    for cooler in ("refused", "other"):
+        hot = {"refused": 40.0, "other": 40.0}
+        hot[cooler] = 30.0
+        pick = chosen_in_both_orders(summary("refused", refused, hot["refused"]),
+                                     summary("other", other, hot["other"]))
+        print(f"refused {refused.value}/{refused.lower_gmin_value} against accepted {other}, "
+              f"{cooler} cooler at 125 C: chose {pick}")
+        assert pick == (cooler if expected == "tie" else expected)
 
 
 @pytest.mark.parametrize("first, second, expected", [
     (Reading(0.08, 0.07, False), Reading(0.12, 0.10, False), "first"),
     (Reading(0.08, 0.07, False), Reading(0.06, 0.09, False), "first"),
     (Reading(0.08, 0.07, False), Reading(0.06, 0.05, False), "second"),
-    (Reading(0.08, 0.07, False), Reading(0.07, 0.08, False), "shorter"),
+    (Reading(0.08, 0.07, False), Reading(0.07, 0.08, False), "tie"),
 ])
-def test_tie_between_refused_cold_figures_goes_by_bound(first, second, expected):
-    for shorter in ("first", "second"):
-        lengths = {"first": 0.25, "second": 0.25}
-        lengths[shorter] = 0.22
-        pick = chosen_in_both_orders(summary("first", lengths["first"], first, 22.11),
-                                     summary("second", lengths["second"], second, 22.11))
-        print(f"{first} against {second}, {shorter} on the shorter pull-up: chose {pick}")
-        assert pick == (shorter if expected == "shorter" else expected)
+def test_refused_cold_figures_go_by_their_bounds(first, second, expected):
+    for cooler in ("first", "second"):
+        hot = {"first": 40.0, "second": 40.0}
+        hot[cooler] = 30.0
+        pick = chosen_in_both_orders(summary("first", first, hot["first"]),
+                                     summary("second", second, hot["second"]))
+        print(f"{first} against {second}, {cooler} cooler at 125 C: chose {pick}")
+        assert pick == (cooler if expected == "tie" else expected)
 
 
-def test_tie_keeps_only_candidates_that_none_beats():
+@pytest.mark.parametrize("first, second, expected", [
+    (Reading(0.20337, 0.19739, True), Reading(0.2034, 0.19757, True), "tie"),
+    (Reading(0.2034, 0.19757, True), Reading(0.20337, 0.19739, True), "tie"),
+    (Reading(0.19738, 0.19, True), Reading(0.2034, 0.19739, True), "first"),
+    (Reading(0.19739, 0.19, True), Reading(0.2034, 0.19739, True), "tie"),
+    (Reading(0.2034, 0.19739, True), Reading(0.19738, 0.19, True), "second"),
+])
+def test_accepted_cold_figures_that_gmin_moves_across_are_tied(first, second, expected):
+    for cooler in ("first", "second"):
+        hot = {"first": 40.0, "second": 40.0}
+        hot[cooler] = 30.0
+        pick = chosen_in_both_orders(summary("first", first, hot["first"]),
+                                     summary("second", second, hot["second"]))
+        print(f"{first} against {second}, {cooler} cooler at 125 C: chose {pick}")
+        assert pick == (cooler if expected == "tie" else expected)
+
+
+def test_only_candidates_that_none_beats_are_tied():
     # The refused figure overlaps "middle" but lies wholly above "low"
-    refused = summary("refused", 0.18, Reading(0.30, 0.20, False), 22.11)
-    middle = summary("middle", 0.30, 0.25, 22.11)
-    low = summary("low", 0.25, 0.10, 22.11)
+    refused = summary("refused", Reading(0.30, 0.20, False), 10.0)
+    middle = summary("middle", 0.25, 20.0)
+    low = summary("low", 0.10, 30.0)
     assert chosen_in_both_orders(refused, middle, low) == "low"
     assert chosen_in_both_orders(refused, middle) == "refused"
 
 
+def test_equal_figures_go_to_the_smaller_gate_area():
+    small = summary("small", 0.5, 30.0, area=0.18)
+    large = summary("large", 0.5, 30.0, area=0.25)
+    assert chosen_in_both_orders(small, large) == "small"
+
+
 def test_choice_passes_over_refused_hot_figures():
-    refused = summary("refused", 0.25, 0.3, 20.0, hot_refused=2)
-    settled = summary("settled", 0.30, 0.3, 40.0)
-    assert choose([KIT_CELL, refused, settled]).chosen.design.sizing == "settled"
+    refused = summary("refused", 0.3, 20.0, hot_refused=2)
+    settled = summary("settled", 0.3, 40.0)
+    assert chosen_in_both_orders(refused, settled) == "settled"
     with pytest.raises(StudyError, match="125 C accepted"):
         choose([KIT_CELL, refused])
 
 
-@pytest.mark.parametrize("cold", [10.0, 10.0 * (1 + 1e-9)])
-def test_candidate_just_past_the_target_does_not_meet_it(cold):
-    print(f"candidate at {cold!r} pW against the kit's 10.0 pW")
-    past = summary("past", 0.25, cold, 1.0)
-    below = summary("below", 0.30, 9.99, 50.0)
-    choice = choose([KIT_CELL, past, below])
-    assert choice.chosen.design.sizing == "below" and choice.target == MET
-
-    # Choose it anyway when nothing meets the target, and say so
-    alone = choose([KIT_CELL, past])
-    assert alone.chosen.design.sizing == "past" and alone.target == MISSED
+def test_choice_refuses_a_refused_kit_figure_at_125_c():
+    kit = summary("kit", 10.0, Reading(100.0, 90.0, False))
+    with pytest.raises(StudyError, match="kit cell's worst state at 125 C is refused"):
+        choose([kit, summary("ours", 1.0, 50.0)])
 
 
-def test_choice_refuses_a_candidate_over_the_delay_bound():
-    fast = summary("fast", 0.25, 5.0, 60.0, rise=150.0)
-    slow = summary("slow", 0.50, 1.0, 20.0, rise=150.01)
-    assert choose([KIT_CELL, fast, slow]).chosen.design.sizing == "fast"
-    with pytest.raises(StudyError, match="rise delay within"):
+@pytest.mark.parametrize("arc", ARCS)
+def test_choice_refuses_a_candidate_just_over_the_delay_bound(arc):
+    fast = summary("fast", 5.0, 60.0, delay=150.0)
+    slow = summary("slow", 1.0, 20.0, delay=100.0, delays={arc: 150.01})
+    assert chosen_in_both_orders(fast, slow) == "fast"
+    with pytest.raises(StudyError, match="every delay within"):
         choose([KIT_CELL, slow])
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 140.0), (140.0, 120.0)])
+def test_slowest_ratio_takes_the_largest(first, second):
+    candidate = summary("ours", 1.0, 50.0, delays={ARCS[0]: first, ARCS[1]: second})
+    assert slowest_ratio(candidate, KIT_CELL) == pytest.approx(1.4)
+
+
+def test_slowest_ratio_needs_the_same_arcs():
+    candidate = summary("ours", 1.0, 50.0)
+    del candidate.delays[ARCS[0]]
+    with pytest.raises(StudyError, match="arcs"):
+        slowest_ratio(candidate, KIT_CELL)
+
+
+def test_front_keeps_only_candidates_none_beats_on_all_three():
+    best_cold = summary("cold", 0.1, 60.0, delay=140.0)
+    best_hot = summary("hot", 2.0, 20.0, delay=140.0)
+    fastest = summary("fast", 3.0, 70.0, delay=110.0)
+    beaten = summary("beaten", 3.0, 70.0, delay=140.0)
+    for order in ([best_cold, best_hot, fastest, beaten], [beaten, fastest, best_hot, best_cold]):
+        kept = [entry.candidate.sizes[0][0] for entry in front(MUX2, order)]
+        print(f"front {kept}")
+        assert kept == ["cold", "hot", "fast"]
+
+
+# Target
+
+@pytest.mark.parametrize("ours, expected", [
+    (Reading(5.0, 5.1, True), MET),
+    (Reading(0.2, 0.3, False), MET),
+    (Reading(9.6, 10.2, False), UNDECIDED),
+    (Reading(10.2, 9.6, False), UNDECIDED),
+    (Reading(9.9, 10.1, True), UNDECIDED),
+    (Reading(10.0, 10.0, True), MISSED),
+    (Reading(11.0, 11.2, True), MISSED),
+    (Reading(12.0, 15.0, False), UNDECIDED),
+])
+def test_target_rests_on_both_gmin_values(ours, expected):
+    outcome = target(summary("ours", ours, 50.0), KIT_CELL)
+    print(f"ours {ours} against the kit's 10.0 pW: {outcome}")
+    assert outcome == expected
 
 
 # Power sums
 
 def session_copy(hold="1.8"):
-    """One disabled einvp_1 copy with VPWR, A, TE and the Z hold."""
+    """One disabled einvp_1 copy with VPWR, A, TE and the Z hold, in slot 0."""
     state = State((("A", 1), ("TE", 0)), hold)
     sources = (("vpwr_0", 1.8), ("a_0", 1.8), ("te_0", 0.0), ("hold_0", 1.8))
-    return Copy(0, Design("einvp_1", KIT, "", 0.15), state, sources)
+    return Copy(0, 0, state, sources)
 
 
 def printout(currents, moved=None):
@@ -187,14 +266,17 @@ def printout(currents, moved=None):
     return "\n".join(lines) + "\n"
 
 
+ONE = Candidate("einvp_1", (("XEP", 1.0, 0.25),), A_AT_OUTPUT)
+
+
 def test_total_counts_a_delivering_and_an_absorbing_source():
     # VPWR delivers 2 pA, A delivers 1 pA, the Z hold at 1.8 V takes in 0.5 pA
     text = printout([-2.0e-12, -1.0e-12, 3.0e-12, 0.5e-12])
-    points = leakage_points(EINVP, parse_output(text), [session_copy()], [0.15], 25)
-    figures = {point.figure: point.value for point in points}
-    print(f"supply {figures['supply_pw']} pW, total {figures['total_pw']} pW")
-    assert figures["supply_pw"] == pytest.approx(3.6)
-    assert figures["total_pw"] == pytest.approx(3.6 + 1.8 - 0.9)
+    found = leakage_points(EINVP, parse_output(text), [session_copy()], [[ONE]], 25)
+    point = found[ONE][0]
+    print(f"supply {point.supply} pW, total {point.total} pW")
+    assert point.supply.value == pytest.approx(3.6)
+    assert point.total.value == pytest.approx(3.6 + 1.8 - 0.9)
 
 
 def test_leakage_figures_need_a_source():
@@ -206,28 +288,25 @@ def test_leakage_figures_need_a_source():
 def test_figure_carries_both_gmin_values_and_its_flag(factor, kept):
     # Only VPWR delivers, so supply and total are the same figure
     text = printout([-2.0e-12, 0.0, 0.0, 0.0], moved=(0, factor))
-    points = leakage_points(EINVP, parse_output(text), [session_copy()], [0.15], 25)
-    for point in points:
-        print(f"{point.figure}: {point.value} pW at 1e-15, {point.lower_gmin_value} pW at 1e-16, "
-              f"accepted {point.accepted}")
-    assert sorted(point.figure for point in points) == ["supply_pw", "total_pw"]
-    for point in points:
-        assert point.value == pytest.approx(3.6)
-        assert point.lower_gmin_value == pytest.approx(3.6 * factor)
-        assert point.accepted is kept
+    point = leakage_points(EINVP, parse_output(text), [session_copy()], [[ONE]], 25)[ONE][0]
+    print(f"{point}")
+    for figure in (point.supply, point.total):
+        assert figure.value == pytest.approx(3.6)
+        assert figure.lower_gmin_value == pytest.approx(3.6 * factor)
+        assert figure.accepted is kept
 
 
 def test_figure_that_is_not_positive_stops_the_study():
     text = printout([2.0e-12, 0.0, 0.0, 0.0])
     with pytest.raises(StudyError, match="not positive"):
-        leakage_points(EINVP, parse_output(text), [session_copy()], [0.15], 25)
+        leakage_points(EINVP, parse_output(text), [session_copy()], [[ONE]], 25)
 
 
 def test_missing_current_stops_the_study():
     text = printout([-2.0e-12, -1.0e-12, 3.0e-12, 0.5e-12]).replace(current_name(0, 3, "16", 0),
                                                                      "other")
     with pytest.raises(SpiceError, match=current_name(0, 3, "16", 0)):
-        leakage_points(EINVP, parse_output(text), [session_copy()], [0.15], 25)
+        leakage_points(EINVP, parse_output(text), [session_copy()], [[ONE]], 25)
 
 
 # Disabled states
@@ -241,10 +320,8 @@ def hold_points(low_hold, high_hold, lower_total=None):
     points = []
     for number, (hold, (supply, total)) in enumerate((("0", low_hold), ("1.8", high_hold))):
         lower = lower_total[number] if lower_total else total
-        points += [Point("einvp_1", KIT, "", 0.15, 25, "A=1 TE=0", hold, "supply_pw", supply,
-                         supply, True),
-                   Point("einvp_1", KIT, "", 0.15, 25, "A=1 TE=0", hold, "total_pw", total,
-                         lower, leakage.gmin_accepted(total, lower))]
+        points.append(leakage.Point("A=1 TE=0", hold, accepted(supply),
+                                    leakage.reading(total, lower)))
     return points
 
 
@@ -268,109 +345,89 @@ def test_disabled_state_with_a_refused_hold_is_refused():
     assert supply.accepted
 
 
+def test_disabled_state_needs_both_holds():
+    with pytest.raises(StudyError, match="holds"):
+        state_figures(hold_points((1.0, 1.0), (2.0, 2.0))[:1])
+
+
 # Worst state
 
 def readings(*totals):
     """States named by their order, each with a total of (value, value at 1e-16)."""
-    return {f"S{number}": (accepted(0.01), Reading(value, lower,
-                                                   leakage.gmin_accepted(value, lower)))
+    return {f"S{number}": (accepted(0.01), leakage.reading(value, lower))
             for number, (value, lower) in enumerate(totals)}
 
 
 @pytest.mark.parametrize("refused", [(0.30, 0.20), (0.20, 0.30)])
 def test_worst_state_over_a_refused_set_takes_the_larger_gmin_value(refused):
     # S1 leads S0 at one gmin value and trails it at the other
-    figures = readings((0.25, 0.26), refused)
-    worst = worst_state(figures)
-    print(f"refused {refused} against accepted (0.25, 0.26): worst {worst}")
-    assert worst.state == "S1" and worst.refused_states == 1
-    assert not worst.total.accepted and worst.total.bound == 0.30
+    for figures in (readings((0.25, 0.26), refused), readings(refused, (0.25, 0.26))):
+        worst = worst_state(figures)
+        print(f"refused {refused} against accepted (0.25, 0.26): worst {worst}")
+        assert worst.total.bound == 0.30 and worst.refused_states == 1
+        assert not worst.total.accepted
 
 
 def test_worst_state_of_an_accepted_set_takes_the_figure_at_gmin_1e15():
-    worst = worst_state(readings((0.30, 0.31), (0.305, 0.295)))
-    print(f"worst {worst}")
-    assert worst.state == "S1" and worst.settled
-
-
-# Target
-
-@pytest.mark.parametrize("ours, expected", [
-    (Reading(5.0, 5.1, True), MET),
-    (Reading(0.2, 0.3, False), MET),
-    (Reading(9.6, 10.2, False), UNDECIDED),
-    (Reading(10.2, 9.6, False), UNDECIDED),
-    (Reading(9.9, 10.1, True), UNDECIDED),
-    (Reading(11.0, 11.2, True), MISSED),
-    (Reading(12.0, 15.0, False), UNDECIDED),
-])
-def test_target_rests_on_both_gmin_values(ours, expected):
-    outcome = target(summary("ours", 0.25, ours, 50.0), KIT_CELL)
-    print(f"ours {ours} against the kit's 10.0 pW: {outcome}")
-    assert outcome == expected
-
-
-def test_target_against_a_refused_kit_figure_is_not_decided():
-    kit = summary(KIT, 0.15, Reading(10.0, 8.0, False), 100.0)
-    for ours in (Reading(0.3, 0.3, True), Reading(20.0, 20.0, True)):
-        assert target(summary("ours", 0.25, ours, 50.0), kit) == UNDECIDED
-    assert choose([kit, summary("ours", 0.25, 0.3, 50.0)]).target == UNDECIDED
-
-
-def test_disabled_state_needs_both_holds():
-    with pytest.raises(StudyError, match="holds"):
-        state_figures(hold_points((1.0, 1.0), (2.0, 2.0))[:2])
+    for totals in (((0.30, 0.31), (0.305, 0.295)), ((0.305, 0.295), (0.30, 0.31))):
+        worst = worst_state(readings(*totals))
+        print(f"worst {worst}")
+        assert worst.total.value == 0.305 and worst.settled
 
 
 # Committed study results
 
-def csv_points():
-    points = []
-    for sizing, length in ((KIT, 0.15), ("P 1.0", 0.28)):
-        for temp in (25, 125):
-            points.append(Point("mux2_1", sizing, "", length, temp, "A0=0 A1=0 S=1", "",
-                                "supply_pw", 1.5, 1.5, True))
-            points.append(Point("mux2_1", sizing, "", length, temp, "A0=0 A1=0 S=1", "",
-                                "total_pw", 2.25, 2.25, True))
-        points.append(Point("mux2_1", sizing, "", length, 25, "A0 rise", "", "rise_ps", 150.5,
-                            None, True))
-    points.append(Point("mux2_1", "P 1.0", "", 0.28, 25, "A0=1 A1=1 S=0", "", "total_pw", 0.3,
-                        0.28, False))
-    return points
+def csv_summaries():
+    kit = Summary(kit_candidate(MUX2), {25: Worst("A0=1 A1=1 S=1", accepted(12.4), accepted(12.4)),
+                                        125: Worst("A0=1 A1=0 S=1", accepted(174.0),
+                                                   accepted(174.0))},
+                  {arc: 150.5 for arc in ARCS})
+    ours = Summary(sized("XSP"), {25: Worst("A0=0 A1=0 S=1", Reading(0.187, 0.167, False),
+                                            Reading(0.187, 0.167, False), 8),
+                                  125: Worst("A0=0 A1=0 S=1", accepted(147.4), accepted(147.4))},
+                   {arc: 200.0 for arc in ARCS})
+    return [kit, ours]
 
 
-def test_points_survive_a_round_trip(tmp_path):
-    write_csv(csv_points(), tmp_path / "points.csv")
-    assert sorted(read_points(tmp_path / "points.csv"), key=repr) == sorted(csv_points(), key=repr)
+def test_results_survive_a_round_trip(tmp_path):
+    path = tmp_path / "mux2_1.csv"
+    write_csv(MUX2, csv_summaries(), path)
+    print(path.read_text())
+    assert read_summaries(MUX2, path) == csv_summaries()
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("mux2_1,P 1.0,,0.28,125", "mux2_1,P 1.0,,0.28,hot"),
-     "unreadable row"),
-    (lambda text: text.replace(",2.25", ""), "unreadable row"),
-    (lambda text: text.replace(",2.25", ",nan"), "unreadable row"),
-    (lambda text: text.replace("total_pw", "total"), "unreadable row"),
-    (lambda text: text.replace("z_hold", "hold"), "header"),
-    (lambda text: text.replace(",accepted", ""), "header"),
-    (lambda text: text.replace("0.3,0.28,no", "0.3,0.28,yes"), "unreadable row"),
-    (lambda text: text.replace("2.25,2.25,yes", "2.25,2.25,no"), "unreadable row"),
-    (lambda text: text.replace("2.25,2.25,yes", "2.25,,yes"), "unreadable row"),
-    (lambda text: text.replace("0.3,0.28,no", "0.3,0.28,maybe"), "unreadable row"),
-    (lambda text: text.replace("150.5,,yes", "150.5,150.5,yes"), "unreadable row"),
-    (lambda text: "# comment only\n", "header"),
+    (lambda text: text.replace("0.187", "x"), "unreadable row"),
+    (lambda text: text.replace(",8,", ",0,"), "unreadable row"),
+    (lambda text: text.replace("A0=0 A1=0 S=1", "A0=2"), "unreadable row"),
+    (lambda text: text.replace("147.4", "-147.4"), "unreadable row"),
+    (lambda text: text.replace(",200.0", ",0.0", 1), "unreadable row"),
+    (lambda text: text.replace("XOP=", "XNP="), "unreadable row"),
+    (lambda text: text.replace("cell,sizes", "cell,size"), "header"),
     (lambda text: text + text.splitlines()[-1] + "\n", "repeats"),
+    (lambda text: "\n".join(text.splitlines()[:3]) + "\n", "holds no candidates"),
 ])
-def test_points_refuse_a_garbled_file(tmp_path, change, message):
-    path = tmp_path / "points.csv"
-    write_csv(csv_points(), path)
+def test_results_refuse_a_garbled_file(tmp_path, change, message):
+    path = tmp_path / "mux2_1.csv"
+    write_csv(MUX2, csv_summaries(), path)
     path.write_text(change(path.read_text()))
     with pytest.raises(StudyError, match=message):
-        read_points(path)
+        read_summaries(MUX2, path)
 
 
-def test_points_refuse_a_missing_file(tmp_path):
+def test_results_refuse_a_missing_file(tmp_path):
     with pytest.raises(StudyError, match="missing"):
-        read_points(tmp_path / "absent.csv")
+        read_summaries(MUX2, tmp_path / "none.csv")
+
+
+def test_committed_results_choose_the_committed_schematics():
+    # The schematics are written from the committed CSV files, so a rerun must agree
+    for short, choice in leakage.committed_choices().items():
+        plan = {entry.short: entry for entry in leakage.CELLS}[short]
+        netlist = leakage.drafted_schematic(plan)
+        committed = leakage.candidate_of_schematic(plan, leakage.drafted_base(plan, netlist))
+        print(f"{short}: chose {choice.chosen.candidate.label}, schematic {committed.label}")
+        assert committed == choice.chosen.candidate
 
 
 def test_missing_kit_netlist_stops_the_study(tmp_path):
@@ -380,11 +437,16 @@ def test_missing_kit_netlist_stops_the_study(tmp_path):
 
 # Schematic and diffusion
 
+def einvp_candidate(order, enable_length=0.18):
+    sizes = (("XEP", 1.0, 0.25), ("XAP", 1.0, 0.25), ("XGP", 1.0, enable_length),
+             ("XAN+XGN", 0.65, 0.18))
+    return Candidate("einvp_1", sizes, order)
+
+
 def test_stack_order_moves_only_the_stack_nodes():
-    netlist = leakage.drafted_schematic(EINVP)
+    netlist = leakage.drafted_base(EINVP, leakage.drafted_schematic(EINVP))
     text = (CELLS / "calm_sc12t__einvp_1.spice").read_text()
-    entry = EINVP.sizing("P 1.0")
-    rewritten = rewrite_schematic(text, EINVP, netlist, entry, ENABLE_AT_OUTPUT, 0.25)
+    rewritten = rewrite_schematic(text, EINVP, netlist, einvp_candidate(ENABLE_AT_OUTPUT))
     print(rewritten)
     again = parse(rewritten)
     assert [device.name for device in again.devices] == [device.name for device in netlist.devices]
@@ -392,9 +454,39 @@ def test_stack_order_moves_only_the_stack_nodes():
     assert connections["XGN"] == ("Z", "TE", "ZN") and connections["XAN"] == ("ZN", "A", "VGND")
     assert connections["XGP"] == ("Z", "TE_B", "ZP") and connections["XAP"] == ("ZP", "A", "VPWR")
     assert connections["XEN"] == ("TE_B", "TE", "VGND")
-    for device in again.devices:
-        assert device.width == round(entry.width(device.name) * 1000)
-        assert device.length == (250 if device.kind == "pfet" else 180)
+    sizes = {device.name: (device.width, device.length) for device in again.devices}
+    assert sizes["XGP"] == (1000, 180) and sizes["XAP"] == (1000, 250)
+    assert sizes["XAN"] == sizes["XGN"] == (650, 180) and sizes["XEN"] == (420, 180)
+
+    # Read the swapped schematic back as the drafted one
+    back = leakage.drafted_base(EINVP, again)
+    restored = {device.name: (device.drain, device.source) for device in back.devices}
+    assert restored == {device.name: (device.drain, device.source) for device in netlist.devices}
+    assert leakage.candidate_of_schematic(EINVP, again).order == ENABLE_AT_OUTPUT
+
+
+def test_roles_must_hold_every_pull_up():
+    netlist = leakage.drafted_schematic(MUX2)
+    plan = replace(MUX2, roles=MUX2.roles[:-1])
+    with pytest.raises(StudyError, match="XOP"):
+        leakage.check_roles(plan, netlist)
+    plan = replace(MUX2, roles=MUX2.roles + (leakage.Role("XNP", ("XNP",)),))
+    with pytest.raises(StudyError, match="XNP"):
+        leakage.check_roles(plan, netlist)
+
+
+def test_size_with_no_model_bin_stops_the_study():
+    netlist = leakage.drafted_schematic(MUX2)
+    with pytest.raises(StudyError, match="XSP"):
+        leakage.check_sizes(MUX2, netlist, ((0.42, 0.151),))
+
+
+def test_rows_of_one_island_share_a_width():
+    found = leakage.candidates(EINVP)
+    assert found and all(candidate.size("XAP")[0] == candidate.size("XGP")[0]
+                         for candidate in found)
+    assert {candidate.order for candidate in found} == set(EINVP.orders)
+    assert len(leakage.candidates(MUX2)) == len(leakage.OPTIONS) ** len(MUX2.roles)
 
 
 def parameters(lines):
@@ -409,42 +501,117 @@ def parameters(lines):
     return found
 
 
-@pytest.mark.parametrize("length", [0.15, 0.25, 0.50])
-def test_diffusion_is_the_generators_own(length):
+@pytest.mark.parametrize("width, length", [(0.42, 0.15), (1.0, 0.25), (0.42, 0.50)])
+def test_diffusion_is_the_generators_own(width, length):
     # Size the drafted schematic by hand and lay it out as the generator does
     netlist = leakage.drafted_schematic(MUX2)
-    entry = MUX2.sizing(DRAFTED)
-    devices = [replace(device, width=round(entry.width(device.name) * 1000),
-                       length=round(length * 1000) if device.kind == "pfet" else device.length)
-               for device in netlist.devices]
+    devices = [replace(device, width=round(width * 1000), length=round(length * 1000))
+               if device.kind == "pfet" else device for device in netlist.devices]
     drawn = diffusion(mux.arrange(replace(netlist, devices=devices), "select-left-0"))
 
-    design = Design("mux2_1", DRAFTED, "", length)
-    geometry = candidate_geometry(MUX2, netlist, design)
-    print(f"L = {length} um: XT0P {geometry['XT0P']}, XON {geometry['XON']}")
+    candidate = Candidate("mux2_1", tuple((role.name, width, length) for role in MUX2.roles), "")
+    geometry = candidate_geometry(MUX2, netlist, candidate)
+    print(f"{width}/{length} um: XT0P {geometry['XT0P']}, XON {geometry['XON']}")
     assert geometry == drawn
 
-    # Carry the same figures into the bench, at the design's length and at a step to it
-    other = Design("mux2_1", DRAFTED, "", 0.35)
-    for lines in (candidate_subckt(MUX2, netlist, design),
-                  length_step(MUX2, netlist, [other], length)):
+    # Carry the same figures into the bench, as the first candidate and at a step to it
+    other = Candidate("mux2_1", tuple((role.name, 1.0, 0.18) for role in MUX2.roles), "")
+    for lines in (leakage.slot_subckt(MUX2, netlist, "", 0, candidate),
+                  step_lines(MUX2, netlist, "", [candidate])):
         written = parameters(lines)
-        assert {name for name in written if name != "lp"} == {
-            geometry_name(device, key) for device in drawn for key in GEOMETRY}
         for device, sizes in drawn.items():
             for key, value in sizes.items():
-                assert written[geometry_name(device, key)] == pytest.approx(value, rel=1e-9)
+                assert written[setting_name(device, key)] == pytest.approx(value, rel=1e-9)
+            if device.startswith("X") and netlist.device(device).kind == "pfet":
+                assert written[setting_name(device, "w")] == width
+                assert written[setting_name(device, "l")] == length
+    assert parameters(step_lines(MUX2, netlist, "", [other]))[setting_name("XOP", "l")] == 0.18
+    assert len(candidate_settings(MUX2, netlist, candidate)) == \
+        len(netlist.devices) * (2 + len(GEOMETRY))
 
 
 def test_diffusion_follows_the_stack_order():
-    netlist = leakage.drafted_schematic(EINVP)
-    drafted = candidate_geometry(EINVP, netlist, Design("einvp_1", "P 1.0", A_AT_OUTPUT, 0.25))
-    swapped = candidate_geometry(EINVP, netlist, Design("einvp_1", "P 1.0", ENABLE_AT_OUTPUT, 0.25))
+    netlist = leakage.drafted_base(EINVP, leakage.drafted_schematic(EINVP))
+    # Give both stack columns one length, so that only the order moves the regions
+    drafted = candidate_geometry(EINVP, netlist, einvp_candidate(A_AT_OUTPUT, 0.25))
+    swapped = candidate_geometry(EINVP, netlist, einvp_candidate(ENABLE_AT_OUTPUT, 0.25))
     print(f"XAN {drafted['XAN']} next to Z, {swapped['XAN']} next to VGND")
     for key in ("ad", "pd"):
         assert swapped["XGN"][key] == drafted["XAN"][key]
     for key in ("as", "ps"):
         assert swapped["XAN"][key] == drafted["XGN"][key]
+
+
+def test_short_last_step_repeats_its_last_candidate():
+    items = list(range(7))
+    assert steps_of(items, 3) == [[0, 1, 2], [3, 4, 5], [6, 6, 6]]
+    assert steps_of(items[:2], 4) == [[0, 1]]
+
+
+# Split by device
+
+def lone_values(**given):
+    values = {quantity: 0.0 for quantity in leakage.QUANTITIES}
+    values.update(given)
+    return values
+
+
+def test_device_terms_by_hand():
+    # An off pfet in the n-channel sense: drain 1.8 V from source and body
+    terms = device_terms(lone_values(id=2.0e-15, igidl=2.0e-12, ibd=-3.0e-15, vds=1.8, vbs=0.0))
+    print(terms)
+    assert terms["channel"] == pytest.approx(3.6e-15)
+    assert terms["gidl"] == pytest.approx(3.6e-12)
+    assert terms["junction"] == pytest.approx(5.4e-15)
+    assert terms["other"] == 0.0
+
+    # A source junction reverse-biased by 1.8 V
+    terms = device_terms(lone_values(ibs=-1.0e-15, igisl=1.0e-12, vds=0.0, vbs=-1.8))
+    assert terms["junction"] == pytest.approx(1.8e-15)
+    assert terms["gidl"] == pytest.approx(1.8e-12)
+
+
+@pytest.mark.parametrize("split_pw, fails", [(100.9, False), (99.1, False), (101.1, True),
+                                             (98.9, True)])
+def test_split_just_past_one_percent_stops_the_study(split_pw, fails):
+    split = Breakdown("A0=0 A1=0 S=1", "", 125, 100e-12,
+                      {"XOP": {"channel": split_pw * 1e-12, "gidl": 0.0, "junction": 0.0,
+                               "other": 0.0}})
+    if fails:
+        with pytest.raises(StudyError, match="sum to"):
+            check_split(split)
+    else:
+        assert check_split(split) < 0.01
+
+
+def test_split_of_a_garbled_total_stops_the_study():
+    with pytest.raises(StudyError, match="total"):
+        check_split(Breakdown("A0=0 A1=0 S=1", "", 25, 0.0, {}))
+
+
+@pytest.mark.parametrize("plan", [MUX2, EINVP], ids=["mux2_1", "einvp_1"])
+def test_split_by_device_sums_to_the_bench_total(plan, tmp_path):
+    # Split the committed cell's worst states from the committed results
+    choice = leakage.committed_choices()[plan.short]
+    netlist = leakage.drafted_base(plan, leakage.drafted_schematic(plan))
+    candidate = leakage.candidate_of_schematic(plan, netlist)
+    shares = {term: 0.0 for term in TERMS}
+    for temp in leakage.TEMPERATURES:
+        state = choice.chosen.worst[temp].state
+        print(f"splitting {plan.short} {state} at {temp} C")
+        split = leakage.run_breakdown(plan, netlist, candidate, state, temp,
+                                      tmp_path / f"{temp}C")
+        terms = {term: split.term_sum(term) * 1e12 for term in TERMS}
+        print(f"  bench {split.total_w * 1e12:.4g} pW, terms {terms}")
+        assert split.split_w == pytest.approx(split.total_w, rel=leakage.SPLIT_AGREEMENT)
+        written = choice.chosen.worst[temp].total
+        assert split.total_w * 1e12 == pytest.approx(written.value, rel=0.01)
+        for term in TERMS:
+            shares[term] = max(shares[term], abs(split.term_sum(term)) / split.total_w)
+
+    # Hold every term but the last large enough that dropping it breaks the sum
+    print(f"largest share of each term: {shares}")
+    assert all(shares[term] > 2 * leakage.SPLIT_AGREEMENT for term in TERMS[:-1])
 
 
 # Hand check of one off transmission gate

@@ -13,20 +13,17 @@ GMINS = ("1e-15", "1e-16")
 
 
 def chosen():
-    """The committed study's chosen sizing and stack order of each cell."""
-    choices = study.choices_of(study.summaries_of(study.read_points(study.CSV_PATH)))
-    plans = {plan.short: plan for plan in (study.MUX2, study.EINVP)}
-    return {short: (plans[short], choice.chosen.design.sizing, choice.chosen.design.order)
-            for short, choice in choices.items() if short in plans}
+    """The committed study's chosen candidate of each cell."""
+    plans = {plan.short: plan for plan in study.CELLS}
+    return {short: (plans[short], choice.chosen.candidate)
+            for short, choice in study.committed_choices().items()}
 
 
-def estimated(plan, sizing, order, project):
+def estimated(plan, candidate, project):
     """The study's own subcircuit of the chosen candidate."""
-    netlist = load(project / "cells" / f"{plan.name}.spice")
-    length = next(device.length for device in netlist.devices if device.model == study.PULLUP) / 1000
-    design = study.Design(plan.short, sizing, order, length)
-    lines = [line.replace("{lp}", f"{length:g}") for line in study.candidate_subckt(plan, netlist, design)]
-    lines[0] = lines[0].replace(study.candidate_name(plan, design), "estimate")
+    netlist = study.drafted_base(plan, load(project / "cells" / f"{plan.name}.spice"))
+    lines = study.slot_subckt(plan, netlist, candidate.order, 0, candidate)
+    lines[0] = lines[0].replace(study.slot_name(plan, candidate.order, 0), "estimate")
     return lines, netlist
 
 
@@ -87,9 +84,9 @@ def worst_states(plan, netlist, lines, designs, temp, run):
 def main(project, run):
     run.mkdir(parents=True, exist_ok=True)
     status = 0
-    for short, (plan, sizing, order) in chosen().items():
-        print(f"{short}: the study chose {sizing!r}, order {order!r}")
-        lines, netlist = estimated(plan, sizing, order, project)
+    for short, (plan, candidate) in chosen().items():
+        print(f"{short}: the study chose {candidate.label}")
+        lines, netlist = estimated(plan, candidate, project)
         lines += extracted(plan.name, "drawn", project) + extracted(plan.kit, "kit", project)
         for temp in study.TEMPERATURES:
             print(f"simulating {short} at {temp} C")

@@ -37,7 +37,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
 
-Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and pull-up lengths of mux2_1 (0.30 um) and einvp_1 (0.25 um) come from the whole-cell leakage study in `doc/leakage.rst`, where the worst-state leakage of each is below its kit counterpart's at 25 C and 125 C. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
+Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and lengths of the mux2_1 and einvp_1 pull-ups, and the width of the einvp_1 stack pull-downs, come from the whole-cell leakage study in `doc/leakage.rst`. It gives each pull-up its own width and length and takes the lowest worst-state leakage at 25 C among the sizings that stay within 1.5 times the kit cell's delay on every arc and below the kit cell's leakage at 125 C. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
 
 ## Commands
 
@@ -50,7 +50,7 @@ Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nf
 | `make char` | builds every cell and runs `calm char --corner tt_025C_1v80 all` |
 | `make views` | characterises, then copies the built LEF, Verilog, CDL and Liberty into the committed folders `lef/`, `verilog/`, `cdl/` and `lib/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
-| `make leakage-study` | reruns the whole-cell leakage study of mux2_1 and einvp_1 against the kit cells, and rewrites `calm/data/leakage.csv`, `doc/leakage.rst` and the two schematics |
+| `make leakage-study` | reruns the whole-cell leakage study of mux2_1 and einvp_1 against the kit cells, and rewrites `calm/data/leakage_mux2_1.csv`, `calm/data/leakage_einvp_1.csv`, `doc/leakage.rst` and the two schematics. It runs about 1,700 candidates and takes about 15 minutes on 6 jobs |
 
 You can check one cell right after drawing it:
 
