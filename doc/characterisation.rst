@@ -145,9 +145,12 @@ the states and the worst-state line. The ratio is formed only over an accepted k
 is itself marked ``<`` when the worst figure of our cell is a bound. When the kit's worst figure
 is a bound, the line says that no ratio is formed.
 
-``calm leak --bench``, which signoff's spec check runs, refuses a cell whose worst state on
-either side is a bound, because that figure would decide ``worst_ratio``. It prints no figures
-for signoff in that case and exits with status 2.
+``calm leak --bench``, which signoff's spec check runs, refuses a kit cell whose worst state is
+a bound, because a bound in the denominator would only bound ``worst_ratio`` from beneath. It
+prints no figures for signoff in that case and exits with status 2. Where our cell's worst state
+is a bound, it reports that bound as ``worst_pw`` and the ratio over the kit's accepted figure as
+``worst_ratio``, both upper bounds, and says so in a comment line. An upper bound that meets a
+maximum shows the spec row met.
 
 What is checked
 ---------------

@@ -1225,9 +1225,6 @@ def test_leak_bench_reports_the_worst_ratio():
 
 @pytest.mark.parametrize("ours, theirs, error, message", [
     ((RESOLVED, (2 * PICOAMP, 10.5 * PICOAMP)), KIT_RESOLVED, MeasureError, "could be the worst state"),
-    (((2 * PICOAMP, 9 * PICOAMP), (1 * PICOAMP, 3 * PICOAMP)), KIT_RESOLVED, CharError,
-     "units__mux2_1 !?S: the worst total leakage is a bound"),
-    (((-1e-17, -1e-17), (1e-17, 1e-17)), KIT_RESOLVED, CharError, "units__mux2_1 .*is a bound"),
     ((RESOLVED, RESOLVED), ((0.0, 0.0), (1e-3 * PICOAMP, 3e-3 * PICOAMP)), CharError,
      "kit__mux2_1 .*is a bound"),
 ])
@@ -1236,6 +1233,20 @@ def test_leak_bench_refuses_a_bound_that_could_be_the_worst(ours, theirs, error,
         print(f"ours {order}, kit {theirs}")
         with pytest.raises(error, match=message):
             bench_report(order, theirs)
+
+
+@pytest.mark.parametrize("ours, worst", [
+    (((2 * PICOAMP, 9 * PICOAMP), (1 * PICOAMP, 3 * PICOAMP)), 9.0),
+    (((-1e-17, -1e-17), (1e-17, 1e-17)), 1.8e-5),
+])
+def test_leak_bench_reports_our_bound_as_an_upper_bound(ours, worst):
+    # Our states are all bounds, so the worst is the largest bound over the kit's 20 pW
+    for order in (ours, ours[::-1]):
+        lines = bench_report(order, KIT_RESOLVED)
+        print("\n".join(lines))
+        assert lines[-4].startswith("# worst_pw and worst_ratio are upper bounds")
+        assert lines[-3] == f"worst_pw = {worst:.6g}"
+        assert lines[-1] == f"worst_ratio = {worst / 20:.6g}"
 
 
 def test_leak_bench_needs_signoff(monkeypatch):

@@ -119,20 +119,30 @@ def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print
 
 
 def bench_report(results, copies, info, kit):
-    """The bench's lines for signoff, refused where a figure gmin cannot resolve decides the ratio."""
+    """The bench's lines for signoff, refused where a figure gmin cannot resolve decides the ratio.
+
+    Our worst figure may be a bound, because a bound over the kit's accepted
+    figure bounds the ratio from above, which is the side a maximum judges.
+    The kit's worst figure must be accepted, since a bound below would only
+    bound the ratio from beneath.
+    """
     figures = compare(results, copies, info, kit)
     worsts = {}
     for name in (info.name, kit):
         key = measure.worst(figures[name])
         reading = figures[name][key]["total"]
-        if not reading.accepted:
+        if name == kit and not reading.accepted:
             raise CharError(f"{name} {when(dict(key[1])) or 'its only state'}: the worst total leakage "
                             f"is a bound ({reading.value:.4g} W at 1e-15 S, {reading.lower_gmin_value:.4g} W "
                             "at 1e-16 S), so no worst_ratio can be formed")
-        worsts[name] = reading.value
+        worsts[name] = reading
     lines, ratio = report_lines(figures, info, kit)
-    return [*(f"# {line}" for line in lines), f"worst_pw = {worsts[info.name] * 1e12:.6g}",
-            f"kit_worst_pw = {worsts[kit] * 1e12:.6g}", f"worst_ratio = {ratio:.6g}"]
+    ours = worsts[info.name]
+    if not ours.accepted:
+        lines.append(f"worst_pw and worst_ratio are upper bounds, because {info.name}'s worst total "
+                     "leakage is a bound")
+    return [*(f"# {line}" for line in lines), f"worst_pw = {ours.figure * 1e12:.6g}",
+            f"kit_worst_pw = {worsts[kit].figure * 1e12:.6g}", f"worst_ratio = {ratio:.6g}"]
 
 
 def bench(short, report=print):
