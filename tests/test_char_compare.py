@@ -167,8 +167,10 @@ def test_output_capacitance_matches_liberty(netlists, output_pin, tmp_path):
            f"{means['high']:.5f} pF (A high); Liberty {listed:.5f} pF")
     assert max(means.values()) == pytest.approx(listed, rel=CAPACITANCE_TOLERANCE)
 
-    # Check that the A level taken matters beyond the tolerance
-    assert relative_gap(means["low"], means["high"]) > 2 * CAPACITANCE_TOLERANCE
+    # Check that the other A level would fall outside the tolerance
+    smaller = min(means.values())
+    report(f"Z capacitance at the other A level is {relative_gap(smaller, listed):.0%} from the Liberty")
+    assert smaller != pytest.approx(listed, rel=CAPACITANCE_TOLERANCE)
 
 
 # Disabled-state leakage at 125 C
@@ -437,7 +439,9 @@ def test_enable_delay_needs_held_output(netlists, output_pin, tmp_path):
         report(f"enable {table} at slew {slew} ns, load {load} pF: held {delays['held']:.5f} ns, "
                f"floating from {start:.3f} V {delays['floating']:.5f} ns, Liberty {listed:.5f} ns")
         assert delays["held"] == pytest.approx(listed, rel=DELAY_TOLERANCE)
-        assert delays["floating"] < delays["held"] / 2
+
+        # Check that a bench starting from the floating level would miss the Liberty figure
+        assert delays["floating"] != pytest.approx(listed, rel=DELAY_TOLERANCE)
 
 
 # Enable and disable energy

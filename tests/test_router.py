@@ -200,6 +200,8 @@ def test_row_refuses_a_device_off_its_regions():
 
 def test_row_refuses_mixed_widths():
     netlist = schematic("mux2_1")
+    netlist.devices = [replace(device, width=device.width + 200) if device.name == "XOP" else device
+                       for device in netlist.devices]
     with pytest.raises(CellError, match="differ in width"):
         rows.row(netlist, "pfet", ["XBP", "XOP"], ["M_B", "VPWR", "X"])
 
