@@ -113,24 +113,27 @@ def test_hot_figure_just_past_the_kit_cells_is_not_eligible(hot, eligible):
             choose([KIT_CELL, candidate])
 
 
+def check_cold_order(first, second, expected):
+    """Give each of two 25 C figures the lower 125 C figure in turn, so only a tie lets 125 C decide."""
+    for cooler in ("first", "second"):
+        hot = {"first": 40.0, "second": 40.0}
+        hot[cooler] = 30.0
+        pick = chosen_in_both_orders(summary("first", first, hot["first"]),
+                                     summary("second", second, hot["second"]))
+        print(f"{first} against {second}, {cooler} cooler at 125 C: chose {pick}")
+        assert pick == (cooler if expected == "tie" else expected)
+
+
 @pytest.mark.parametrize("refused, other, expected", [
-    (Reading(0.08, 0.07, False), 0.14, "refused"),
-    (Reading(0.07, 0.08, False), 0.14, "refused"),
-    (Reading(0.30, 0.20, False), 0.14, "other"),
+    (Reading(0.08, 0.07, False), 0.14, "first"),
+    (Reading(0.07, 0.08, False), 0.14, "first"),
+    (Reading(0.30, 0.20, False), 0.14, "second"),
     (Reading(0.20, 0.30, False), 0.25, "tie"),
     (Reading(0.20, 0.14, False), 0.14, "tie"),
     (Reading(0.20, 0.14, False), 0.20, "tie"),
 ])
 def test_a_refused_cold_figure_counts_at_its_bound(refused, other, expected):
-    # Give each the lower 125 C figure in turn, so that only a tie lets 125 C decide
-    for cooler in ("refused", "other"):
-        hot = {"refused": 40.0, "other": 40.0}
-        hot[cooler] = 30.0
-        pick = chosen_in_both_orders(summary("refused", refused, hot["refused"]),
-                                     summary("other", other, hot["other"]))
-        print(f"refused {refused.value}/{refused.lower_gmin_value} against accepted {other}, "
-              f"{cooler} cooler at 125 C: chose {pick}")
-        assert pick == (cooler if expected == "tie" else expected)
+    check_cold_order(refused, accepted(other), expected)
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -140,13 +143,7 @@ def test_a_refused_cold_figure_counts_at_its_bound(refused, other, expected):
     (Reading(0.08, 0.07, False), Reading(0.07, 0.08, False), "tie"),
 ])
 def test_refused_cold_figures_go_by_their_bounds(first, second, expected):
-    for cooler in ("first", "second"):
-        hot = {"first": 40.0, "second": 40.0}
-        hot[cooler] = 30.0
-        pick = chosen_in_both_orders(summary("first", first, hot["first"]),
-                                     summary("second", second, hot["second"]))
-        print(f"{first} against {second}, {cooler} cooler at 125 C: chose {pick}")
-        assert pick == (cooler if expected == "tie" else expected)
+    check_cold_order(first, second, expected)
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -157,13 +154,7 @@ def test_refused_cold_figures_go_by_their_bounds(first, second, expected):
     (Reading(0.2034, 0.19739, True), Reading(0.19738, 0.19, True), "second"),
 ])
 def test_accepted_cold_figures_that_gmin_moves_across_are_tied(first, second, expected):
-    for cooler in ("first", "second"):
-        hot = {"first": 40.0, "second": 40.0}
-        hot[cooler] = 30.0
-        pick = chosen_in_both_orders(summary("first", first, hot["first"]),
-                                     summary("second", second, hot["second"]))
-        print(f"{first} against {second}, {cooler} cooler at 125 C: chose {pick}")
-        assert pick == (cooler if expected == "tie" else expected)
+    check_cold_order(first, second, expected)
 
 
 def test_only_candidates_that_none_beats_are_tied():
