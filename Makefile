@@ -7,7 +7,7 @@ CELLS := inv_1 mux2_1 einvp_1 conb_1 tapvpwrvgnd_1
 VIEWS := lef verilog cdl lib
 CORNER ?= tt_025C_1v80
 
-.PHONY: install library cells check char views test unit doc pulldown-study leakage-study clean
+.PHONY: install library cells check access char views test unit doc pulldown-study leakage-study clean
 
 install: $(BIN)/calm
 
@@ -23,6 +23,9 @@ check: cells
 
 cells: install
 	$(BIN)/calm build $(CELLS)
+
+access: cells
+	$(BIN)/calm access all
 
 char: cells
 	$(BIN)/calm char --corner $(CORNER) all

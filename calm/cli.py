@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, checks, views
+from . import access, cells, checks, views
+from .access import AccessError
 from .char.decks import BenchError
 from .char.leak import bench, leak
 from .char.liberty import LibertyError
@@ -100,6 +101,17 @@ def run_check(short):
     return subprocess.run(["signoff", "run", str(config), "--only", DRAWN_CHECKS], cwd=cells.ROOT).returncode
 
 
+def run_access(names, out=BUILD):
+    lefs = Path(out) / "views" / "lef"
+    results = access.check(lefs / f"{SITE}.lef", [lefs / f"{full_name(name)}.lef" for name in names],
+                           Path(out) / "access")
+    print(access.table(results))
+    failures = [item.failure for item in results if item.failure]
+    for failure in failures:
+        print(f"calm access: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def known(name):
     if name not in cells.builders():
         raise cells.CellError(f"no cell '{name}': CALM has {', '.join(sorted(cells.builders()))}")
@@ -121,6 +133,8 @@ def main(argv=None):
     leak_command.add_argument("--bench", action="store_true",
                               help="run as signoff's [[bench]] command, on signoff's header and netlist")
     leak_command.add_argument("name")
+    access_command = commands.add_parser("access", help="run OpenROAD's pin access on built cells in R0 and MX")
+    access_command.add_argument("names", nargs="+", help="short cell names (mux2_1), or all")
     arguments = parser.parse_args(argv)
 
     try:
@@ -143,6 +157,11 @@ def main(argv=None):
                 raise ValueError(f"--jobs {arguments.jobs}: give at least one worker")
             characterise(names, arguments.corner, arguments.jobs)
             return 0
+        if arguments.command == "access":
+            names = sorted(cells.builders()) if arguments.names == ["all"] else arguments.names
+            for name in names:
+                known(name)
+            return run_access(names)
         if arguments.command == "leak":
             known(arguments.name)
             if arguments.bench:
@@ -151,7 +170,7 @@ def main(argv=None):
                 leak(arguments.name, arguments.temp)
             return 0
     except (cells.CellError, PdkError, RuleError, SchematicError, FileNotFoundError, ValueError,
-            CharError, LogicError, MeasureError, BenchError, LibertyError, SpiceError) as error:
+            CharError, LogicError, MeasureError, BenchError, LibertyError, SpiceError, AccessError) as error:
         print(f"calm {arguments.command}: {error}", file=sys.stderr)
         return 2
     return 1

@@ -70,9 +70,15 @@ class Channel:
 
 @dataclass
 class Element:
+    """Shapes the element draws, and met1 it keeps clear for a via that the block router lands on a pin."""
+
     key: tuple
     rects: list
     cost: int
+    keepout: list = field(default_factory=list)
+
+    def spaced(self):
+        return self.rects + [("met1", rect) for rect in self.keepout]
 
 
 @dataclass
@@ -81,14 +87,16 @@ class Route:
     shapes: Shapes
     jumpers: list = field(default_factory=list)
     passes: int = 0
+    via_room: bool = True
 
 
 class Grid:
     """Elements of the routing grid, each with its shapes, built on first use."""
 
-    def __init__(self, channel):
+    def __init__(self, channel, via_room=True):
         rules = load_rules()
         self.channel = channel
+        self.via_room = via_room
         self.spacing = {layer: nm_rule(rules, name) for layer, name in LAYER_SPACING.items()}
         self.li = nm_rule(rules, "li.1")
         self.poly = nm_rule(rules, "poly.1a")
@@ -169,13 +177,23 @@ class Grid:
             reach = Rect(node.x0, min(pad.y0, node.y0), node.x1, max(pad.y1, node.y1))
             return Element(key, [("mcon", mcon), ("met1", pad), ("met1", reach)], JUMPER_COST)
         if kind == "stub":
-            _, slot, pair = key
+            _, slot, pair, end = key
             low, high = self.channel.port_tracks[pair], self.channel.port_tracks[pair + 1]
             half = self.mcon // 2
             x = slots[slot]
             return Element(key, [("li", Rect(x - self.li // 2, low - half, x + self.li // 2, high + half))],
-                           high - low)
+                           high - low, self.via_pad(x, pair + end))
+        if kind == "reserve":
+            _, x, track = key
+            return Element(key, [], 0, self.via_pad(x, track))
         raise KeyError(key)
+
+    def via_pad(self, x, track):
+        """met1 of a via from li at x on a routing track, if the grid keeps via room."""
+        if not self.via_room:
+            return []
+        half, y = self.mcon // 2, self.channel.port_tracks[track]
+        return [Rect(x - half, y - half, x + half, y + half).grow(*self.met1)]
 
     def _node(self, layer, x, row):
         if layer == "li":
@@ -192,14 +210,20 @@ def _gaps(a, b):
 
 
 def _apart(first, second, spacing):
-    """True if two elements of different nets keep every layer's spacing."""
-    for layer, rect in first.rects:
-        space = spacing[layer]
-        for other_layer, other in second.rects:
-            if other_layer == layer:
-                gap_x, gap_y = _gaps(rect, other)
-                if gap_x < space and gap_y < space:
-                    return False
+    """True if two elements of different nets keep every layer's spacing.
+
+    Kept-out via room is spaced from drawn shapes only, not from another
+    pin's via room, because the block router needs one via per pin.
+    """
+    pairs = ((first.rects, second.spaced()), (first.spaced(), second.rects))
+    for mine, theirs in pairs:
+        for layer, rect in mine:
+            space = spacing[layer]
+            for other_layer, other in theirs:
+                if other_layer == layer:
+                    gap_x, gap_y = _gaps(rect, other)
+                    if gap_x < space and gap_y < space:
+                        return False
     return True
 
 
@@ -379,15 +403,16 @@ def _entries(grid, index):
 
 
 def _port_covered(grid, elements):
-    """True if the net's li spans two routing tracks for a pin."""
+    """Places (x, pair) where the net's li spans two routing tracks for a pin."""
     half = grid.mcon // 2
     tracks = grid.channel.port_tracks
     shapes = [rect for element in elements for layer, rect in element.rects if layer == "li"]
-    for low, high in zip(tracks, tracks[1:]):
+    found = []
+    for pair, (low, high) in enumerate(zip(tracks, tracks[1:])):
         for rect in shapes:
             if rect.width >= grid.mcon and rect.y0 <= low - half and rect.y1 >= high + half:
-                return True
-    return False
+                found.append(((rect.x0 + rect.x1) // 2, pair))
+    return list(dict.fromkeys(found))
 
 
 def _route_net(grid, board, price, net):
@@ -426,21 +451,32 @@ def _route_net(grid, board, price, net):
         route += entry
         seeds = {landing: (0, [])}
 
-    # Add a pin strip over two routing tracks for a port
-    if net in channel.ports and not _port_covered(grid, route + board.fixed[net]):
-        targets = {}
-        for slot in range(len(channel.slots)):
-            for pair in range(len(channel.port_tracks) - 1):
-                stub = grid.element(("stub", slot, pair))
+    if net not in channel.ports:
+        return route
+
+    # Keep via room on li that already spans two routing tracks, at the least price
+    covered = _port_covered(grid, route + board.fixed[net])
+    reserves = [grid.element(("reserve", x, pair + end)) for x, pair in covered for end in (0, 1)]
+    reserves = [(price(element, net), index, element) for index, element in enumerate(reserves)]
+    reserves = [item for item in reserves if item[0] is not None]
+    if reserves:
+        route.append(min(reserves)[2])
+        return route
+
+    # Add a pin strip over two routing tracks, with via room at one end
+    targets = {}
+    for slot in range(len(channel.slots)):
+        for pair in range(len(channel.port_tracks) - 1):
+            for end in (0, 1):
+                stub = grid.element(("stub", slot, pair, end))
                 span = stub.rects[0][1]
                 for track, row in enumerate(channel.tracks):
                     if span.y0 <= row.y0 and row.y1 <= span.y1:
                         targets.setdefault(("li", slot, track), []).append(([stub], pair))
-        found = _search(grid, board, price, seeds, net, targets)
-        if found is None:
-            return None
-        route += found[0]
-    return route
+    found = _search(grid, board, price, seeds, net, targets)
+    if found is None:
+        return None
+    return route + found[0]
 
 
 def route(channel):
@@ -451,9 +487,20 @@ def route(channel):
     price of shared and much-fought-over places, so that nets move to other
     tracks, dogleg at free slots, cross in poly under li1, or, last, take a
     met1 jumper.
+
+    Each port keeps met1 room for a via on its pin strip, which other nets'
+    met1 must clear. Where no routing keeps that room, the channel is routed
+    again without it, and the result says so in `via_room`.
     """
     _check(channel)
-    grid = Grid(channel)
+    try:
+        return _negotiate(channel, True)
+    except RouteError:
+        return _negotiate(channel, False)
+
+
+def _negotiate(channel, via_room):
+    grid = Grid(channel, via_room)
     board = Board(grid)
     for index, pin in enumerate(channel.pins):
         board.fix(("pin", index), pin.layer, pin.shape, pin.net)
@@ -480,7 +527,7 @@ def route(channel):
             board.routes[net] = found
         clashing, elements = board.conflicts()
         if not clashing:
-            return _result(grid, board, count + 1)
+            return _result(grid, board, count + 1, via_room)
         for key in elements:
             history[key] += 1
 
@@ -512,7 +559,7 @@ def _check(channel):
         raise RouteError(f"nets with one pin and no port: {', '.join(single)}")
 
 
-def _result(grid, board, passes):
+def _result(grid, board, passes, via_room):
     shapes = Shapes()
     nets = {}
     jumpers = []
@@ -529,7 +576,7 @@ def _result(grid, board, passes):
                     jumpers.append((net, rect))
     for npc in _npc(grid, [shape.rect for shape in shapes.on("licon")]):
         shapes.add("npc", npc)
-    return Route(nets, shapes, jumpers, passes)
+    return Route(nets, shapes, jumpers, passes, via_room)
 
 
 def _npc(grid, contacts):

@@ -9,14 +9,21 @@ import gdstk
 import pytest
 
 from calm.cells import CellError, einvp, mux, rows, schematic
-from calm.geometry import Rect, nm
-from calm.router import Channel, Pin, RouteError, Track, route
+from calm.geometry import Rect, Shapes, nm
+from calm.router import Channel, Pin, Route, RouteError, Track, route
 from calm.rules import load_rules
 from calm.schematic import load
+from calm.template import template
 
 MUX4 = Path(__file__).parent / "cases" / "router" / "calm_case__mux4_1.spice"
 SUPPLIES = {"VGND", "VPWR", "VNB", "VPB"}
 SPACING = {"li": "li.3", "poly": "poly.2", "met1": "met1.2", "licon": "licon.2", "mcon": "mcon.2"}
+PITCH = 340
+
+
+def routing_tracks():
+    """met1 track heights across the cell, y = 0.17 + 0.34 j."""
+    return [PITCH // 2 + PITCH * j for j in range(template().height // PITCH)]
 
 
 def ports(netlist):
@@ -94,7 +101,43 @@ def misses(channel, result):
         if not track.contacts:
             found += [f"contact on track at {track.y0}" for shape in result.shapes.on("licon")
                       if shape.rect.y0 >= track.y0 and shape.rect.y1 <= track.y1]
+
+    # Give every port a pin strip
+    found += [f"{net} has no li over two routing tracks" for net in channel.ports if not strips(channel, result, net)]
     return found
+
+
+def strips(channel, result, net):
+    """Places (x, low, high) where the net's li holds an mcon on two neighbouring routing tracks."""
+    half = nm(load_rules()["mcon.1"]) // 2
+    li = [shape.rect for shape in result.shapes.items if shape.layer == "li" and shape.net == net]
+    li += [pin.shape for pin in channel.pins if pin.layer == "li" and pin.net == net]
+    li += [rect for layer, rect, owner in channel.obstacles if layer == "li" and owner == net]
+    merged = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in li], [], "or")
+    tracks = routing_tracks()
+    found = []
+    for x in sorted({(rect.x0 + rect.x1) // 2 for rect in li}):
+        for low, high in zip(tracks, tracks[1:]):
+            column = gdstk.rectangle((x - half, low - half), (x + half, high + half))
+            if sum(polygon.area() for polygon in gdstk.boolean(column, merged, "not")) < 1:
+                found.append((x, low, high))
+    return found
+
+
+def via_room(channel, result, net):
+    """Strip ends (x, y) where a via's met1 keeps met1.2 from every other net's met1."""
+    rules = load_rules()
+    half = nm(rules["mcon.1"]) // 2
+    wide, tall, space = half + nm(rules["met1.5"]), half + nm(rules["met1.4"]), nm(rules["met1.2"])
+    others = [shape.rect for shape in result.shapes.items if shape.layer == "met1" and shape.net != net]
+    others += [rect for layer, rect, owner in channel.obstacles if layer == "met1" and owner != net]
+    room = set()
+    for x, low, high in strips(channel, result, net):
+        for y in (low, high):
+            pad = Rect(x - wide, y - tall, x + wide, y + tall)
+            if all(max(gaps(pad, other)) >= space for other in others):
+                room.add((x, y))
+    return sorted(room)
 
 
 def routed(channel):
@@ -149,6 +192,51 @@ def test_track_without_contacts_takes_none():
     assert found == []
 
 
+# Pin strips and via room
+
+def test_port_with_short_li_gets_a_strip():
+    tracks = tuple(Track(y0, y1) for y0, y1 in template().contact_tracks)
+    gate = Pin("A", 0, "bottom", "poly", 825, 150, Rect(520, 300, 670, 825))
+    short = ("li", Rect(970, 1365, 1140, 1535), "A")
+    channel = Channel((595, 1055), tracks, (gate,), ports=("A",), port_tracks=template().pin_tracks,
+                      obstacles=(short,))
+    result = route(channel)
+    found = strips(channel, result, "A")
+    print(f"strips of A beside li on one track: {found}")
+    assert found
+
+
+def test_route_without_via_room_says_so():
+    tracks = tuple(Track(y0, y1) for y0, y1 in template().contact_tracks)
+    gate = Pin("A", 0, "bottom", "poly", 825, 150, Rect(520, 300, 670, 825))
+    cover = ("met1", Rect(0, 900, 1200, 2500), "B")
+    channel = Channel((595, 1055), tracks, (gate,), ports=("A",), port_tracks=template().pin_tracks,
+                      obstacles=(cover,))
+    result = route(channel)
+    print(f"A under met1 of B: strips {strips(channel, result, 'A')}, via room {result.via_room}")
+    assert strips(channel, result, "A")
+    assert not result.via_room
+
+
+MODULES = {"mux2_1": mux, "einvp_1": einvp}
+NO_ROOM = [pytest.mark.miss, pytest.mark.xfail(reason="listed miss: no routing found keeps via room on S in"
+                                               " mux2_1 order select-right-1", strict=False)]
+
+
+@pytest.mark.parametrize("cell, order", [
+    *[pytest.param("mux2_1", order, marks=NO_ROOM if order == "select-right-1" else ())
+      for order in mux.orders(schematic("mux2_1"))],
+    *[("einvp_1", order) for order in einvp.ORDERS],
+])
+def test_every_port_keeps_via_room(cell, order):
+    channel = channel_of(schematic(cell), MODULES[cell], order, "li")
+    result, _ = routed(channel)
+    room = {net: via_room(channel, result, net) for net in channel.ports}
+    print(f"{cell} {order}: via room {room}, router kept it: {result.via_room}")
+    assert result.via_room
+    assert all(room.values()), [net for net, places in room.items() if not places]
+
+
 # Checker of these tests
 
 def test_misses_finds_a_short_and_an_open():
@@ -170,6 +258,56 @@ def test_misses_finds_a_short_and_an_open():
     found = misses(channel, result)
     print(found)
     assert any(item.startswith("TE is in") for item in found)
+
+
+def bare_route(*li, met1=()):
+    """A routed result holding only the given li of net A and met1 of net B."""
+    shapes = Shapes()
+    for rect in li:
+        shapes.add("li", rect, "A")
+    for rect in met1:
+        shapes.add("met1", rect, "B")
+    return Route({}, shapes)
+
+
+STRIP = Rect(510, 1190 - 85, 680, 1530 + 85)
+BARE = Channel((595,), (Track(1365, 1535),), (), ports=("A",))
+
+
+@pytest.mark.parametrize("rect, expected", [
+    (STRIP, [(595, 1190, 1530)]),
+    (replace(STRIP, y1=STRIP.y1 - 5), []),
+    (replace(STRIP, y0=STRIP.y0 + 5), []),
+    (replace(STRIP, x1=STRIP.x1 - 5), []),
+])
+def test_strip_needs_an_mcon_on_both_tracks(rect, expected):
+    found = strips(BARE, bare_route(rect), "A")
+    print(f"{rect}: strips {found}")
+    assert found == expected
+
+
+def test_strip_may_be_built_of_pieces():
+    lower, upper = Rect(510, 1105, 680, 1400), Rect(510, 1400, 680, 1615)
+    assert strips(BARE, bare_route(lower, upper), "A") == [(595, 1190, 1530)]
+
+
+def test_misses_finds_a_port_without_a_strip():
+    found = misses(BARE, bare_route(Rect(510, 1365, 680, 1535)))
+    print(found)
+    assert "A has no li over two routing tracks" in found
+
+
+@pytest.mark.parametrize("gap, room", [(140, [(595, 1190), (595, 1530)]), (135, [(595, 1530)])])
+def test_via_room_keeps_met1_2_from_other_met1(gap, room):
+    pad_right = 595 + 85 + 60
+    beside = Rect(pad_right + gap, 1120, pad_right + gap + 140, 1260)
+    found = via_room(BARE, bare_route(STRIP, met1=[beside]), "A")
+    print(f"met1 {gap} nm right of the lower pad: room at {found}")
+    assert found == room
+
+
+def test_via_room_is_empty_without_a_strip():
+    assert via_room(BARE, bare_route(Rect(510, 1365, 680, 1535)), "A") == []
 
 
 # Bad channels
@@ -208,6 +346,20 @@ def test_row_refuses_an_open_end():
     netlist = schematic("einvp_1")
     with pytest.raises(CellError, match="must end in contacts"):
         rows.row(netlist, "nfet", ["XAN", "XGN"], [None, None, "VGND"])
+
+
+def test_draw_refuses_a_routing_without_via_room(monkeypatch):
+    real = rows.route
+
+    def without_room(channel):
+        result = real(channel)
+        result.via_room = False
+        return result
+
+    monkeypatch.setattr(rows, "route", without_room)
+    netlist = schematic("einvp_1")
+    with pytest.raises(CellError, match="keeps met1 room for a via"):
+        rows.draw(einvp.arrange(netlist, "stack-enable"), ports(netlist))
 
 
 def test_room_rule_must_be_known():

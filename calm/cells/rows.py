@@ -179,6 +179,8 @@ def draw(islands, ports, room="li"):
     """Draw the islands side by side, centred in whole sites, and route the channel."""
     width, shapes, channel, gates = lay_out(islands, ports, room)
     routed = route(channel)
+    if not routed.via_room:
+        raise CellError(f"no routing of the channel keeps met1 room for a via on the pins of {', '.join(ports)}")
     shapes.extend(routed.shapes)
 
     nets = {}
@@ -248,6 +250,11 @@ def lay_out(islands, ports, room="li"):
                 slots.add((x0 + lefts[index - 1] + lengths[index - 1] + x0 + lefts[index]) // 2 // 5 * 5)
     for (_, _, right, *_), (_, left, *_) in zip(plan, plan[1:]):
         slots.add(x0 + (right + left) // 2 // 5 * 5)
+
+    # Keep met1 clear of the rails
+    half = tpl.rail_width // 2
+    obstacles += [("met1", Rect(0, -half, width, half), RAILS["nfet"]),
+                  ("met1", Rect(0, tpl.height - half, width, tpl.height + half), RAILS["pfet"])]
 
     ordered = tuple(sorted(slots))
     channel = Channel(

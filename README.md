@@ -22,6 +22,7 @@ The package itself needs Python 3.11 and gdstk, which `make` installs from PyPI 
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec, rebuilt views and planted faults |
 | ngspice | characterisation, `calm leak` and the pull-down length and whole-cell leakage studies |
 | Magic, Netgen, KLayout | run by `signoff` |
+| OpenROAD | `calm access` and its unit test, with the sky130hd platform under `$FLOW_HOME/platforms/sky130hd` |
 
 `signoff` is the sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The library is not released while that file holds a row.
 
@@ -46,7 +47,9 @@ Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nf
 | `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/` |
 | `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
 | `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`) |
+| `calm access NAME ...` | runs OpenROAD's pin access on the built LEF of the cells (or `all`) in R0 and MX, prints the access points on and off each signal pin, and fails when a pin has none on it (see the cell template's Pin access section) |
 | `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio |
+| `make access` | builds every cell and runs `calm access all` |
 | `make char` | builds every cell and runs `calm char --corner tt_025C_1v80 all` |
 | `make views` | characterises, then copies the built LEF, Verilog, CDL and Liberty into the committed folders `lef/`, `verilog/`, `cdl/` and `lib/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
