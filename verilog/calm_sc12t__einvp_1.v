@@ -8,7 +8,7 @@ module calm_sc12t__einvp_1 (Z, A, TE);
   input TE;
   assign Z = (~TE) ? 1'bz : ~A;
   specify
-    (A => Z) = (0.256, 0.127);
-    (TE => Z) = (0.294, 0.114, 0.303);
+    (A => Z) = (0.237, 0.094);
+    (TE => Z) = (0.265, 0.085, 0.268);
   endspecify
 endmodule

@@ -9,8 +9,8 @@ module calm_sc12t__mux2_1 (X, A0, A1, S);
   input S;
   assign X = (~S&A0) | (S&A1);
   specify
-    (A0 => X) = (0.305, 0.364);
-    (A1 => X) = (0.319, 0.358);
-    (S => X) = (0.416, 0.547);
+    (A0 => X) = (0.266, 0.253);
+    (A1 => X) = (0.273, 0.249);
+    (S => X) = (0.321, 0.367);
   endspecify
 endmodule
