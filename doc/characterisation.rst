@@ -107,36 +107,40 @@ conb_1 holds no transistor that is off between the rails, so only junctions leak
 Results at tt, 25 C, 1.8 V
 --------------------------
 
-These figures come from ``make char`` on commit 3c7c479, on 8 workers. The delays are at slew
+These figures are read from the Liberty that ``make views`` wrote on commit 1b0f25b, on 8 workers, and that commit f40736f holds. The delays are at slew
 0.122 ns and load 5.48 fF, the point that the Verilog ``specify`` blocks use.
 
 =========  ====================  ==============  ==============  ================
 Cell       Arc                   Rise (ps)       Fall (ps)       Pin cap (fF)
 =========  ====================  ==============  ==============  ================
 inv_1      A to Y                115             70              A 2.77
-mux2_1     A0 to X               305             364             A0 6.17
-mux2_1     A1 to X               319             358             A1 6.26
-mux2_1     S to X, positive      366             547             S 4.85
-mux2_1     S to X, negative      416             354
-einvp_1    A to Z                256             127             A 2.84
-einvp_1    TE to Z, enable       294             114             TE 3.18
-einvp_1    TE to Z, disable      92 (0 to Z)     303 (1 to Z)    Z 2.90 (off)
+mux2_1     A0 to X               266             253             A0 8.22
+mux2_1     A1 to X               273             249             A1 8.33
+mux2_1     S to X, positive      321             367             S 6.07
+mux2_1     S to X, negative      319             252
+einvp_1    A to Z                237             94              A 3.19
+einvp_1    TE to Z, enable       265             85              TE 4.25
+einvp_1    TE to Z, disable      111 (0 to Z)    268 (1 to Z)    Z 3.11 (off)
 =========  ====================  ==============  ==============  ================
 
 ``calm leak`` gives the worst state's total leakage beside the kit counterpart's, from the same
 bench on ``signoff extract``'s netlists of both cells. The ratio at 25 C is what the locked
 spec rows judge, through the ``leak_mux2_1`` and ``leak_einvp_1`` benches.
 
-=======  ===========  ===============  ======================  ======  ======================  ======
-Cell     Temperature  Worst state      Ours, total (pW)        Ratio   Kit worst state         Kit (pW)
-=======  ===========  ===============  ======================  ======  ======================  ======
-mux2_1   25 C         !A0&!A1&S        7.77                    0.628   A0&A1&S                 12.4
-mux2_1   125 C        A0&!A1&S         125                     0.720   A0&!A1&S                174
-einvp_1  25 C         A&TE             3.28                    0.485   A&TE                    6.77
-einvp_1  125 C        !A&!TE           50.3                    0.430   A&TE                    117
-=======  ===========  ===============  ======================  ======  ======================  ======
+=======  ===========  ===========  ================  =======  ===============  ========
+Cell     Temperature  Worst state  Ours, total (pW)  Ratio    Kit worst state  Kit (pW)
+=======  ===========  ===========  ================  =======  ===============  ========
+mux2_1   25 C         !A0&!A1&S    under 0.187       <0.0151  A0&A1&S          12.4
+mux2_1   125 C        !A0&!A1&S    147               0.847    A0&!A1&S         174
+einvp_1  25 C         !A&TE        0.203             0.030    A&TE             6.77
+einvp_1  125 C        !A&TE        82.5              0.705    A&TE             117
+=======  ===========  ===========  ================  =======  ===============  ========
 
-Both cells meet the target. Neither meets the stretch goal of a third of the kit's figure.
+These figures come from ``calm leak`` and ``calm leak --temp 125`` on commit f40736f. Every
+state of mux2_1 at 25 C lies below what gmin resolves, so its worst figure and its ratio are
+upper bounds. Both cells meet the target and the stretch goal of a third of the kit's figure at
+25 C. Neither meets that goal at 125 C, where the drain and source junctions of the 1.0 um
+pull-ups set the floor (see the split by device in ``doc/leakage.rst``).
 
 ``calm leak`` applies the same gmin rule to both cells, and prints a bound with a leading ``<``,
 followed by a line that says what the mark means. It stops, like ``calm char``, if a bound
@@ -167,7 +171,7 @@ Figure                         Compared with                          Tolerance 
 =============================  =====================================  ==========  ===========
 Disable delay, 0 to Z, 1 to Z  hand-written deck, same definition     2 %         0.1 %
 Z capacitance, driver off      AC analysis over the swing             10 %        4 %
-TE energy, turn-on, turn-off   hand-written deck, 5 ns windows        3 %         0.1 %
+TE energy, turn-on, turn-off   hand-written deck, 5 ns windows        3 %         0.3 %
 Disabled-state leakage, 125 C  hand-written deck, both holds          1 %         0.0 %
 Total leakage, mux2_1, 125 C   hand-written deck, every source        1 %         0.0 %
 Leakage of every state, 25 C   committed Liberty read back by         1 %         0.07 %
@@ -176,8 +180,8 @@ Enable delay, Z held           hand-written deck, switch on Z         2 %       
 =============================  =====================================  ==========  ===========
 
 The agreement column is from a run of ``pytest -s tests/test_char_compare.py`` on commit
-3c7c479, and that of the read-back row on commit e14c71d, where conb_1 is left out because its
-figure is below the gmin floor. In each pair the two figures that a
+f40736f, where conb_1 is left out of the read-back row because its figure is below the gmin
+floor. In each pair the two figures that a
 swap would exchange (rise and fall, the two holds, supply
 and total) differ by more than the tolerance, so a swapped edge or sense fails the test.
 
@@ -192,9 +196,10 @@ figure below the power of one gmin conductance, such as conb_1's, is compared on
 floor, since both sides are round-off.
 
 The planted fault that draws mux2_1's output pull-up as a plain ``pfet_01v8`` is caught by
-``arcs`` through its delays and slews, which move 6 % to 18 %. Its leakage moves by 0.4 % only
-(7.77 pW to 7.80 pW in the worst state), because an off ``pfet_01v8`` at L = 0.30 um leaks about
-as little as the hvt device (0.08 pA against 0.06 pA for W = 1 um at 25 C).
+``arcs`` through seven delay and slew items. Its leakage moves by 0.9 % only (0.1867 pW to
+0.1883 pW in the worst state at 25 C, in the ``hvt_fault_leakage`` review case on commit
+f40736f), because at W = 1.0 um and L = 0.25 um an off ``pfet_01v8`` leaks about as little as
+the hvt device at 25 C.
 
 Time
 ----

@@ -18,13 +18,12 @@ Findings
 |       |          |                                                                                | keeps a figure only through it.                                                | ``tests/test_pulldown.py`` compares the inverter with                                        |
 |       |          |                                                                                |                                                                                | ``tests/cases/spice/lone_nfet_off.spice``. The study's own result path is tested too (RP-2). |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | ``doc/leakage.rst``, written by ``make leakage-study`` (77 s on 8 jobs), chooses both cells' |
-|       |          | the nfet at L = 0.15 um), so the pull-down length alone does not set a cell's  | included, come from a whole-cell schematic leakage study against the kit cell  | sizing and pull-up length against the kit cells in one bench.                                |
-|       |          | leakage.                                                                       | before drawing.                                                                | ``test_choice_takes_lower_hot_leakage``,                                                     |
-|       |          |                                                                                |                                                                                | ``test_candidate_just_past_the_target_does_not_meet_it`` and                                 |
-|       |          |                                                                                |                                                                                | ``test_target_rests_on_both_gmin_values`` in ``tests/test_leakage_study.py`` cover the rule. |
-|       |          |                                                                                |                                                                                | The spec rows on extracted netlists wait for the leak benches (``calm:spec:mux2_1_leakage``, |
-|       |          |                                                                                |                                                                                | ``calm:spec:einvp_1_leakage``).                                                              |
+| DR-2  | serious  | Once gmin is fixed, the off hvt pull-up dominates (2.26 pA against 0.04 pA for | The topology and sizing of every mux and tri-state cell, pull-up length        | ``doc/leakage.rst``, written by ``make leakage-study`` (784 s on 6 jobs), chooses both       |
+|       |          | the nfet at L = 0.15 um), so the pull-down length alone does not set a cell's  | included, come from a whole-cell schematic leakage study against the kit cell  | cells' sizing against the kit cells in one bench.                                            |
+|       |          | leakage.                                                                       | before drawing.                                                                | ``test_choice_takes_the_lower_cold_figure``,                                                 |
+|       |          |                                                                                |                                                                                | ``test_hot_figure_just_past_the_kit_cells_is_not_eligible`` and                              |
+|       |          |                                                                                |                                                                                | ``test_target_rests_on_both_gmin_values`` in ``tests/test_leakage_study.py`` cover the rule  |
+|       |          |                                                                                |                                                                                | (RL-1 below). The spec rows on extracted netlists pass through the leak benches.             |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-3  | serious  | A transmission gate feeds part of its leakage from its input sources (14.1 pW  | Leakage is reported as supply and as total, and the comparison with the kit    | The study reports both figures and compares total.                                           |
 |       |          | from the supplies against 27.1 pW in all), so a supply-only figure flatters    | uses total.                                                                    | ``test_total_counts_a_delivering_and_an_absorbing_source`` checks the sum, and               |
@@ -58,12 +57,13 @@ Findings
 |       |          | flipped rows share rails in pairs, so a block of more than two rows fails LVS. |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-8  | serious  | The leakage half of the hvt planted fault could never run, because ``signoff   | A second fault entry with ``fails = "arcs"`` runs on signoff's own extraction. | Two ``[[fault]]`` entries apply ``tests/faults/mux2_1_hvt.patch``, which opens hvtp over     |
-|       |          | extract`` refuses a cell that fails LVS and ``calm leak`` then has no netlist. | The swapped pull-up is one that is off in the cell's highest-leakage state.    | XOP, off with VDD across it in the 25 C worst state A0=0 A1=0 S=1. Every CI signoff run      |
-|       |          |                                                                                |                                                                                | shows ``mux2_1_hvt_lvs`` caught by lvs and ``mux2_1_hvt_arcs`` caught by arcs against the    |
-|       |          |                                                                                |                                                                                | committed Liberty, on signoff's own extraction. arcs catches it through delays and slews     |
-|       |          |                                                                                |                                                                                | that move 6 % to 18 %. Its leakage moves by 0.4 % only (7.77 pW to 7.80 pW), because a plain |
-|       |          |                                                                                |                                                                                | pfet_01v8 at L = 0.30 um leaks about as little as the hvt device, so the leakage comparison  |
-|       |          |                                                                                |                                                                                | alone would not catch it.                                                                    |
+|       |          | extract`` refuses a cell that fails LVS and ``calm leak`` then has no netlist. | The swapped pull-up is one that is off in the cell's highest-leakage state.    | XOP, off with VDD across it in the worst state A0=0 A1=0 S=1 at 25 C and at 125 C. Every CI  |
+|       |          |                                                                                |                                                                                | signoff run shows ``mux2_1_hvt_lvs`` caught by lvs and ``mux2_1_hvt_arcs`` caught by arcs    |
+|       |          |                                                                                |                                                                                | against the committed Liberty, on signoff's own extraction, through seven delay and slew     |
+|       |          |                                                                                |                                                                                | items. Its leakage moves by 0.9 % only (0.1867 pW to 0.1883 pW in the ``hvt_fault_leakage``  |
+|       |          |                                                                                |                                                                                | review case), because at W = 1.0 um and L = 0.25 um a plain pfet_01v8 leaks about as little  |
+|       |          |                                                                                |                                                                                | as the hvt device at 25 C, so the leakage comparison alone would not catch it                |
+|       |          |                                                                                |                                                                                | (``gap:fault:mux2_1_hvt_leakage``).                                                          |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-9  | serious  | One ngspice start per grid point costs about 10 s of model loading, which puts | One ngspice run per cell, arc and side state steps through the grid points     | ``calm char`` runs one ngspice session per cell, arc and side state (19 for release 1, with  |
 |       |          | 4,361 transients at 92 minutes on 8 cores.                                     | with ``alter``. The stage must fit 15 minutes on 2 cores.                      | the still arcs) and one static session per cell, each stepping its points with ``alter``, on |
@@ -83,10 +83,11 @@ Findings
 |       |          |                                                                                | neighbours' nsdm.                                                              |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-13 | moderate | An enable arc measured from a floating output starts past 50 % (einvp_1 with   | The output is held at the opposite rail until the enable edge.                 | ``test_enable_delay_needs_held_output`` in ``tests/test_char_compare.py`` runs einvp_1's     |
-|       |          | TE = 0 floats at 1.43 V or 0.43 V), so its delay reads near zero.              |                                                                                | enable at one point from a held and from a floating Z. Floating, Z starts past mid-swing on  |
-|       |          |                                                                                |                                                                                | both edges and reads -0.102 ns; held, a hand-written deck matches the Liberty within 2 %.    |
-|       |          |                                                                                |                                                                                | signoff's arcs check, which starts an enabled output at the other rail, passes the enable    |
-|       |          |                                                                                |                                                                                | tables in CI.                                                                                |
+|       |          | TE = 0 floats at 1.43 V or 0.43 V), so its delay reads near zero.              |                                                                                | enable at one point from a held and from a floating Z. Floating, Z starts at 0.536 V and     |
+|       |          |                                                                                |                                                                                | reads 0.174 ns on the rising edge and starts at 0.105 V and reads -0.102 ns on the falling   |
+|       |          |                                                                                |                                                                                | one, and the test requires both to miss the Liberty figure. Held, a hand-written deck        |
+|       |          |                                                                                |                                                                                | matches the Liberty within 2 %. signoff's arcs check, which starts an enabled output at the  |
+|       |          |                                                                                |                                                                                | other rail, passes the enable tables in CI.                                                  |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-14 | moderate | Disabled-state leakage with Z floating reads 0.17 pW against 2.80 pW with Z    | Each disabled state is simulated with Z at 0 V and at VDD, and the larger      | ``calm char`` simulates each disabled state with Z at 0 V and at 1.8 V and writes the larger |
 |       |          | held at 0 V (einvp_1, TE = 0, A = 1), and signoff skips states whose output is | figure is written.                                                             | (``test_state_leakage_takes_the_larger_hold_at_each_gmin`` in both orders,                   |
@@ -289,10 +290,10 @@ caught for its own reason, which signoff's faults check prints in every CI run.
 |       |          | and einvp_1 at 22.1 pW against 55.5 pW.                                        | against the kit's 12.4 pW and 174 pW, einvp_1 at 3.28 pW and 50.3 pW against   | ``diffusion_estimate`` review case simulates the study's chosen candidates beside their      |
 |       |          |                                                                                | 6.77 pW and 117 pW.                                                            | extracted cells and finds them equal.                                                        |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| R2-3  | moderate | In a tie at 125 C the study ranked any accepted 25 C figure ahead of any       | A refused figure is compared by its bound, the larger of its two gmin values,  | ``test_tie_compares_a_refused_cold_figure_by_its_bound``,                                    |
-|       |          | refused one, so for both cells it chose a candidate whose 25 C figure lay      | and beats another figure only when that bound is below it. Where the ranges    | ``test_tie_between_refused_cold_figures_goes_by_bound`` and                                  |
-|       |          | above both gmin values of a refused rival.                                     | overlap, the shorter pull-up length decides.                                   | ``test_tie_keeps_only_candidates_that_none_beats`` in ``tests/test_leakage_study.py``, and   |
-|       |          |                                                                                |                                                                                | the ``refused_tie`` review case.                                                             |
+| R2-3  | moderate | In a tie at 125 C the study ranked any accepted 25 C figure ahead of any       | A refused figure is compared by its bound, the larger of its two gmin values,  | ``test_a_refused_cold_figure_counts_at_its_bound``,                                          |
+|       |          | refused one, so for both cells it chose a candidate whose 25 C figure lay      | and beats another figure only when that bound is below it. RL-1 and RL-9 below | ``test_refused_cold_figures_go_by_their_bounds`` and                                         |
+|       |          | above both gmin values of a refused rival.                                     | carry this rule into the new choice, where a tie at 25 C goes to the lower 125 | ``test_only_candidates_that_none_beats_are_tied`` in ``tests/test_leakage_study.py``, and    |
+|       |          |                                                                                | C figure.                                                                      | the ``refused_tie`` review case.                                                             |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 
 
@@ -342,4 +343,84 @@ Liberty's leakage definition is the pending row ``plan:char:corners``.
 |       |          | have, and a partial ``calm char NAME`` could write the Liberty from another    | the GDS it was made from, and the Liberty is refused while a result does not   | ``test_write_views_refuse_a_result_of_another_layout`` in ``tests/test_char.py``, each seen  |
 |       |          | cell's result made on an older layout. The pull resistor of the disable arcs   | match. The Liberty's header states the disable arcs' definition.               | failing with its check removed.                                                              |
 |       |          | was stated nowhere in the Liberty.                                             |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the landed release 1 cells
+------------------------------------
+
+A review of the landed mux2_1, einvp_1 and characterisation work measured the cells on
+``signoff extract``'s netlists, split their leakage by device, audited the tests by mutation and
+placed and routed a 272-instance block. Revision 3 of the plan carries its fixes, and its
+findings 1 to 7 are rows RL-1 to RL-7 below. Rows RL-8 to RL-10 were found while building
+those fixes. The change departs from revision 2 in the study's rule, which now chooses at the
+temperature where the target is set, in the study's candidates, which give every pull-up role
+its own width and length, and in the router, which keeps room on each pin strip for the block
+router's via.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| RL-1  | serious  | The study's rule picked the lowest 125 C figure, so einvp_1 kept 0.42 um       | Every pull-up role has its own width, 0.42 or 1.0 um, and its own length, and  | ``test_choice_takes_the_lower_cold_figure`` and                                              |
+|       |          | pull-ups at 3.28 pW at 25 C where its own table showed a 1.0 um sizing under   | einvp_1's stack pull-downs a width of their own. Among candidates within 1.5   | ``test_tie_at_25_c_goes_to_the_lower_hot_figure`` (unequal figures in both orders at each    |
+|       |          | 0.085 pW, at 50.9 against 50.3 pW at 125 C and the same rise. mux2_1 kept 7.77 | times the kit cell's delay on every arc, with every 125 C figure accepted and  | temperature), ``test_hot_figure_just_past_the_kit_cells_is_not_eligible`` (both sides of the |
+|       |          | pW where a sizing under 0.403 pW was on the table.                             | a 125 C worst state below the kit cell's, the lowest 25 C worst-state total    | kit's figure), ``test_a_refused_cold_figure_counts_at_its_bound``,                           |
+|       |          |                                                                                | wins, and a tie goes to the lower 125 C figure. Both cells are re-sized,       | ``test_refused_cold_figures_go_by_their_bounds`` and                                         |
+|       |          |                                                                                | rebuilt and characterised again. mux2_1 leaks under 0.187 pW at 25 C and 147   | ``test_accepted_cold_figures_that_gmin_moves_across_are_tied`` (ties), and                   |
+|       |          |                                                                                | pW at 125 C (kit 12.4 and 174 pW), einvp_1 0.203 pW and 82.5 pW (kit 6.77 and  | ``test_committed_results_choose_the_committed_schematics`` in                                |
+|       |          |                                                                                | 117 pW).                                                                       | ``tests/test_leakage_study.py``. Seen failing with the choice made on the 125 C figure alone |
+|       |          |                                                                                |                                                                                | and with a 125 C figure equal to the kit's taken as below it. The study run that             |
+|       |          |                                                                                |                                                                                | ``doc/leakage.rst`` names chose the sizing, and ``calm leak`` on the extracted cells gives   |
+|       |          |                                                                                |                                                                                | the ratios the spec rows judge.                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-2  | serious  | Nothing showed where the leakage goes. At 25 C it was GIDL of off 0.42 um hvt  | The study page splits each chosen cell's worst state at 25 C and 125 C by      | ``test_split_by_device_sums_to_the_bench_total`` in ``tests/test_leakage_study.py`` runs the |
+|       |          | pull-ups, at 125 C mostly drain and source junction.                           | device into channel, GIDL and GISL, junction (gmin included) and the rest,     | split on both committed cells and compares its sum with the total of the same deck's         |
+|       |          |                                                                                | from ngspice's device quantities, and shows the front the rule chose from. The | sources. Seen failing with the channel, the GIDL and the junction term each dropped.         |
+|       |          |                                                                                | study stops if the split misses the bench's total by more than 1 %.            | ``test_device_terms_by_hand`` and ``test_split_just_past_one_percent_stops_the_study`` cover |
+|       |          |                                                                                |                                                                                | the sums and the limit.                                                                      |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-3  | serious  | Flipping A in the ``when`` string of einvp_1's held states swapped the two     | None in the code. A test reads leakage back from the written Liberty.          | ``test_leakage_reads_back_by_when`` in ``tests/test_char_compare.py`` reads one              |
+|       |          | disabled figures and every test and signoff's arcs stayed green, because       |                                                                                | ``leakage_power`` group per cell, a disabled einvp_1 state among them, from the committed    |
+|       |          | signoff skips states whose output is Z.                                        |                                                                                | Liberty by its ``when`` string and compares it with the hand deck                            |
+|       |          |                                                                                |                                                                                | ``tests/cases/char/leakage_read_back.spice``.                                                |
+|       |          |                                                                                |                                                                                | ``test_disabled_states_differ_beyond_the_tolerance`` holds the two disabled states apart.    |
+|       |          |                                                                                |                                                                                | Seen failing under the flip once the Liberty was rewritten from the flipped code.            |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-4  | moderate | The Verilog turn-off delay's pick of the greater disable edge was tested with  | None in the code.                                                              | ``test_specify_paths_turn_off_at_the_greatest_disable_edge`` in ``tests/test_char.py``, with |
+|       |          | fall above rise only.                                                          |                                                                                | rise above fall, fall above rise and two disable groups in both orders. Seen failing with    |
+|       |          |                                                                                |                                                                                | the fall edge, the rise edge and the last group taken.                                       |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-5  | moderate | The router tests' checker never required a port's pin strip. With              | None in the router. The tests' checker requires each port's li1 to hold an     | ``test_mux2_1_routes_in_every_order`` in ``tests/test_router.py``, which fails under the     |
+|       |          | ``_port_covered``'s ``and`` changed to ``or`` in ``calm/router.py``, every     | mcon on two neighbouring met1 tracks (y = 0.17 + 0.34 j), from the merged li1  | ``or`` change in order select-right-1, and ``test_port_with_short_li_gets_a_strip``,         |
+|       |          | router test stayed green.                                                      | and apart from the router's own test.                                          | ``test_strip_needs_an_mcon_on_both_tracks`` and                                              |
+|       |          |                                                                                |                                                                                | ``test_misses_finds_a_port_without_a_strip``.                                                |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-6  | moderate | In a 272-instance block every mux2_1 S pin was reached through a via below the | Each port's pin strip keeps met1 room for the block router's via at one end,   | ``test_every_cell_has_access_on_its_pins`` in ``tests/test_access.py`` runs OpenROAD's pin   |
+|       |          | pin, because a via pad on the pin would sit 0.05 to 0.08 um from the met1      | met1.2 (0.14 um) from the cell's other met1, the rails and jumpers included,   | access on every cell in R0 and MX (S now has two points on the pin and none off it), and     |
+|       |          | jumper under OBS. OpenROAD's pin access on the cell alone gave S no point on   | and a jumper that comes closer is priced as a clash. S_B's jumper moved to the | ``test_pin_beside_a_jumper_has_access_only_off_it`` and                                      |
+|       |          | the pin and one off it in R0 and MX, and with every pull-up at 1.0/0.25 um no  | middle track. ``calm build`` refuses a cell whose channel cannot keep that     | ``test_pin_under_met1_obstruction_has_no_access`` judge the cases in ``tests/cases/access``. |
+|       |          | point at all (DRT-0073).                                                       | room.                                                                          | ``test_every_port_keeps_via_room`` and ``test_draw_refuses_a_routing_without_via_room`` in   |
+|       |          |                                                                                |                                                                                | ``tests/test_router.py`` cover the router. mux2_1's order select-right-1 keeps no room on S, |
+|       |          |                                                                                |                                                                                | a listed miss (``gap:router:mux2_1_via_room``).                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-7  | minor    | ``calm leak --temp 400 mux2_1`` printed figures at 400 C without a word, and   | ``calm leak`` and ``calm char`` refuse a temperature outside -40 C to 125 C,   | ``test_checked_temperature_limits``,                                                         |
+|       |          | ``calm leak conb_1`` exited 2 on a figure of -2.5e-17 W that the Liberty       | the kit's coldest corner to the library's own hot point, naming the range. A   | ``test_corner_refuses_a_temperature_outside_the_range``,                                     |
+|       |          | writes as a bound.                                                             | figure smaller than one gmin conductance's power across the supply (3.24 fW)   | ``test_cli_leak_refuses_a_temperature_outside_the_range``,                                   |
+|       |          |                                                                                | is a bound, and ``calm leak`` prints bounds with a leading ``<``.              | ``test_cli_char_refuses_a_corner_outside_the_range`` and their garbled and in-range cases in |
+|       |          |                                                                                |                                                                                | ``tests/test_char.py``, and ``test_leak_prints_conb_as_bounds`` in                           |
+|       |          |                                                                                |                                                                                | ``tests/test_char_compare.py``.                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-8  | serious  | Found while building RL-1: with a length for each role, a pull-up outside the  | The study measures six mux2_1 arcs (A0 both edges, S both edges at both data   | ``test_choice_refuses_a_candidate_just_over_the_delay_bound`` for each arc and               |
+|       |          | one measured rise arc costs nothing in the rule, so mux2_1's XBP, which only   | states) and four einvp_1 arcs (A both edges, both enable edges from the        | ``test_slowest_ratio_takes_the_largest`` in both orders, in ``tests/test_leakage_study.py``. |
+|       |          | drives falling arcs, could take its slowest size.                              | opposite rail), each against the kit cell's same arc. Only einvp_1's XEP,      |                                                                                              |
+|       |          |                                                                                | which switches the stack off, is on no arc.                                    |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-9  | moderate | Found while building RL-1: two accepted 25 C figures 0.03 fW apart (0.20337    | An accepted figure is lower than another only when it is below both of the     | ``test_accepted_cold_figures_that_gmin_moves_across_are_tied`` and                           |
+|       |          | and 0.2034 pW) decided the einvp_1 choice and gave XGP L = 0.25 um, 1.49 times | other's gmin values, as already held against a refused one, so such figures    | ``test_equal_figures_go_to_the_smaller_gate_area`` in ``tests/test_leakage_study.py``. The   |
+|       |          | the kit cell's A fall delay, over L = 0.18 um at 1.33 times, though gmin moves | tie and the tie goes on to 125 C and then the smaller W x L.                   | study rerun chose L = 0.18 um.                                                               |
+|       |          | each figure by 6 fW.                                                           |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| RL-10 | serious  | Found while re-sizing: mux2_1's worst 25 C state now lies below what gmin      | Our bound is reported as an upper bound of ``worst_pw`` and ``worst_ratio``,   | ``test_leak_bench_reports_our_bound_as_an_upper_bound`` and                                  |
+|       |          | resolves, and ``calm leak --bench``, which refused any bound as the worst      | which is the side a maximum judges, with a comment line that says so. A bound  | ``test_leak_bench_refuses_a_bound_that_could_be_the_worst`` in ``tests/test_char.py``, and   |
+|       |          | state, would have failed the locked spec row of a cell that leaks 66 times     | for the kit cell is still refused.                                             | signoff's spec check in CI (mux2_1 at a ratio under 0.0151).                                 |
+|       |          | less than the kit's.                                                           |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
