@@ -627,3 +627,39 @@ def test_off_transmission_gate_matches_its_two_devices(tmp_path):
     input_share = 1.8 * -results["gate_in"]
     assert input_share == pytest.approx(1.8 * -(results["nfet_drain"] + results["pfet_source"]),
                                         rel=0.02)
+
+
+# Delay bench schedule
+
+def test_schedule_sets_every_input_first_and_moves_each_once():
+    waves = leakage.input_waves(MUX2)
+    assert sorted(waves) == sorted(MUX2.inputs)
+    assert waves["A0"][:3] == [(0.0, 0.0), (500.0, 0.0), (500.0 + leakage.RAMP_PS, 1.8)]
+    with pytest.raises(StudyError, match="not every input"):
+        leakage.input_waves(replace(MUX2, schedule=((0.0, (("A0", 0),)),) + MUX2.schedule[1:]))
+    with pytest.raises(StudyError, match="already 1"):
+        leakage.input_waves(replace(MUX2, schedule=MUX2.schedule + ((9.5, (("S", 1),)), (9.8, (("S", 1),)))))
+
+
+@pytest.mark.parametrize("arc", [leakage.Arc("A0 rise", "A0", "rise", 2.0, "rise"),
+                                 leakage.Arc("A0 rise", "A0", "fall", 0.5, "rise"),
+                                 leakage.Arc("A0 rise", "S", "rise", 0.5, "rise")])
+def test_arc_must_match_an_edge_of_the_schedule(arc):
+    with pytest.raises(StudyError, match="no .* at"):
+        leakage.check_arcs(replace(MUX2, arcs=(arc,)))
+
+
+def test_delays_need_every_arc_and_a_positive_figure():
+    step = [sized("XSP")]
+    results = {leakage.delay_name(slot, index, 0): 1e-10 for slot in (leakage.KIT_SLOT, 0)
+               for index in range(len(MUX2.arcs))}
+    found = leakage.delay_points(MUX2, results, [step])
+    assert found[step[0]][ARCS[0]] == 100.0 and len(found) == 2
+    missing = dict(results)
+    del missing[leakage.delay_name(0, 2, 0)]
+    with pytest.raises(SpiceError, match=leakage.delay_name(0, 2, 0)):
+        leakage.delay_points(MUX2, missing, [step])
+    negative = dict(results)
+    negative[leakage.delay_name(0, 1, 0)] = -1e-12
+    with pytest.raises(StudyError, match="not positive"):
+        leakage.delay_points(MUX2, negative, [step])

@@ -575,9 +575,7 @@ def leakage_deck(plan, netlist, order, steps, temp_c, kit_lines, spice_lib):
 
 def input_waves(plan):
     """A piecewise-linear level for each input from the schedule, each change a straight ramp."""
-    levels = {}
-    for _, changes in plan.schedule[:1]:
-        levels = {pin: value for pin, value in changes}
+    levels = dict(plan.schedule[0][1])
     if sorted(levels) != sorted(plan.inputs):
         raise StudyError(f"{plan.short}: the schedule's first step sets {sorted(levels)}, "
                          f"not every input")
@@ -730,6 +728,7 @@ def leakage_points(plan, results, copies, steps, temp_c):
                     raise StudyError(f"{where}: {figure} leakage {value:.3g} pW at gmin {GMIN:g} "
                                      f"and {lower:.3g} pW at {CHECK_GMIN:g} is not positive")
                 readings.append(reading(value, lower))
+            # Keep one copy of a candidate that pads a short last step
             points = found.setdefault(candidate, [])
             if any(point.state == copy.state.name and point.hold == copy.state.hold
                    for point in points):
