@@ -9,13 +9,25 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
-               for folder in ("review", "review2", "review3")
+               for folder in ("review", "review2", "review3", "review4")
                for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
 
 # Findings still open, each with its pending row
 MISSES = {
     "review3/hvt_fault_leakage": "the hvt fault's arcs entry is caught through delays and slews only; "
                                  "its leakage moves 0.4 % (gap:fault:mux2_1_hvt_leakage)",
+    "review4/design_review_rows": "doc/design_review.rst has no section naming the tests of the leakage and "
+                                 "access repairs",
+    "review4/doc_leak_table": "doc/characterisation.rst still gives the old sizing's worst states (7.77 pW "
+                              "against 0.187 pW for mux2_1 at 25 C)",
+    "review4/drawn_delay": "the drawn mux2_1's S rise, X rise arc is 1.85 times the kit cell's on the study's "
+                           "own bench, past its 1.5 bound",
+    "review4/hvt_gap_figures": "the pending row gap:fault:mux2_1_hvt_leakage still gives 7.77 to 7.80 pW at "
+                               "L = 0.30 um",
+    "review4/negative_bound": "a refused figure below zero by more than the floor is carried as a positive "
+                              "bound",
+    "review4/supply_range": "calm char refuses a corner's temperature but simulates any supply, 9.99 V "
+                            "included",
 }
 
 
@@ -23,7 +35,9 @@ def test_every_review_case_is_run():
     assert CASES == ["review/bin_edge", "review/conb_settle", "review/edge_contact", "review/outside_root",
                      "review/plain_pfet", "review/row_stack", "review2/diffusion_estimate", "review2/refused_tie",
                      "review2/router_notch", "review3/energy_tail", "review3/hidden_power",
-                     "review3/hvt_fault_leakage", "review3/spec_extract_clash"]
+                     "review3/hvt_fault_leakage", "review3/spec_extract_clash", "review4/design_review_rows",
+                     "review4/doc_leak_table", "review4/drawn_delay", "review4/hvt_gap_figures",
+                     "review4/negative_bound", "review4/supply_range"]
 
 
 def run_case(case):
