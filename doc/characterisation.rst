@@ -37,6 +37,9 @@ library's own hot point, which ``calm leak --temp 125``, the whole-cell leakage 
 specification's stretch goals at 125 C use. Above 100 C there is no kit corner to compare with,
 so a figure there rests on the models' temperature terms alone.
 
+``calm char`` also refuses a corner whose supply lies outside 1.28 V to 1.95 V, the span of the
+kit's own cell corners (``ss_n40C_1v28`` to ``ff_n40C_1v95``), naming the supply and the range.
+
 Benches
 -------
 

@@ -424,3 +424,44 @@ router's via.
 |       |          | state, would have failed the locked spec row of a cell that leaks 66 times     | for the kit cell is still refused.                                             | signoff's spec check in CI (mux2_1 at a ratio under 0.0151).                                 |
 |       |          | less than the kit's.                                                           |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the repair change
+---------------------------
+
+The change that carries RL-1 to RL-10 had its own review. A fresh review read only the issue,
+the plan and the change, and looked for faults that a failing case can show. Its cases are kept
+under ``tests/cases/review4/`` and run in CI. It found sound the choice (its own implementation
+of the rule on the committed results picks the same candidates and the same 412 and 44 eligible
+ones), the split test under a dropped channel, GIDL or junction term, the three mutations that
+the issue names, a full signoff run, views rebuilt byte for byte, and pin access on S at every
+site phase in R0, MX, MY and R180. Rows R4-3 to R4-5 were found on a commit before the
+documents were brought up to date, and their cases pass now.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| R4-1  | moderate | On the study's own delay bench, the drawn and extracted mux2_1's S rise, X     | None yet. The drawn mux2_1 is still faster on every Liberty arc than the cell  | The ``drawn_delay`` review case, a listed miss run in the listed misses stage, with the      |
+|       |          | rise arc is 277.2 ps against the kit cell's 149.7 ps, 1.85 times and past the  | it replaces (S to X, positive unate, rise 321 against 366 ps). The study could | pending row ``gap:mux2_1:drawn_delay``.                                                      |
+|       |          | 1.5 bound, where the study's schematic candidate gave 220.7 ps. The study      | carry the drawn cell's extracted wiring into every candidate, or check its     |                                                                                              |
+|       |          | judges candidates with the generator's diffusion and no wiring against the     | choice as drawn and take the next candidate where it fails.                    |                                                                                              |
+|       |          | extracted kit cell, which carries its wiring. The drawn einvp_1 stays within   |                                                                                |                                                                                              |
+|       |          | the bound at 1.43.                                                             |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R4-2  | moderate | A refused figure below zero by far more than the floor (mux2_1's worst state   | ``resolved`` refuses a figure that lies below zero by more than the floor at   | ``test_resolved_refuses_a_refused_figure_below_zero_by_more_than_the_floor`` in              |
+|       |          | with its sign turned, -0.1867 pW, 58 times the floor) was carried as a         | either gmin value, accepted or not, as an error of sign.                       | ``tests/test_char.py``, seen failing with the check removed, and the ``negative_bound``      |
+|       |          | positive bound of 0.1867 pW, and every mux2_1 state at 25 C is refused.        |                                                                                | review case.                                                                                 |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R4-3  | minor    | The leakage table of the characterisation guide gave the old sizing's figures  | The table, the delay table and the stretch sentence were rewritten from the    | The ``doc_leak_table`` review case, which compares the table with ``calm leak`` within 2 %.  |
+|       |          | (mux2_1 at 7.77 pW and a ratio of 0.628) and said that neither cell met the    | re-sized cells' runs.                                                          |                                                                                              |
+|       |          | stretch goal at 25 C.                                                          |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R4-4  | minor    | The pending row ``gap:fault:mux2_1_hvt_leakage`` and the guide still gave 7.77 | The row, DR-8 and the guide give the re-measured 0.1867 to 0.1883 pW at W =    | The ``hvt_gap_figures`` review case, which runs signoff's arcs check on the fault and reads  |
+|       |          | to 7.80 pW at L = 0.30 um.                                                     | 1.0 um, L = 0.25 um.                                                           | the row.                                                                                     |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R4-5  | moderate | The design review page had no section for the second review, so no finding     | The section above, rows RL-1 to RL-10.                                         | The ``design_review_rows`` review case, and ``test_review_names_real_tests`` in              |
+|       |          | named its test.                                                                |                                                                                | ``tests/test_docs.py``, which fails on a row that names a test that does not exist.          |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R4-6  | minor    | ``calm char`` refused ``tt_126C_1v80`` but characterised inv_1 at              | ``calm char`` refuses a corner whose supply lies outside 1.28 V to 1.95 V, the | ``test_corner_refuses_a_supply_outside_the_range`` and                                       |
+|       |          | ``tt_025C_9v99`` and exited 0, and simulated at ``tt_025C_0v00`` before        | span of the kit's own cell corners, naming the supply and the range.           | ``test_corner_reads_the_ends_of_the_supply_range`` in ``tests/test_char.py``, and the        |
+|       |          | failing on its measurements.                                                   |                                                                                | ``supply_range`` review case.                                                                |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

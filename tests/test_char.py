@@ -208,6 +208,20 @@ def test_corner_refuses_a_temperature_outside_the_range(name, shown):
         corner(name)
 
 
+@pytest.mark.parametrize("name, vdd", [("ss_n40C_1v28", 1.28), ("ff_n40C_1v95", 1.95)])
+def test_corner_reads_the_ends_of_the_supply_range(name, vdd):
+    assert corner(name).vdd == vdd
+
+
+@pytest.mark.parametrize("name, shown", [("ss_n40C_1v27", "1.27"), ("ff_n40C_1v96", "1.96"),
+                                         ("tt_025C_9v99", "9.99"), ("tt_025C_0v00", "0.00")])
+def test_corner_refuses_a_supply_outside_the_range(name, shown):
+    print(f"corner {name}")
+    with pytest.raises(BenchError, match=f"corner '{name}': supply {shown} V is outside the range "
+                                         "1.28 V to 1.95 V"):
+        corner(name)
+
+
 @pytest.mark.parametrize("temp_c, accepted", [(-40.0, True), (125.0, True), (-40.01, False), (125.01, False),
                                               (math.nan, False), (math.inf, False)])
 def test_checked_temperature_limits(temp_c, accepted):
@@ -688,7 +702,6 @@ def test_resolved_accepts_a_refused_state_below_the_worst():
     Leakage(2e-12, 10e-12),
     Leakage(2e-12, 10.01e-12),
     Leakage(10.5e-12, 2e-12),
-    Leakage(-11e-12, 2e-12),
 ])
 def test_resolved_refuses_a_refused_state_that_could_be_the_worst(refused):
     for readings in ((ACCEPTED, refused), (refused, ACCEPTED)):
@@ -697,8 +710,24 @@ def test_resolved_refuses_a_refused_state_that_could_be_the_worst(refused):
             resolved(leakage_states(*readings), "total", "mux2")
 
 
+@pytest.mark.parametrize("refused", [
+    Leakage(-11e-12, 2e-12, floor=FLOOR_W),
+    Leakage(2e-12, -11e-12, floor=FLOOR_W),
+    Leakage(-0.1867e-12, -0.1665e-12, floor=FLOOR_W),
+    Leakage(-1.01 * FLOOR_W, 1e-15, floor=FLOOR_W),
+])
+def test_resolved_refuses_a_refused_figure_below_zero_by_more_than_the_floor(refused):
+    # Refuse it whether or not an accepted state stands beside it
+    assert not refused.accepted
+    for readings in ((refused,), (ACCEPTED, refused), (refused, ACCEPTED)):
+        print(f"refused {refused}")
+        with pytest.raises(MeasureError, match="below zero by more than the floor"):
+            resolved(leakage_states(*readings), "total", "mux2")
+
+
 def test_resolved_allows_every_state_refused():
-    states = leakage_states(Leakage(1e-15, 3e-15), Leakage(-2e-15, 1e-15), Leakage(0.0, 0.0))
+    states = leakage_states(Leakage(1e-15, 3e-15, floor=FLOOR_W), Leakage(-2e-15, 1e-15, floor=FLOOR_W),
+                            Leakage(0.0, 0.0, floor=FLOOR_W))
     resolved(states, "total", "mux2")
     figures = [entry["total"].figure for entry in states.values()]
     print(f"bounds {figures}")
@@ -717,14 +746,14 @@ def test_resolved_takes_figures_below_the_floor_as_bounds():
 
 def test_resolved_refuses_a_figure_below_zero_by_more_than_the_floor():
     negative = Leakage(-1.01 * FLOOR_W, -1.01 * FLOOR_W, floor=FLOOR_W)
-    with pytest.raises(MeasureError, match="is not positive"):
+    with pytest.raises(MeasureError, match="below zero by more than the floor"):
         resolved(leakage_states(negative), "total", "conb")
 
 
 def test_resolved_refuses_a_negative_accepted_figure():
     negative = Leakage(-5e-12, -5.1e-12)
     assert negative.accepted
-    with pytest.raises(MeasureError, match="is not positive"):
+    with pytest.raises(MeasureError, match="below zero by more than the floor"):
         resolved(leakage_states(ACCEPTED, negative), "total", "mux2")
 
 

@@ -15,19 +15,9 @@ CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
 # Findings still open, each with its pending row
 MISSES = {
     "review3/hvt_fault_leakage": "the hvt fault's arcs entry is caught through delays and slews only; "
-                                 "its leakage moves 0.4 % (gap:fault:mux2_1_hvt_leakage)",
-    "review4/design_review_rows": "doc/design_review.rst has no section naming the tests of the leakage and "
-                                 "access repairs",
-    "review4/doc_leak_table": "doc/characterisation.rst still gives the old sizing's worst states (7.77 pW "
-                              "against 0.187 pW for mux2_1 at 25 C)",
+                                 "its leakage moves 0.9 % (gap:fault:mux2_1_hvt_leakage)",
     "review4/drawn_delay": "the drawn mux2_1's S rise, X rise arc is 1.85 times the kit cell's on the study's "
-                           "own bench, past its 1.5 bound",
-    "review4/hvt_gap_figures": "the pending row gap:fault:mux2_1_hvt_leakage still gives 7.77 to 7.80 pW at "
-                               "L = 0.30 um",
-    "review4/negative_bound": "a refused figure below zero by more than the floor is carried as a positive "
-                              "bound",
-    "review4/supply_range": "calm char refuses a corner's temperature but simulates any supply, 9.99 V "
-                            "included",
+                           "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
 }
 
 

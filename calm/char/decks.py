@@ -23,6 +23,9 @@ CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)", re.ASCII)
 # kit's hottest corner
 TEMPERATURES_C = (-40, 125)
 
+# Span the supplies of the kit's own cell corners, 1.28 V (ss_n40C_1v28) to 1.95 V (ff_n40C_1v95)
+SUPPLIES_V = (1.28, 1.95)
+
 
 class BenchError(ValueError):
     pass
@@ -44,6 +47,14 @@ def checked_temperature(temp_c):
     return temp_c
 
 
+def checked_supply(vdd):
+    """The supply, refused outside the kit's corners."""
+    low, high = SUPPLIES_V
+    if not low <= vdd <= high:
+        raise BenchError(f"supply {vdd:.2f} V is outside the range {low:.2f} V to {high:.2f} V")
+    return vdd
+
+
 def corner(name):
     """Process, temperature and supply from a corner name such as tt_025C_1v80."""
     match = CORNER_NAME.fullmatch(name or "")
@@ -52,11 +63,13 @@ def corner(name):
                          "or ss_n40C_1v60")
     process, minus, temp, volts, hundredths = match.groups()
     temp_c = -int(temp) if minus else int(temp)
+    vdd = int(volts) + int(hundredths) / 100
     try:
         checked_temperature(temp_c)
+        checked_supply(vdd)
     except BenchError as error:
         raise BenchError(f"corner '{name}': {error}") from None
-    return Corner(name, process, temp_c, int(volts) + int(hundredths) / 100)
+    return Corner(name, process, temp_c, vdd)
 
 
 def node(pin):

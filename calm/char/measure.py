@@ -299,17 +299,19 @@ def state_leakage(results, copies, where):
 def resolved(states, figure, where):
     """Refuse a set of states in which a figure that moves with gmin could be the worst.
 
-    Every accepted figure must be positive, so a figure below zero by more than
-    the floor is an error of sign and never a bound. A refused figure is
+    A figure below zero by more than the floor at either gmin value is an
+    error of sign and never a bound, accepted or not. A refused figure is
     carried as its bound, and must lie below the greatest accepted one. Where
     no state is accepted, every figure is a bound and the cell is below what
     gmin lets ngspice resolve.
     """
-    accepted = {key: entry[figure] for key, entry in states.items() if entry[figure].accepted}
-    for key, reading in accepted.items():
-        if reading.value <= 0:
+    for key, entry in states.items():
+        reading = entry[figure]
+        if min(reading.value, reading.lower_gmin_value) < -reading.floor:
             raise MeasureError(f"{where} {when(dict(key[1])) or 'its only state'}: {figure} leakage "
-                               f"{reading.value:.3g} W is not positive")
+                               f"{reading.value:.3g} W at 1e-15 S and {reading.lower_gmin_value:.3g} W at "
+                               f"1e-16 S lies below zero by more than the floor, an error of sign")
+    accepted = {key: entry[figure] for key, entry in states.items() if entry[figure].accepted}
     if not accepted:
         return
     greatest = max(reading.value for reading in accepted.values())
