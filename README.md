@@ -75,19 +75,19 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones, with an empty `HOME`, on an 8-core machine: one on all cores, of commit 1d582ed, and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs 2 workers, of commit 3c7c479, which differs from 1d582ed only in documents and two unused imports.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit dab6b60, with an empty `HOME`, on one 8-core machine at the same time: one held to 6 cores with `taskset -c 2-7` and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs as many workers as it has cores. Because the two shared the machine's memory and disk, each is somewhat slower than it would be alone.
 
-| Stage | 8 cores | 2 cores |
+| Stage | 6 cores | 2 cores |
 |---|---|---|
-| system packages (none were missing) | 0 s | 0 s |
-| install (venv and pip) | 16 s | 16 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 11 s |
-| unit tests (565 tests, most of the time in the ngspice and signoff cases) | 123 s | 122 s |
-| review cases (12 cases of the three design reviews, one after another) | 135 s | 175 s |
-| listed misses (mux4_1 in its 16 column orders and one open review case, one process per case, which never fail the stage) | 99 s | 291 s |
-| build cells | 1 s | 2 s |
-| characterise at tt (`make char`: 23 ngspice sessions) | 38 s | 146 s |
-| `signoff run signoff/calm.toml`, with the four planted faults | 20 s | 46 s |
-| whole run | 441 s | 809 s |
+| system packages (none were missing) | 0 s | 1 s |
+| install (venv and pip) | 17 s | 17 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 10 s |
+| unit tests (728 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 200 s | 191 s |
+| review cases (17 cases of the four design reviews, one after another) | 235 s | 258 s |
+| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room and two open review cases, one process per case, which never fail the stage) | 225 s | 617 s |
+| build cells | 2 s | 2 s |
+| characterise at tt (`make char`: 23 ngspice sessions) | 51 s | 155 s |
+| `signoff run signoff/calm.toml`, with the four planted faults | 23 s | 46 s |
+| whole run | 762 s | 1297 s |
 
 The CI budget is 60 minutes, and characterisation must fit 15 minutes on 2 cores. The proving block will add its stage.
