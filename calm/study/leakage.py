@@ -523,6 +523,25 @@ def current_name(copy_index, source_number, tag, step):
 KIT_SLOT = -1
 
 
+def state_copy(plan, netlist, name, index, state, subckt):
+    """Source and instance lines of one copy in a static state, and its (source, volts) pairs."""
+    supply = f"vpwr_{index}"
+    output = f"out_{index}"
+    lines = [f"V{supply} {supply} 0 {SUPPLY_V}"]
+    sources = [(supply, SUPPLY_V)]
+    nodes = {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply, plan.output: output}
+    for pin, value in state.values:
+        node = f"{pin.lower()}_{index}"
+        lines.append(f"V{node} {node} 0 {value * SUPPLY_V:g}")
+        sources.append((node, value * SUPPLY_V))
+        nodes[pin] = node
+    if state.hold:
+        lines.append(f"Vhold_{index} {output} 0 {state.hold}")
+        sources.append((f"hold_{index}", float(state.hold)))
+    lines.append(f"{name} {' '.join(nodes[port] for port in netlist.ports)} {subckt}")
+    return lines, tuple(sources)
+
+
 def leakage_deck(plan, netlist, order, steps, temp_c, kit_lines, spice_lib):
     """The kit cell and one slot per candidate in every static state, stepped over candidates."""
     slots = len(steps[0])
@@ -536,23 +555,10 @@ def leakage_deck(plan, netlist, order, steps, temp_c, kit_lines, spice_lib):
         subckt = plan.kit if slot == KIT_SLOT else slot_name(plan, order, slot)
         for state in static_states(plan):
             index = len(copies)
-            supply = f"vpwr_{index}"
-            output = f"out_{index}"
-            body = [f"V{supply} {supply} 0 {SUPPLY_V}"]
-            sources = [(supply, SUPPLY_V)]
-            nodes = {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply, plan.output: output}
-            for pin, value in state.values:
-                node = f"{pin.lower()}_{index}"
-                body.append(f"V{node} {node} 0 {value * SUPPLY_V:g}")
-                sources.append((node, value * SUPPLY_V))
-                nodes[pin] = node
-            if state.hold:
-                body.append(f"Vhold_{index} {output} 0 {state.hold}")
-                sources.append((f"hold_{index}", float(state.hold)))
-            body.append(f"Xc{index} {' '.join(nodes[port] for port in netlist.ports)} {subckt}")
+            body, sources = state_copy(plan, netlist, f"Xc{index}", index, state, subckt)
             held = f", Z held at {state.hold} V" if state.hold else ""
             lines += [f"* slot {slot}, {state.name}{held}", *body]
-            copies.append(Copy(index, slot, state, tuple(sources)))
+            copies.append(Copy(index, slot, state, sources))
 
     lines += ["", ".control"]
     for number, step in enumerate(steps):
@@ -1128,28 +1134,14 @@ def device_terms(values):
 
 def breakdown_deck(plan, netlist, candidate, state_name, temp_c, spice_lib):
     """One copy of the candidate for each Z hold of a state, with its devices' quantities."""
-    lines = [f"* {plan.short} leakage by device, {state_name}, {temp_c} C",
-             f".lib {spice_lib} {CORNER}", f".temp {temp_c}",
-             f".option gmin={GMIN} itl1={NEWTON_STEPS}", "",
-             *slot_subckt(plan, netlist, candidate.order, 0, candidate), ""]
+    lines = deck_head(f"* {plan.short} leakage by device, {state_name}, {temp_c} C", temp_c,
+                      spice_lib, [], slot_subckt(plan, netlist, candidate.order, 0, candidate))
     copies = []
     for index, state in enumerate(state_of(plan, state_name)):
-        supply = f"vpwr_{index}"
-        nodes = {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply,
-                 plan.output: f"out_{index}"}
-        sources = [(supply, SUPPLY_V)]
-        lines.append(f"V{supply} {supply} 0 {SUPPLY_V}")
-        for pin, value in state.values:
-            node = f"{pin.lower()}_{index}"
-            lines.append(f"V{node} {node} 0 {value * SUPPLY_V:g}")
-            sources.append((node, value * SUPPLY_V))
-            nodes[pin] = node
-        if state.hold:
-            lines.append(f"Vhold_{index} out_{index} 0 {state.hold}")
-            sources.append((f"hold_{index}", float(state.hold)))
-        lines.append(f"Xb{index} {' '.join(nodes[port] for port in netlist.ports)} "
-                     f"{slot_name(plan, candidate.order, 0)}")
-        copies.append((index, state, tuple(sources)))
+        body, sources = state_copy(plan, netlist, f"Xb{index}", index, state,
+                                   slot_name(plan, candidate.order, 0))
+        lines += body
+        copies.append((index, state, sources))
     lines += ["", ".control", "op"]
     for index, _, sources in copies:
         for number, (source, _) in enumerate(sources):
