@@ -1,0 +1,111 @@
+"""Block flow helpers"""
+
+from pathlib import Path
+
+import pytest
+
+from calm.block import flow, taps
+from calm.block.flow import FlowError
+from calm.block.taps import TapError
+
+CASES = Path(__file__).parent / "cases" / "block"
+TAP = "calm_sc12t__tapvpwrvgnd_1"
+
+
+def test_tap_distance_by_hand():
+    # (15000 - 230) / 460 = 32.1 sites, and 32 sites put the row start 14950 nm from the contact
+    assert taps.distance_sites(15000, 460) == 32
+    assert taps.tap_distance_um() == pytest.approx(14.72)
+
+
+def test_tap_distance_just_past_the_reach():
+    assert taps.distance_sites(14951, 460) == 32
+    assert taps.distance_sites(14950, 460) == 31
+
+
+def test_tap_distance_refuses_bad_input():
+    for reach, site, width in ((0, 460, 1), (15000, 0, 1), (15000, 460, 0), (400, 460, 1)):
+        with pytest.raises(TapError):
+            taps.distance_sites(reach, site, width)
+
+
+def test_farthest_point_by_hand():
+    # Contacts: ROW_0 at 11.35, ROW_1 at 3.07 and 20.55; rows run 1.0 to 28.6
+    text = (CASES / "two_rows.def").read_text()
+    distance, row, band = taps.farthest_point(text, TAP, 0.46)
+
+    # ROW_0's own p band has one contact: 28.6 - 11.35 is its farthest
+    assert (distance, row, band) == (pytest.approx(17.25), "ROW_0", "p")
+
+
+def test_farthest_point_takes_the_other_row_in_either_order():
+    text = (CASES / "two_rows.def").read_text()
+    swapped = text.replace("ROW ROW_0 calm12t 1000 1000 N", "ROW ROW_X calm12t 1000 1000 N")
+    lines = swapped.splitlines()
+    rows = [line for line in lines if line.startswith("ROW")]
+    reordered = "\n".join(line for line in lines if not line.startswith("ROW") or line == rows[1])
+    reordered = reordered.replace(rows[1], rows[1] + "\n" + rows[0])
+    assert taps.farthest_point(reordered, TAP, 0.46) == (pytest.approx(17.25), "ROW_X", "p")
+
+    # Drop ROW_1's second tap, so its own p band is worst at 28.6 - 3.07
+    dropped = "\n".join(line for line in text.splitlines() if "TAP_TAPCELL_ROW_1_2" not in line)
+    assert taps.farthest_point(dropped, TAP, 0.46) == (pytest.approx(25.53), "ROW_1", "p")
+
+
+def test_farthest_point_leaves_out_fillers():
+    text = (CASES / "two_rows.def").read_text().replace("FILLER_0_0", "TAP_FILLER_0_0")
+    distance, _, _ = taps.farthest_point(text, TAP, 0.46)
+    assert distance == pytest.approx(17.25)
+    no_taps = "\n".join(line for line in (CASES / "two_rows.def").read_text().splitlines() if "TAP_" not in line)
+    with pytest.raises(TapError, match="placed by tapcell"):
+        taps.farthest_point(no_taps, TAP, 0.46)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("UNITS DISTANCE MICRONS 1000 ;", "", "UNITS"),
+    ("ROW ROW_0", "RWO ROW_0", "sits on no row"),
+    ("N DO 60 BY 1", "N DO 60 BY 2", "unread ROW line"),
+    ("( 2840 5080 ) FS", "( 2840 5090 ) FS", "sits on no row"),
+    ("1000 5080 FS DO", "1000 5080 S DO", "only N and FS"),
+])
+def test_farthest_point_refuses_a_garbled_def(old, new, message):
+    text = (CASES / "two_rows.def").read_text()
+    assert old in text
+    with pytest.raises(TapError, match=message):
+        taps.farthest_point(text.replace(old, new), TAP, 0.46)
+
+
+def test_router_violations_reads_the_last_pass():
+    log = "[INFO DRT-0199]   Number of violations = 21.\n[INFO DRT-0199]   Number of violations = 1.\n"
+    assert flow.router_violations(log) == 1
+    assert flow.router_violations(log + "[INFO DRT-0199]   Number of violations = 0.\n") == 0
+
+
+def test_router_violations_refuses_a_log_without_a_pass():
+    with pytest.raises(FlowError, match="no detailed routing pass"):
+        flow.router_violations("[INFO DRT-0199]   Number of violations = many.\n")
+
+
+def test_platform_needs_flow_home(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(FlowError, match="FLOW_HOME is not set"):
+        flow.make_platform(tmp_path / "platform")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(FlowError, match="make_tracks.tcl is missing"):
+        flow.make_platform(tmp_path / "platform")
+
+
+def test_platform_points_klayout_at_the_kit_platform(tmp_path, monkeypatch):
+    source = tmp_path / "flow" / "platforms" / "sky130hd"
+    source.mkdir(parents=True)
+    for name in ("make_tracks.tcl", "setRC.tcl"):
+        (source / name).write_text(f"# {name}\n")
+    (source / "sky130hd.lyt").write_text("<technology><base-path>./platforms/sky130hd/</base-path></technology>")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    folder = flow.make_platform(tmp_path / "platform")
+    assert f"<base-path>{source}/</base-path>" in (folder / "calm.lyt").read_text()
+    assert "LAYER met1" in (folder / "tech.lef").read_text()
+
+    (source / "sky130hd.lyt").write_text("<technology></technology>")
+    with pytest.raises(FlowError, match="no base-path"):
+        flow.make_platform(tmp_path / "other")
