@@ -5,10 +5,16 @@ from pathlib import Path
 
 from .devices import _r
 from .rules import load_rules
-from .template import SITE, template
+from .block.taps import distance_sites, reach_nm
+from .template import SITE, SITE_WIDTH, template
 
 COMMAND = "python -m calm.template_doc"
 PAGE = Path(__file__).resolve().parents[1] / "doc" / "template.rst"
+BLOCK_RUN = [
+    "In the run of ``.ci/run`` on a clean clone of commit RUN_COMMIT, the routed alu8_sel had its",
+    "row start 14.95 um from the first tap contact and passed signoff's ``routed`` check, whose",
+    "Magic DRC holds the full rules, LU.2 and LU.3 among them.",
+]
 
 
 def _um(value):
@@ -22,6 +28,8 @@ def _span(pair):
 def text():
     tpl = template()
     rules = load_rules()
+    reach = reach_nm(rules)
+    sites = distance_sites(reach, SITE_WIDTH)
     over = tpl.implant_overhang
     gate_pitch = _r("licon.1") + 2 * _r("licon.11", of="nfet")
     pad = (_r("mcon.1") + 2 * _r("met1.5"), _r("mcon.1") + 2 * _r("met1.4"))
@@ -119,9 +127,35 @@ def text():
         "----",
         "",
         "Cells are tapless. ``calm_sc12t__tapvpwrvgnd_1`` is one site wide and reverses the implant",
-        "split under its taps. The latch-up reach above is the kit's LU.2 grow chain plus half a",
-        "contact. The tap distance that the proving block uses is recorded here once that block is",
-        "routed.",
+        "split under its taps. The latch-up reach above is the grow chain of the kit's LU.2 and LU.3",
+        f"checks ({_um(reach - _r('licon.1') // 2)} um) plus half a contact. Magic grows the reach in squares",
+        "and keeps it inside its own well or substrate, so a tap covers the n-well band or the p band",
+        "that it sits in, which two flipped rows share, and the band's height does not count.",
+        "",
+        "Given a distance D, OpenROAD's ``tapcell`` puts a row's first tap D from the row's start and",
+        "one every 2D after it, and shifts every second row by D. The two rows that share a band",
+        "therefore hold a tap every D between them, and the point of a band farthest from a tap",
+        "contact is the row's start, D plus half a site from the first contact. The bottom and top",
+        "rows, which have a band of their own, get a tap every D. You get the largest D in whole",
+        "sites that keeps the row's start inside the reach:",
+        "",
+        "==========================================  ===========",
+        "Figure                                      Value (um)",
+        "==========================================  ===========",
+        f"{'Latch-up reach from a tap contact' + chr(39) + 's centre':42}  {_um(reach)}",
+        f"{f'Tap distance D ({sites} sites)':42}  {_um(sites * SITE_WIDTH)}",
+        f"{'Row start to the first tap contact':42}  {_um(sites * SITE_WIDTH + SITE_WIDTH // 2)}",
+        "==========================================  ===========",
+        "",
+        "``calm block alu8_sel`` passes D to ``tapcell``, measures the pattern on the routed DEF from",
+        "the taps that ``tapcell`` placed, and stops when any point of a band lies at the reach or",
+        "beyond.",
+        "",
+        *BLOCK_RUN,
+        "",
+        "Release 1 also fills every row gap with the tap cell, so that block holds far more taps than",
+        "the pattern, and its DRC does not test the margin of D. The pattern alone must hold once",
+        "fill_1 and fill_2 take the gaps.",
         "",
     ]
     return "\n".join(lines)

@@ -1,5 +1,7 @@
 """Block flow helpers"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -109,3 +111,93 @@ def test_platform_points_klayout_at_the_kit_platform(tmp_path, monkeypatch):
     (source / "sky130hd.lyt").write_text("<technology></technology>")
     with pytest.raises(FlowError, match="no base-path"):
         flow.make_platform(tmp_path / "other")
+
+
+PINS = """PINS 3 ;
+    - VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND
+      + PORT
+        + LAYER met5 ( -31280 -800 ) ( 31280 800 )
+        + FIXED ( 37720 48960 ) N ;
+    - VPWR + NET VPWR + SPECIAL + DIRECTION INOUT + USE POWER
+      + PORT
+        + LAYER met5 ( -31280 -800 ) ( 31280 800 )
+        + LAYER met1 ( -31280 -240 ) ( 31280 240 )
+        + FIXED ( 37720 62560 ) N ;
+    - R[0] + NET R[0] + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER met3 ( -400 -150 ) ( 400 150 )
+        + PLACED ( 75005 24820 ) N ;
+END PINS
+"""
+
+
+def test_supply_pin_layers_by_net():
+    assert flow.supply_pin_layers(PINS) == {"VGND": {"met5"}, "VPWR": {"met1", "met5"}}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("PINS 3 ;", "PINZ 3 ;", "no PINS section"),
+    ("+ LAYER met5 ( -31280 -800 ) ( 31280 800 )\n        + FIXED ( 37720 48960 )", "+ FIXED ( 37720 48960 )",
+     "VGND has no LAYER"),
+    ("    - R[0]", "    R[0]", "unread DEF pin"),
+])
+def test_supply_pin_layers_refuses_a_garbled_def(old, new, message):
+    assert old in PINS
+    with pytest.raises(FlowError, match=message):
+        flow.supply_pin_layers(PINS.replace(old, new))
+
+
+def test_supply_pin_layers_needs_a_supply_pin():
+    signal_only = PINS.replace("USE GROUND", "USE SIGNAL").replace("USE POWER", "USE SIGNAL")
+    with pytest.raises(FlowError, match="no supply pin"):
+        flow.supply_pin_layers(signal_only)
+
+
+def test_supply_pins_stay_on_the_straps():
+    with pytest.raises(FlowError, match="VPWR lies on met1, met5"):
+        flow.check_supply_pins(PINS)
+    flow.check_supply_pins(PINS.replace("+ LAYER met1 ( -31280 -240 ) ( 31280 240 )\n", ""))
+
+
+def test_tapcell_pattern_matches_the_derivation(tmp_path):
+    """tapcell puts the first tap D from the row start, one every 2D, and shifts every second row."""
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    root = Path(__file__).resolve().parents[1]
+    platform = flow.make_platform(tmp_path / "platform")
+    (tmp_path / "one.v").write_text("module one (A, Y);\n  input A;\n  output Y;\n"
+                                    "  calm_sc12t__inv_1 u (.A(A), .Y(Y));\nendmodule\n")
+    distance = taps.tap_distance_um()
+    lefs = " ".join(str(path) for path in flow.lef_files())
+    (tmp_path / "taps.tcl").write_text(f"""
+read_lef {platform / 'tech.lef'}
+foreach lef {{{lefs}}} {{ read_lef $lef }}
+read_verilog {tmp_path / 'one.v'}
+link_design one
+initialize_floorplan -site calm12t -die_area {{0 0 120 50}} -core_area {{4.6 4.08 115.0 45.88}}
+tapcell -distance {distance:.2f} -tapcell_master {TAP} -tap_prefix TAP_
+write_def {tmp_path / 'taps.def'}
+""")
+    print(f"running tapcell at {distance:.2f} um")
+    subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tmp_path / "taps.tcl")],
+                   cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    text = (tmp_path / "taps.def").read_text()
+
+    # Read the taps of each row
+    rows = {}
+    for name, master, x, y, orientation in taps.DEF_COMPONENT.findall(text):
+        if name.startswith("TAP_"):
+            rows.setdefault(int(y), []).append(int(x))
+    ys = sorted(rows)
+    step = round(distance * 1000)
+    start = 4600
+    for index, y in enumerate(ys):
+        xs = sorted(rows[y])
+        pitch = step if index in (0, len(ys) - 1) else 2 * step
+        first = start + step if index % 2 == 0 or pitch == step else start + 2 * step
+        assert xs[0] == first, f"row at y {y}"
+        assert {b - a for a, b in zip(xs, xs[1:])} == {pitch}, f"row at y {y}"
+
+    # Row start is the farthest point
+    farthest, row, band = taps.farthest_point(text, TAP, 0.46)
+    assert farthest == pytest.approx(distance + 0.23)

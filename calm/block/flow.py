@@ -24,6 +24,8 @@ LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
 TIMEOUT = 1800
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 BASE_PATH = re.compile(r"<base-path>.*?</base-path>")
+PINS = re.compile(r"^PINS\s+\d+\s*;(.*?)^END PINS", re.MULTILINE | re.DOTALL)
+SUPPLY_LAYER = "met5"
 
 
 class FlowError(Exception):
@@ -58,6 +60,35 @@ def router_violations(log_text):
     if not counts:
         raise FlowError("the OpenROAD log holds no detailed routing pass")
     return int(counts[-1])
+
+
+def supply_pin_layers(def_text):
+    """Layers of the block's supply pins, by net."""
+    section = PINS.search(def_text)
+    if not section:
+        raise FlowError("the DEF has no PINS section")
+    layers = {}
+    for entry in section.group(1).split(";"):
+        words = entry.split()
+        if not words:
+            continue
+        if words[0] != "-" or len(words) < 2:
+            raise FlowError(f"unread DEF pin: {' '.join(words[:6])}")
+        if "USE" not in words or words[words.index("USE") + 1] not in ("POWER", "GROUND"):
+            continue
+        found = [words[index + 1] for index, word in enumerate(words[:-1]) if word == "LAYER"]
+        if not found:
+            raise FlowError(f"supply pin {words[1]} has no LAYER")
+        layers.setdefault(words[1], set()).update(found)
+    if not layers:
+        raise FlowError("the DEF has no supply pin")
+    return layers
+
+
+def check_supply_pins(def_text):
+    for net, layers in sorted(supply_pin_layers(def_text).items()):
+        if layers != {SUPPLY_LAYER}:
+            raise FlowError(f"supply pin {net} lies on {', '.join(sorted(layers))}; only {SUPPLY_LAYER} is allowed")
 
 
 def _run(command, log, what, env=None, cwd=None):
@@ -124,6 +155,9 @@ def run(netlist, out=OUT, threads=None):
     for name in ("final.odb", "final.def"):
         if not (out / name).is_file():
             raise FlowError(f"OpenROAD wrote no {name}, see {out / 'openroad.log'}")
+
+    # Keep supply pins on the straps alone, because signoff's LVS joins pins of one name
+    check_supply_pins((out / "final.def").read_text())
 
     # Measure the tap pattern
     try:
