@@ -149,53 +149,53 @@ module alu8_sel (OP, SUM, DIFF, AND, OR, NOR, XOR, LT, A, B, R);
 
   calm_sc12t__mux2_1 dec_en7 (.A0(zero_dec), .A1(lo3), .S(OP[2]), .X(en_lt));
 
-  calm_sc12t__mux2_1 shift0_0 (.A0(B[0]), .A1(B[1]), .S(A[0]), .X(shift0_0));
+  calm_sc12t__mux2_1 mux_shift0_0 (.A0(B[0]), .A1(B[1]), .S(A[0]), .X(shift0_0));
 
-  calm_sc12t__mux2_1 shift0_1 (.A0(B[1]), .A1(B[2]), .S(A[0]), .X(shift0_1));
+  calm_sc12t__mux2_1 mux_shift0_1 (.A0(B[1]), .A1(B[2]), .S(A[0]), .X(shift0_1));
 
-  calm_sc12t__mux2_1 shift0_2 (.A0(B[2]), .A1(B[3]), .S(A[0]), .X(shift0_2));
+  calm_sc12t__mux2_1 mux_shift0_2 (.A0(B[2]), .A1(B[3]), .S(A[0]), .X(shift0_2));
 
-  calm_sc12t__mux2_1 shift0_3 (.A0(B[3]), .A1(B[4]), .S(A[0]), .X(shift0_3));
+  calm_sc12t__mux2_1 mux_shift0_3 (.A0(B[3]), .A1(B[4]), .S(A[0]), .X(shift0_3));
 
-  calm_sc12t__mux2_1 shift0_4 (.A0(B[4]), .A1(B[5]), .S(A[0]), .X(shift0_4));
+  calm_sc12t__mux2_1 mux_shift0_4 (.A0(B[4]), .A1(B[5]), .S(A[0]), .X(shift0_4));
 
-  calm_sc12t__mux2_1 shift0_5 (.A0(B[5]), .A1(B[6]), .S(A[0]), .X(shift0_5));
+  calm_sc12t__mux2_1 mux_shift0_5 (.A0(B[5]), .A1(B[6]), .S(A[0]), .X(shift0_5));
 
-  calm_sc12t__mux2_1 shift0_6 (.A0(B[6]), .A1(B[7]), .S(A[0]), .X(shift0_6));
+  calm_sc12t__mux2_1 mux_shift0_6 (.A0(B[6]), .A1(B[7]), .S(A[0]), .X(shift0_6));
 
-  calm_sc12t__mux2_1 shift0_7 (.A0(B[7]), .A1(zero_shift), .S(A[0]), .X(shift0_7));
+  calm_sc12t__mux2_1 mux_shift0_7 (.A0(B[7]), .A1(zero_shift), .S(A[0]), .X(shift0_7));
 
-  calm_sc12t__mux2_1 shift1_0 (.A0(shift0_0), .A1(shift0_2), .S(A[1]), .X(shift1_0));
+  calm_sc12t__mux2_1 mux_shift1_0 (.A0(shift0_0), .A1(shift0_2), .S(A[1]), .X(shift1_0));
 
-  calm_sc12t__mux2_1 shift1_1 (.A0(shift0_1), .A1(shift0_3), .S(A[1]), .X(shift1_1));
+  calm_sc12t__mux2_1 mux_shift1_1 (.A0(shift0_1), .A1(shift0_3), .S(A[1]), .X(shift1_1));
 
-  calm_sc12t__mux2_1 shift1_2 (.A0(shift0_2), .A1(shift0_4), .S(A[1]), .X(shift1_2));
+  calm_sc12t__mux2_1 mux_shift1_2 (.A0(shift0_2), .A1(shift0_4), .S(A[1]), .X(shift1_2));
 
-  calm_sc12t__mux2_1 shift1_3 (.A0(shift0_3), .A1(shift0_5), .S(A[1]), .X(shift1_3));
+  calm_sc12t__mux2_1 mux_shift1_3 (.A0(shift0_3), .A1(shift0_5), .S(A[1]), .X(shift1_3));
 
-  calm_sc12t__mux2_1 shift1_4 (.A0(shift0_4), .A1(shift0_6), .S(A[1]), .X(shift1_4));
+  calm_sc12t__mux2_1 mux_shift1_4 (.A0(shift0_4), .A1(shift0_6), .S(A[1]), .X(shift1_4));
 
-  calm_sc12t__mux2_1 shift1_5 (.A0(shift0_5), .A1(shift0_7), .S(A[1]), .X(shift1_5));
+  calm_sc12t__mux2_1 mux_shift1_5 (.A0(shift0_5), .A1(shift0_7), .S(A[1]), .X(shift1_5));
 
-  calm_sc12t__mux2_1 shift1_6 (.A0(shift0_6), .A1(zero_shift), .S(A[1]), .X(shift1_6));
+  calm_sc12t__mux2_1 mux_shift1_6 (.A0(shift0_6), .A1(zero_shift), .S(A[1]), .X(shift1_6));
 
-  calm_sc12t__mux2_1 shift1_7 (.A0(shift0_7), .A1(zero_shift), .S(A[1]), .X(shift1_7));
+  calm_sc12t__mux2_1 mux_shift1_7 (.A0(shift0_7), .A1(zero_shift), .S(A[1]), .X(shift1_7));
 
-  calm_sc12t__mux2_1 shift2_0 (.A0(shift1_0), .A1(shift1_4), .S(A[2]), .X(shift2_0));
+  calm_sc12t__mux2_1 mux_shift2_0 (.A0(shift1_0), .A1(shift1_4), .S(A[2]), .X(shift2_0));
 
-  calm_sc12t__mux2_1 shift2_1 (.A0(shift1_1), .A1(shift1_5), .S(A[2]), .X(shift2_1));
+  calm_sc12t__mux2_1 mux_shift2_1 (.A0(shift1_1), .A1(shift1_5), .S(A[2]), .X(shift2_1));
 
-  calm_sc12t__mux2_1 shift2_2 (.A0(shift1_2), .A1(shift1_6), .S(A[2]), .X(shift2_2));
+  calm_sc12t__mux2_1 mux_shift2_2 (.A0(shift1_2), .A1(shift1_6), .S(A[2]), .X(shift2_2));
 
-  calm_sc12t__mux2_1 shift2_3 (.A0(shift1_3), .A1(shift1_7), .S(A[2]), .X(shift2_3));
+  calm_sc12t__mux2_1 mux_shift2_3 (.A0(shift1_3), .A1(shift1_7), .S(A[2]), .X(shift2_3));
 
-  calm_sc12t__mux2_1 shift2_4 (.A0(shift1_4), .A1(zero_shift), .S(A[2]), .X(shift2_4));
+  calm_sc12t__mux2_1 mux_shift2_4 (.A0(shift1_4), .A1(zero_shift), .S(A[2]), .X(shift2_4));
 
-  calm_sc12t__mux2_1 shift2_5 (.A0(shift1_5), .A1(zero_shift), .S(A[2]), .X(shift2_5));
+  calm_sc12t__mux2_1 mux_shift2_5 (.A0(shift1_5), .A1(zero_shift), .S(A[2]), .X(shift2_5));
 
-  calm_sc12t__mux2_1 shift2_6 (.A0(shift1_6), .A1(zero_shift), .S(A[2]), .X(shift2_6));
+  calm_sc12t__mux2_1 mux_shift2_6 (.A0(shift1_6), .A1(zero_shift), .S(A[2]), .X(shift2_6));
 
-  calm_sc12t__mux2_1 shift2_7 (.A0(shift1_7), .A1(zero_shift), .S(A[2]), .X(shift2_7));
+  calm_sc12t__mux2_1 mux_shift2_7 (.A0(shift1_7), .A1(zero_shift), .S(A[2]), .X(shift2_7));
 
   calm_sc12t__inv_1 inv_sum0 (.A(SUM[0]), .Y(sum_n0));
 

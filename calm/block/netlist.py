@@ -77,7 +77,7 @@ def generate():
         for bit in range(WIDTH):
             out = netlist.wire(f"shift{level}_{bit}")
             high = previous[bit + step] if bit + step < WIDTH else "zero_shift"
-            mux(netlist, f"shift{level}_{bit}", f"A[{level}]", previous[bit], high, out)
+            mux(netlist, f"mux_shift{level}_{bit}", f"A[{level}]", previous[bit], high, out)
             current.append(out)
         previous = current
     shifted = previous
