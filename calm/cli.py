@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import access, cells, checks, views
 from .access import AccessError
+from .block import netlist, sim
 from .char.decks import TEMPERATURES_C, BenchError
 from .char.leak import bench, leak
 from .char.liberty import LibertyError
@@ -25,6 +26,7 @@ from .template import SITE, full_name, template
 
 BUILD = Path("build")
 TAP = "tapvpwrvgnd_1"
+BLOCKS = (netlist.NAME,)
 DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
 TEMPERATURE = re.compile(r"[+-]?\d+(\.\d+)?", re.ASCII)
 
@@ -114,6 +116,40 @@ def run_access(names, out=BUILD):
     return 1 if failures else 0
 
 
+def run_block(name, sim_only=False, path=None, out=BUILD):
+    if name not in BLOCKS:
+        print(f"calm block: no block '{name}': CALM has {', '.join(BLOCKS)}", file=sys.stderr)
+        return 2
+    folder = Path(out) / "block" / name
+    if path is None:
+        path = folder / f"{name}.v"
+        netlist.main([str(path)])
+    elif not Path(path).is_file():
+        print(f"calm block: no netlist {path}", file=sys.stderr)
+        return 2
+
+    # Check the netlist against its model before any flow step
+    try:
+        sim.run(path, folder / "sim")
+    except sim.SimError as error:
+        print(f"calm block: {error}", file=sys.stderr)
+        return 1
+    if sim_only:
+        return 0
+
+    # Run the OpenROAD flow, imported late as it is built apart
+    try:
+        from .block.flow import run as run_flow
+    except ModuleNotFoundError as error:
+        if error.name != "calm.block.flow":
+            raise
+        print("calm block: calm.block.flow, the OpenROAD flow, is not in this checkout; run with --sim-only",
+              file=sys.stderr)
+        return 1
+    run_flow(path)
+    return 0
+
+
 def known(name):
     if name not in cells.builders():
         raise cells.CellError(f"no cell '{name}': CALM has {', '.join(sorted(cells.builders()))}")
@@ -146,7 +182,14 @@ def main(argv=None):
     leak_command.add_argument("name")
     access_command = commands.add_parser("access", help="run OpenROAD's pin access on built cells in R0 and MX")
     access_command.add_argument("names", nargs="+", help="short cell names (mux2_1), or all")
+    block = commands.add_parser("block", help="check a proving block on its model, then run its flow")
+    block.add_argument("name", help=f"block name ({', '.join(BLOCKS)})")
+    block.add_argument("--sim-only", action="store_true", help="stop after the Icarus check")
+    block.add_argument("--netlist", type=Path, help="structural Verilog to check instead of a fresh generation")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "block":
+        return run_block(arguments.name, arguments.sim_only, arguments.netlist)
 
     try:
         if arguments.command == "build":

@@ -1,0 +1,96 @@
+"""alu8_sel Icarus check"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .netlist import NAME
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "flow" / f"{NAME}_model.v"
+BENCH = ROOT / "flow" / f"{NAME}_tb.v"
+RUN = Path("build") / "block" / NAME / "sim"
+VECTORS = 8 * 256
+TIMEOUT_S = 120
+PASS = re.compile(r"PASS (\d+) vectors")
+
+
+class SimError(Exception):
+    pass
+
+
+def cell_models():
+    models = sorted((ROOT / "verilog").glob("calm_sc12t__*.v"))
+    if not models:
+        raise SimError(f"no cell models calm_sc12t__*.v in {ROOT / 'verilog'}")
+    return models
+
+
+def first_line(text, word):
+    """The first line naming a word, else the first line."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for line in lines:
+        if word in line.lower():
+            return line
+    return lines[0] if lines else "no message"
+
+
+def verdict(output, returncode=0, expected=VECTORS):
+    """The vector count of a passing vvp run, from its output and exit code."""
+    failures = [line.strip() for line in output.splitlines() if line.startswith("FAIL")]
+    if failures:
+        raise SimError(failures[0])
+    passes = [PASS.fullmatch(line.strip()) for line in output.splitlines() if line.startswith("PASS")]
+    if not passes:
+        raise SimError(f"no PASS or FAIL line in the vvp output (exit {returncode})")
+    if len(passes) > 1 or passes[0] is None:
+        raise SimError(f"unreadable PASS lines in the vvp output: {output.strip()[:200]}")
+    count = int(passes[0].group(1))
+    if count != expected:
+        raise SimError(f"vvp compared {count} vectors, expected {expected}")
+    if returncode != 0:
+        raise SimError(f"vvp exited {returncode} after {count} vectors")
+    return count
+
+
+def call(command, run, timeout):
+    print(f"calm block: {' '.join(str(part) for part in command)}", flush=True)
+    try:
+        return subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{command[0]} timed out after {timeout} s") from None
+
+
+def run(netlist, run=RUN, timeout=TIMEOUT_S):
+    """Compare a netlist of alu8_sel with its behavioural model, returning the vector count."""
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise SimError(f"no netlist {netlist}")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimError(f"{tool} is not on PATH")
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    image = run / f"{NAME}.vvp"
+    image.unlink(missing_ok=True)
+
+    # Compile with the cells' specify delays and every warning as a failure.
+    # The netlist has no timescale and no delays of its own, so it inherits
+    # the cell models' timescale without harm.
+    sources = [*cell_models(), netlist, MODEL, BENCH]
+    command = ["iverilog", "-g2012", "-gspecify", "-Wall", "-Wno-timescale", "-s", f"{NAME}_tb",
+               "-o", image.name, *sources]
+    compiled = call(command, run, timeout)
+    messages = compiled.stdout + compiled.stderr
+    if compiled.returncode != 0:
+        raise SimError(f"iverilog failed: {first_line(messages, 'error')}")
+    if messages.strip():
+        raise SimError(f"iverilog warned: {first_line(messages, 'warning')}")
+
+    # Run the testbench
+    simulated = call(["vvp", "-n", image.name], run, timeout)
+    (run / "vvp.log").write_text(simulated.stdout + simulated.stderr)
+    count = verdict(simulated.stdout + simulated.stderr, simulated.returncode)
+    print(f"calm block: {NAME} matched its model on {count} vectors", flush=True)
+    return count
