@@ -54,15 +54,15 @@ def verdict(output, returncode=0, expected=VECTORS):
     return count
 
 
-def call(command, run, timeout):
+def call(command, folder, timeout):
     print(f"calm block: {' '.join(str(part) for part in command)}", flush=True)
     try:
-        return subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=timeout)
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimError(f"{command[0]} timed out after {timeout} s") from None
 
 
-def run(netlist, run=RUN, timeout=TIMEOUT_S):
+def run(netlist, folder=RUN, timeout=TIMEOUT_S):
     """Compare a netlist of alu8_sel with its behavioural model, returning the vector count."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
@@ -70,10 +70,9 @@ def run(netlist, run=RUN, timeout=TIMEOUT_S):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimError(f"{tool} is not on PATH")
-    run = Path(run)
-    run.mkdir(parents=True, exist_ok=True)
-    image = run / f"{NAME}.vvp"
-    image.unlink(missing_ok=True)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{NAME}.vvp"
 
     # Compile with the cells' specify delays and every warning as a failure.
     # The netlist has no timescale and no delays of its own, so it inherits
@@ -81,7 +80,7 @@ def run(netlist, run=RUN, timeout=TIMEOUT_S):
     sources = [*cell_models(), netlist, MODEL, BENCH]
     command = ["iverilog", "-g2012", "-gspecify", "-Wall", "-Wno-timescale", "-s", f"{NAME}_tb",
                "-o", image.name, *sources]
-    compiled = call(command, run, timeout)
+    compiled = call(command, folder, timeout)
     messages = compiled.stdout + compiled.stderr
     if compiled.returncode != 0:
         raise SimError(f"iverilog failed: {first_line(messages, 'error')}")
@@ -89,8 +88,8 @@ def run(netlist, run=RUN, timeout=TIMEOUT_S):
         raise SimError(f"iverilog warned: {first_line(messages, 'warning')}")
 
     # Run the testbench
-    simulated = call(["vvp", "-n", image.name], run, timeout)
-    (run / "vvp.log").write_text(simulated.stdout + simulated.stderr)
+    simulated = call(["vvp", "-n", image.name], folder, timeout)
+    (folder / "vvp.log").write_text(simulated.stdout + simulated.stderr)
     count = verdict(simulated.stdout + simulated.stderr, simulated.returncode)
     print(f"calm block: {NAME} matched its model on {count} vectors", flush=True)
     return count
