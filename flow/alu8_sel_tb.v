@@ -23,7 +23,7 @@ module alu8_sel_tb;
   alu8_sel_model model (.OP(op), .SUM(sum), .DIFF(diff), .AND(and_result), .OR(or_result),
                         .NOR(nor_result), .XOR(xor_result), .LT(lt), .A(a), .B(b), .R(expected));
 
-  // Name an opcode as in Table 1
+  // Name the result each opcode selects
   always @* begin
     case (op)
       3'b000: name = "SUM";
