@@ -7,7 +7,7 @@ CELLS := inv_1 mux2_1 einvp_1 conb_1 tapvpwrvgnd_1
 VIEWS := lef verilog cdl lib
 CORNER ?= tt_025C_1v80
 
-.PHONY: install library cells check access char views test unit doc pulldown-study leakage-study block-netlist clean
+.PHONY: install library cells check access char views test unit doc pulldown-study leakage-study block block-netlist clean
 
 install: $(BIN)/calm
 
@@ -16,7 +16,7 @@ $(BIN)/calm: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-library: install cells check char
+library: install cells check char block
 
 check: cells
 	for cell in $(CELLS); do $(BIN)/calm check $$cell || exit 1; done
@@ -47,6 +47,9 @@ pulldown-study: install
 
 leakage-study: install
 	$(BIN)/python -m calm.study.leakage --jobs $$(nproc)
+
+block: cells
+	$(BIN)/calm block alu8_sel
 
 block-netlist: install
 	$(BIN)/python -m calm.block.netlist flow/alu8_sel.v

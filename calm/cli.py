@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import access, cells, checks, views
 from .access import AccessError
-from .block import netlist, sim
+from .block import flow, netlist, sim
 from .char.decks import TEMPERATURES_C, BenchError
 from .char.leak import bench, leak
 from .char.liberty import LibertyError
@@ -116,7 +116,7 @@ def run_access(names, out=BUILD):
     return 1 if failures else 0
 
 
-def run_block(name, sim_only=False, path=None, out=BUILD):
+def run_block(name, sim_only=False, path=None, out=BUILD, no_signoff=False):
     if name not in BLOCKS:
         print(f"calm block: no block '{name}': CALM has {', '.join(BLOCKS)}", file=sys.stderr)
         return 2
@@ -137,17 +137,17 @@ def run_block(name, sim_only=False, path=None, out=BUILD):
     if sim_only:
         return 0
 
-    # Run the OpenROAD flow, imported late as it is built apart
+    # Place, route and merge
     try:
-        from .block.flow import run as run_flow
-    except ModuleNotFoundError as error:
-        if error.name != "calm.block.flow":
-            raise
-        print("calm block: calm.block.flow, the OpenROAD flow, is not in this checkout; run with --sim-only",
-              file=sys.stderr)
+        flow.run(path, folder)
+    except (flow.FlowError, PdkError, RuleError) as error:
+        print(f"calm block: {error}", file=sys.stderr)
         return 1
-    run_flow(path)
-    return 0
+    if no_signoff:
+        return 0
+
+    # Judge the routed block
+    return subprocess.run(["signoff", "run", "signoff/calm.toml", "--only", "routed"], cwd=cells.ROOT).returncode
 
 
 def known(name):
@@ -186,10 +186,11 @@ def main(argv=None):
     block.add_argument("name", help=f"block name ({', '.join(BLOCKS)})")
     block.add_argument("--sim-only", action="store_true", help="stop after the Icarus check")
     block.add_argument("--netlist", type=Path, help="structural Verilog to check instead of a fresh generation")
+    block.add_argument("--no-signoff", action="store_true", help="stop after the merge, before signoff's routed check")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "block":
-        return run_block(arguments.name, arguments.sim_only, arguments.netlist)
+        return run_block(arguments.name, arguments.sim_only, arguments.netlist, no_signoff=arguments.no_signoff)
 
     try:
         if arguments.command == "build":

@@ -53,8 +53,10 @@ Findings
 |       |          | three contacts need 0.85 um.                                                   |                                                                                | ``tests/cases/channel_tracks`` and runs signoff's drc (Magic full and KLayout) and lvs on    |
 |       |          |                                                                                |                                                                                | it, which pass.                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-7  | serious  | met1 follow-pins alone leave every second VPWR rail in its own piece, because  | met4 and met5 straps with supply pins join the rails.                          | Not built yet (``plan:block:alu8_sel``).                                                     |
-|       |          | flipped rows share rails in pairs, so a block of more than two rows fails LVS. |                                                                                |                                                                                              |
+| DR-7  | serious  | met1 follow-pins alone leave every second VPWR rail in its own piece, because  | met4 and met5 straps with supply pins on met5 join the rails, as in the        | signoff's ``routed`` check passes on alu8_sel in every CI run (``block`` stage, then         |
+|       |          | flipped rows share rails in pairs, so a block of more than two rows fails LVS. | sky130hd platform's grid.                                                      | ``signoff run``). The ``alu8_sel_rail_vias`` fault drops the met1 to met4 vias and is caught |
+|       |          |                                                                                |                                                                                | by ``routed`` LVS, which finds the wells of each pair of rows apart from VPWR. A grid with a |
+|       |          |                                                                                |                                                                                | pin on every met1 rail passes LVS without straps (B-2).                                      |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | DR-8  | serious  | The leakage half of the hvt planted fault could never run, because ``signoff   | A second fault entry with ``fails = "arcs"`` runs on signoff's own extraction. | Two ``[[fault]]`` entries apply ``tests/faults/mux2_1_hvt.patch``, which opens hvtp over     |
 |       |          | extract`` refuses a cell that fails LVS and ``calm leak`` then has no netlist. | The swapped pull-up is one that is off in the cell's highest-leakage state.    | XOP, off with VDD across it in the worst state A0=0 A1=0 S=1 at 25 C and at 125 C. Every CI  |
@@ -115,14 +117,24 @@ Findings
 |       |          | against 12.4 pW from the project's bench), so it compared two                  | ``signoff extract``.                                                           |                                                                                              |
 |       |          | characterisations.                                                             |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-18 | minor    | Release 1 decoded active-low enables, but einvp_1's TE is active high, so      | Enable polarity follows the driver of each release, and the Icarus check stops | Not built yet (``plan:block:alu8_sel``).                                                     |
-|       |          | seven drivers fight on each bit and Icarus shows x on R.                       | on any x.                                                                      |                                                                                              |
+| DR-18 | minor    | Release 1 decoded active-low enables, but einvp_1's TE is active high, so      | Enable polarity follows the driver of each release, and the Icarus check stops | ``test_sim_passes_on_generated_netlist`` and the CI ``block`` stage run the Icarus testbench |
+|       |          | seven drivers fight on each bit and Icarus shows x on R.                       | on any x.                                                                      | over 8 opcodes and 256 operand sets on the release 1 netlist, with active-high enables, and  |
+|       |          |                                                                                |                                                                                | stop on any x or z. ``test_two_enabled_drivers_give_x`` and                                  |
+|       |          |                                                                                |                                                                                | ``test_never_enabled_drivers_give_z`` in ``tests/test_block_sim.py`` show the check failing  |
+|       |          |                                                                                |                                                                                | on two enabled drivers and on none.                                                          |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-19 | minor    | A tap distance of 15 um less the widest cell's reach came to about 8 um,       | The distance is derived from the latch-up grow chain and the tapcell pattern,  | ``test_latchup_reach`` in ``tests/test_rules.py`` reads the 15.0 um reach from the grow      |
-|       |          | several times more taps than needed once the tapcell row pattern is counted.   | and shown clean on the routed block.                                           | chain. The tap distance on the routed block is not built yet (``plan:block:tap_distance``).  |
+| DR-19 | minor    | A tap distance of 15 um less the widest cell's reach came to about 8 um,       | The distance is derived from the latch-up grow chain and the tapcell pattern,  | ``test_latchup_reach`` in ``tests/test_rules.py`` reads the 15.0 um reach.                   |
+|       |          | several times more taps than needed once the tapcell row pattern is counted.   | and shown clean on the routed block.                                           | ``test_tap_distance_by_hand`` and ``test_tap_distance_just_past_the_reach`` in               |
+|       |          |                                                                                |                                                                                | ``tests/test_block_flow.py`` derive 32 sites (14.72 um),                                     |
+|       |          |                                                                                |                                                                                | ``test_tapcell_pattern_matches_the_derivation`` runs ``tapcell`` and checks the pattern the  |
+|       |          |                                                                                |                                                                                | derivation rests on, and ``calm block`` measures the routed DEF (14.95 um from the row start |
+|       |          |                                                                                |                                                                                | to the first contact). Magic's full DRC in ``routed`` is clean at that distance, though      |
+|       |          |                                                                                |                                                                                | release 1's filler taps hide the margin (B-3).                                               |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| DR-20 | serious  | Found after the review. Release 1 has no fill cell, so placed rows keep gaps,  | The tap cell is one site wide and fills row gaps in release 1. fill_1 and      | The tap cell is drawn 0.46 um wide and passes signoff's drc and abutment. Filling rows with  |
-|       |          | and two n-wells 0.46 um apart break nwell.2a.                                  | fill_2 take over in release 2.                                                 | it belongs to the block, which is not built yet (``plan:block:alu8_sel``).                   |
+| DR-20 | serious  | Found after the review. Release 1 has no fill cell, so placed rows keep gaps,  | The tap cell is one site wide and fills row gaps in release 1. fill_1 and      | ``filler_placement`` fills every gap of alu8_sel with the tap cell (809 of them), and        |
+|       |          | and two n-wells 0.46 um apart break nwell.2a.                                  | fill_2 take over in release 2.                                                 | ``routed`` passes DRC and LVS. The ``alu8_sel_no_fill`` fault leaves the gaps open and is    |
+|       |          |                                                                                |                                                                                | caught by ``routed``: nwell.2a, nwell.1, hvtp.1 and hvtp.2 in KLayout, and LU.3 and nwell.4  |
+|       |          |                                                                                |                                                                                | in Magic.                                                                                    |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 
 Second review of the plan
@@ -464,4 +476,27 @@ documents were brought up to date, and their cases pass now.
 | R4-6  | minor    | ``calm char`` refused ``tt_126C_1v80`` but characterised inv_1 at              | ``calm char`` refuses a corner whose supply lies outside 1.28 V to 1.95 V, the | ``test_corner_refuses_a_supply_outside_the_range`` and                                       |
 |       |          | ``tt_025C_9v99`` and exited 0, and simulated at ``tt_025C_0v00`` before        | span of the kit's own cell corners, naming the supply and the range.           | ``test_corner_reads_the_ends_of_the_supply_range`` in ``tests/test_char.py``, and the        |
 |       |          | failing on its measurements.                                                   |                                                                                | ``supply_range`` review case.                                                                |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the proving block change
+----------------------------------
+
+The change that built alu8_sel, its Icarus check and its flow found these cases while it was
+built. Each row names the test or run that covers it.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| B-1   | moderate | The first generator named each shifter mux2_1 like its output net              | The shifter's instances are ``mux_shift{level}_{bit}``. The Icarus check fails | ``test_sim_passes_on_generated_netlist``, ``test_committed_netlist_is_a_fresh_generation``   |
+|       |          | (``shift0_0``), which Verilog refuses in one scope, so iverilog stopped with   | on any iverilog warning, so an undeclared net cannot pass either.              | and ``test_implicit_net_warning_fails`` in ``tests/test_block_sim.py``, and the CI ``block`` |
+|       |          | 24 errors before any vector ran.                                               |                                                                                | stage.                                                                                       |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| B-2   | serious  | With the met4 and met5 straps taken out and a supply pin on every met1 rail,   | ``calm block`` refuses a supply pin on any layer but met5. signoff is not      | Review case ``review5/supply_pins_by_name`` routes that variant and runs ``routed``, and is  |
+|       |          | signoff's ``routed`` check passes alu8_sel (886 devices match), because LVS    | changed, so the item stays open as ``gap:routed:supply_pins_by_name`` (a       | a listed miss. ``test_supply_pins_stay_on_the_straps`` in ``tests/test_block_flow.py``       |
+|       |          | joins pins of one name. Rails that only the parent level joins are then not    | ``tool:`` row).                                                                | covers the stand-in check. Seen failing with the check relaxed to accept met5 among other    |
+|       |          | found.                                                                         |                                                                                | layers.                                                                                      |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| B-3   | minor    | Release 1 fills every row gap with the tap cell, so the routed block holds 809 | None in release 1, because fill cells come in release 2. ``calm block``        | ``test_farthest_point_by_hand``, ``test_farthest_point_takes_the_other_row_in_either_order`` |
+|       |          | taps beside the 32 that ``tapcell`` placed, and its DRC would stay clean at a  | measures the pattern of ``tapcell``'s taps alone on the routed DEF and stops   | and ``test_farthest_point_leaves_out_fillers`` in ``tests/test_block_flow.py``, and the tap  |
+|       |          | tap distance past the reach (it stayed clean at 15.64 um).                     | at the reach.                                                                  | line of the CI ``block`` stage.                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

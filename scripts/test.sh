@@ -42,6 +42,9 @@ stage "build cells" make --no-print-directory cells || exit 1
 # Characterise every cell at tt
 stage "characterise at tt" make --no-print-directory char || exit 1
 
+# Check, place, route and merge the proving block
+stage "block" "$BIN/calm" block alu8_sel --no-signoff || status=1
+
 # Sign off the library
 stage "signoff run" signoff run signoff/calm.toml || status=1
 

@@ -165,14 +165,17 @@ def test_cli_usage_errors(arguments, message, tmp_path, monkeypatch, capsys):
 
 def test_cli_runs_the_flow_after_the_check(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setitem(sys.modules, "calm.block.flow", types.SimpleNamespace(run=calls.append))
+    monkeypatch.setattr(cli.flow, "run", lambda path, folder: calls.append((path, folder)))
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["block", "alu8_sel"]) == 0
-    assert calls == [Path("build") / "block" / "alu8_sel" / "alu8_sel.v"]
+    assert cli.main(["block", "alu8_sel", "--no-signoff"]) == 0
+    folder = Path("build") / "block" / "alu8_sel"
+    assert calls == [(folder / "alu8_sel.v", folder)]
 
 
-def test_cli_without_the_flow_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "calm.block.flow", None)
+def test_cli_reports_a_failed_flow(tmp_path, monkeypatch, capsys):
+    def fail(path, folder):
+        raise cli.flow.FlowError("the detailed router left 3 violations")
+    monkeypatch.setattr(cli.flow, "run", fail)
     monkeypatch.chdir(tmp_path)
     assert cli.main(["block", "alu8_sel"]) == 1
-    assert "calm.block.flow" in capsys.readouterr().err
+    assert "calm block: the detailed router left 3 violations" in capsys.readouterr().err

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
-               for folder in ("review", "review2", "review3", "review4")
+               for folder in ("review", "review2", "review3", "review4", "review5")
                for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
 
 # Findings still open, each with its pending row
@@ -18,6 +18,8 @@ MISSES = {
                                  "its leakage moves 0.9 % (gap:fault:mux2_1_hvt_leakage)",
     "review4/drawn_delay": "the drawn mux2_1's S rise, X rise arc is 1.85 times the kit cell's on the study's "
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
+    "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
+                                   "pins of one name (gap:routed:supply_pins_by_name)",
 }
 
 
@@ -27,7 +29,7 @@ def test_every_review_case_is_run():
                      "review2/router_notch", "review3/energy_tail", "review3/hidden_power",
                      "review3/hvt_fault_leakage", "review3/spec_extract_clash", "review4/design_review_rows",
                      "review4/doc_leak_table", "review4/drawn_delay", "review4/hvt_gap_figures",
-                     "review4/negative_bound", "review4/supply_range"]
+                     "review4/negative_bound", "review4/supply_range", "review5/supply_pins_by_name"]
 
 
 def run_case(case):

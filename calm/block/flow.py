@@ -22,6 +22,8 @@ PLATFORM_FILES = ("make_tracks.tcl", "setRC.tcl", "sky130hd.lyt")
 TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
 TIMEOUT = 1800
+OUTPUTS = ("platform", "openroad.log", "merge.log", "placed.odb", "route_drc.rpt", "final.odb", "final.def",
+           "final.v", "final.gds")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 BASE_PATH = re.compile(r"<base-path>.*?</base-path>")
 PINS = re.compile(r"^PINS\s+\d+\s*;(.*?)^END PINS", re.MULTILINE | re.DOTALL)
@@ -135,8 +137,13 @@ def run(netlist, out=OUT, threads=None):
     if not LIBERTY.is_file():
         raise FlowError(f"{LIBERTY} is missing: run make views")
     out = Path(out).resolve()
-    if out.exists():
-        shutil.rmtree(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in OUTPUTS:
+        path = out / name
+        if path.is_dir():
+            shutil.rmtree(path)
+        elif path.exists():
+            path.unlink()
     platform = make_platform(out / "platform")
     lefs = lef_files()
     cells = gds_files()
@@ -150,6 +157,7 @@ def run(netlist, out=OUT, threads=None):
     log = _run(["openroad", "-exit", "-no_init", "-threads", threads, FLOW / f"{NAME}.tcl"],
                out / "openroad.log", "OpenROAD", env=env, cwd=out)
     left = router_violations(log)
+    print(f"calm block: detailed router violations by pass: {', '.join(VIOLATIONS.findall(log))}")
     if left:
         raise FlowError(f"the detailed router left {left} violations, see {out / 'route_drc.rpt'}")
     for name in ("final.odb", "final.def"):

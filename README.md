@@ -8,8 +8,8 @@ On a fresh machine, these two commands do all the set-up:
 
 | Command | Does |
 |---|---|
-| `make library` | installs the package in `.venv`, builds every cell, runs `calm check` on each and characterises every cell at tt (the main job) |
-| `make test` | installs, runs the unit tests and the review cases, builds and characterises every cell, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
+| `make library` | installs the package in `.venv`, builds every cell, runs `calm check` on each, characterises every cell at tt and runs `calm block alu8_sel` (the main job) |
+| `make test` | installs, runs the unit tests and the review cases, builds and characterises every cell, places and routes the proving block, runs `signoff run signoff/calm.toml` and prints `signoff/pending` |
 
 `.ci/run` calls `make test` and works with an empty `HOME`.
 
@@ -21,8 +21,9 @@ The package itself needs Python 3.11 and gdstk, which `make` installs from PyPI 
 |---|---|
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec, rebuilt views and planted faults |
 | ngspice | characterisation, `calm leak` and the pull-down length and whole-cell leakage studies |
-| Magic, Netgen, KLayout | run by `signoff` |
-| OpenROAD | `calm access` and its unit test, with the sky130hd platform under `$FLOW_HOME/platforms/sky130hd` |
+| Magic, Netgen, KLayout | run by `signoff`; KLayout also merges the proving block's GDS |
+| OpenROAD | `calm access`, `calm block` and their unit tests, with the sky130hd platform under `$FLOW_HOME/platforms/sky130hd` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the proving block's testbench in `calm block` |
 
 `signoff` is the sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The library is not released while that file holds a row.
 
@@ -49,7 +50,10 @@ Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nf
 | `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`). It refuses a corner whose temperature lies outside -40 C to 125 C. |
 | `calm access NAME ...` | runs OpenROAD's pin access on the built LEF of the cells (or `all`) in R0 and MX, prints the access points on and off each signal pin, and fails when a pin has none on it (see the cell template's Pin access section) |
 | `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio. A figure that gmin does not resolve is printed as a bound marked `<`, and the ratio is left out when the kit's worst figure is one. T must lie from -40 C to 125 C (default 25). |
+| `calm block alu8_sel` | checks the proving block's netlist against its behavioural model in Icarus Verilog, places and routes it with OpenROAD on calm12t rows, merges its GDS with KLayout and runs signoff's `routed` check (see `doc/block.rst`). `--sim-only` stops after the Icarus check and `--no-signoff` before signoff. |
 | `make access` | builds every cell and runs `calm access all` |
+| `make block` | builds every cell and runs `calm block alu8_sel` |
+| `make block-netlist` | rewrites `flow/alu8_sel.v` from its generator |
 | `make char` | builds every cell and runs `calm char --corner tt_025C_1v80 all` |
 | `make views` | characterises, then copies the built LEF, Verilog, CDL and Liberty into the committed folders `lef/`, `verilog/`, `cdl/` and `lib/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
@@ -71,6 +75,7 @@ Committed views are never written by a build. After a change that moves a view, 
 | `doc/pulldown_length.rst` | the pull-down length study and its result |
 | `doc/leakage.rst` | the whole-cell leakage study that sizes mux2_1 and einvp_1 |
 | `doc/characterisation.rst` | the characterisation benches, the Liberty, and the leakage beside the kit cells |
+| `doc/block.rst` | the proving block alu8_sel, its flow and its results |
 | `doc/design_review.rst` | the design review's findings and what covers each |
 
 ## Build and test times
