@@ -138,16 +138,20 @@ def run_block(name, sim_only=False, path=None, out=BUILD, no_signoff=False):
         return 0
 
     # Place, route and merge
+    if not no_signoff and shutil.which("signoff") is None:
+        print("calm block: signoff is not on PATH", file=sys.stderr)
+        return 1
     try:
         flow.run(path, folder)
-    except (flow.FlowError, PdkError, RuleError) as error:
+    except (flow.FlowError, PdkError, RuleError, CharError) as error:
         print(f"calm block: {error}", file=sys.stderr)
         return 1
     if no_signoff:
         return 0
 
-    # Judge the routed block
-    return subprocess.run(["signoff", "run", "signoff/calm.toml", "--only", "routed"], cwd=cells.ROOT).returncode
+    # Judge the block just routed, wherever it lies
+    command = ["signoff", "run", "signoff/calm.toml", "--only", "routed", "-D", f"block={folder.resolve()}"]
+    return subprocess.run(command, cwd=cells.ROOT).returncode
 
 
 def known(name):

@@ -11,7 +11,7 @@ from .template import SITE, SITE_WIDTH, template
 COMMAND = "python -m calm.template_doc"
 PAGE = Path(__file__).resolve().parents[1] / "doc" / "template.rst"
 BLOCK_RUN = [
-    "In the run of ``.ci/run`` on a clean clone of commit RUN_COMMIT, the routed alu8_sel had its",
+    "In the run of ``.ci/run`` on a clean clone of commit 1fb529a, the routed alu8_sel had its",
     "row start 14.95 um from the first tap contact and passed signoff's ``routed`` check, whose",
     "Magic DRC holds the full rules, LU.2 and LU.3 among them.",
 ]

@@ -62,9 +62,12 @@ It does the following, in order, and stops at the first step that fails:
 #. It runs ``flow/alu8_sel.tcl`` in OpenROAD, as described below.
 #. It checks that the detailed router left no violation, that the supply pins lie on met5
    alone, and that the tap pattern keeps every point within the latch-up reach.
-#. It merges the cells' GDS into ``final.gds`` with ``flow/merge.py`` in KLayout.
-#. It runs ``signoff run signoff/calm.toml --only routed``.
+#. It merges the cells' GDS into ``final.gds`` with ``flow/merge.py`` in KLayout, and fails
+   on a missing input or on any warning from KLayout, which drops an unknown via and goes on.
+#. It runs ``signoff run signoff/calm.toml --only routed`` from the project root, pointed at the
+   block it has just routed.
 
+OpenROAD runs on ``CALM_JOBS`` threads, or on the cores the process may use.
 ``--sim-only`` stops after the Icarus check, ``--netlist FILE`` checks another netlist, and
 ``--no-signoff`` stops after the merge. CI runs the flow with ``--no-signoff``, because the
 whole signoff run that follows judges ``routed`` too.
@@ -108,12 +111,13 @@ Taps placed by ``tapcell``         32
 Tap cells placed as fill           809
 Detailed router violations         36, 6, 10, then 0 over four passes
 signoff ``routed``                 PASS: 886 devices match, Magic and KLayout DRC clean
-Block stage wall time              RUN_TIME
+Block stage wall time              14 s on 5 cores (OpenROAD 11 s, merge 2 s)
 =================================  =========================================================
 
-These figures come from the run of ``.ci/run`` on a clean clone of commit RUN_COMMIT. The
-block's timing, antennas and density are not checked, and the comparison with the same netlist
-on the kit's cells is not built yet (``plan:block:kit_comparison``).
+These figures come from the run of ``.ci/run`` on a clean clone of commit 1fb529a, held to 5
+cores of an 8-core machine with ``taskset``. The block's timing, antennas and density are not
+checked, and the comparison with the same netlist on the kit's cells is not built yet
+(``plan:block:kit_comparison``).
 
 Planted faults
 --------------
@@ -124,6 +128,7 @@ Fault                         Plants                                       Caugh
 ``alu8_sel_opcode``           the AND and OR drivers' enables exchanged    the Icarus check
 ``alu8_sel_rail_vias``        no vias from the met1 rails to met4          ``routed`` (LVS)
 ``alu8_sel_no_fill``          row gaps left unfilled                       ``routed`` (DRC and LVS)
+``alu8_sel_tap_distance``     a tap distance one site past the derived     ``calm block``'s tap measure
 ============================  ===========================================  ==========================
 
 Each is a patch under ``tests/faults/`` that signoff applies to a copy of the project.

@@ -500,3 +500,31 @@ built. Each row names the test or run that covers it.
 |       |          | taps beside the 32 that ``tapcell`` placed, and its DRC would stay clean at a  | measures the pattern of ``tapcell``'s taps alone on the routed DEF and stops   | and ``test_farthest_point_leaves_out_fillers`` in ``tests/test_block_flow.py``, and the tap  |
 |       |          | tap distance past the reach (it stayed clean at 15.64 um).                     | at the reach.                                                                  | line of the CI ``block`` stage.                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+A fresh review of the change, which saw only the issue, the plan and the change, raised five
+more cases. Each is a review case that CI runs.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| R5-1  | moderate | Run from a folder other than the project root, ``calm block alu8_sel`` routed  | ``signoff/calm.toml`` names the block folder in ``[vars]``, and ``calm block`` | Review case ``review5/block_outside_root``, which now sees ``calm block`` exit 1 on the      |
+|       |          | the block there but signoff judged the root's older block. With                | passes the folder it has just routed with ``-D``.                              | planted block.                                                                               |
+|       |          | ``alu8_sel_no_fill`` planted it exited 0, though its own block fails           |                                                                                |                                                                                              |
+|       |          | ``routed``.                                                                    |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R5-2  | moderate | ``doc/block.rst`` and the Taps section named no run: the commit and the block  | Both pages name the run of ``.ci/run`` on commit 1fb529a, and                  | Review case ``review5/block_run_record``.                                                    |
+|       |          | stage time were placeholders.                                                  | ``doc/block.rst`` gives the block stage time.                                  |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R5-3  | moderate | No test failed with ``calm block``'s supply pin check taken out, with the tap  | Tests run ``flow.run`` on canned OpenROAD and KLayout outputs and run          | ``test_run_stops_on_each_own_check``, ``test_run_takes_the_reach_in_um``,                    |
+|       |          | reach compared in nm, or with ``merge.py``'s refusal of a cell without GDS     | ``merge.py`` in KLayout. The ``alu8_sel_tap_distance`` fault grows the         | ``test_merge_refuses_a_cell_without_gds`` and ``test_merge_places_the_cells_gds`` in         |
+|       |          | switched off.                                                                  | distance by one site in a copy, and ``calm block`` must stop on it.            | ``tests/test_block_flow.py``, and review case ``review5/unwired_block_checks``, which        |
+|       |          |                                                                                |                                                                                | applies the three breaks and sees a test fail under each. The fault runs in every CI signoff |
+|       |          |                                                                                |                                                                                | run.                                                                                         |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R5-4  | minor    | Given a technology LEF that does not exist, KLayout printed 959 warnings and   | ``merge.py`` refuses a missing input, and ``calm block`` fails on any warning  | ``test_merge_refuses_a_missing_lef`` and ``test_run_stops_on_each_own_check`` in             |
+|       |          | ``merge.py`` wrote a block with 98 of its 1057 vias, and exited 0.             | in the merge's log.                                                            | ``tests/test_block_flow.py``, and review case ``review5/merge_unread_lef``.                  |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R5-5  | minor    | ``CALM_JOBS=two`` ended in a traceback after the Icarus check, 0 and -1 went   | The thread count comes from the same reader as ``calm char``'s, and ``calm     | Review case ``review5/block_bad_settings``.                                                  |
+|       |          | to OpenROAD, and without ``signoff`` on PATH the whole block was routed before | block`` looks for ``signoff`` before the flow.                                 |                                                                                              |
+|       |          | a traceback.                                                                   |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

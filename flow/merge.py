@@ -1,5 +1,6 @@
 # alu8_sel GDS merge
 
+import os
 import sys
 
 import klayout.db as db
@@ -10,6 +11,12 @@ missing = [name for name, value in arguments.items() if not value]
 if missing:
     print(f"merge.py: missing -rd {', '.join(missing)}", file=sys.stderr)
     sys.exit(2)
+
+# Refuse a missing input, which KLayout would pass over with a warning
+for path in [tech, def_file, *lefs.split(), *gds_files.split()]:
+    if not os.path.isfile(path):
+        print(f"merge.py: {path} is missing", file=sys.stderr)
+        sys.exit(1)
 
 # Load each cell's own GDS
 cells = {}

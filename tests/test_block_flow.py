@@ -201,3 +201,116 @@ write_def {tmp_path / 'taps.def'}
     # Row start is the farthest point
     farthest, row, band = taps.farthest_point(text, TAP, 0.46)
     assert farthest == pytest.approx(distance + 0.23)
+
+
+ROUTED = (CASES / "routed_small.def").read_text()
+CLEAN_LOG = "[INFO DRT-0199]   Number of violations = 4.\n[INFO DRT-0199]   Number of violations = 0.\n"
+
+
+def canned_flow(monkeypatch, tmp_path, def_text=ROUTED, log=CLEAN_LOG, merge_log="merge.py: wrote final.gds\n"):
+    """Stand in for OpenROAD and KLayout with canned outputs."""
+    def fake(command, log_path, what, env=None, cwd=None):
+        out = log_path.parent
+        if what == "OpenROAD":
+            (out / "final.def").write_text(def_text)
+            (out / "final.odb").write_text("odb")
+            text = log
+        else:
+            (out / "final.gds").write_text("gds")
+            text = merge_log
+        log_path.write_text(text)
+        return text
+    monkeypatch.setattr(flow, "_run", fake)
+    monkeypatch.setattr(flow, "gds_files", lambda: [tmp_path / "cell.gds"])
+    netlist = tmp_path / "alu8_sel.v"
+    netlist.write_text("module alu8_sel; endmodule\n")
+    return netlist
+
+
+def test_run_passes_a_canned_clean_block(tmp_path, monkeypatch):
+    netlist = canned_flow(monkeypatch, tmp_path)
+    assert flow.run(netlist, tmp_path / "out", threads=1) == (tmp_path / "out").resolve()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"def_text": ROUTED.replace("+ LAYER met5 ( -12000 -800 ) ( 12000 800 )\n        + FIXED ( 15000 7000 )",
+                                 "+ LAYER met1 ( -12000 -240 ) ( 12000 240 )\n        + FIXED ( 15000 7000 )")},
+     "VPWR lies on met1; only met5"),
+    ({"def_text": ROUTED.replace("( 15720 1000 )", "( 16180 1000 )")}, "ROW_0 has a point 15.41 um .* past the reach"),
+    ({"log": CLEAN_LOG + "[INFO DRT-0199]   Number of violations = 2.\n"}, "left 2 violations"),
+    ({"merge_log": "Warning: Invalid via name 'M1M2_PR' (line=12)\nmerge.py: wrote final.gds\n"},
+     "KLayout warned 1 times"),
+])
+def test_run_stops_on_each_own_check(change, message, tmp_path, monkeypatch):
+    netlist = canned_flow(monkeypatch, tmp_path, **change)
+    with pytest.raises(FlowError, match=message):
+        flow.run(netlist, tmp_path / "out", threads=1)
+
+
+def test_run_takes_the_reach_in_um(tmp_path, monkeypatch):
+    # 14.95 um is inside a 15.0 um reach, and one site more is not
+    netlist = canned_flow(monkeypatch, tmp_path)
+    flow.run(netlist, tmp_path / "out", threads=1)
+    monkeypatch.setattr(flow, "reach_nm", lambda: 14950)
+    with pytest.raises(FlowError, match="14.95 um .* past the reach of 14.95 um"):
+        flow.run(netlist, tmp_path / "out", threads=1)
+
+
+def test_merge_log_passes_a_clean_merge():
+    flow.check_merge_log("merge.py: wrote final.gds with 12 cell kinds under alu8_sel\n")
+    with pytest.raises(FlowError, match="first: ERROR: no such file"):
+        flow.check_merge_log("ERROR: no such file\n")
+
+
+@pytest.fixture(scope="module")
+def merge_inputs(tmp_path_factory):
+    """Cell GDS of inv_1 and the tap cell, and a platform for KLayout."""
+    from calm import cells, views
+    folder = tmp_path_factory.mktemp("merge")
+    gds = []
+    for short in ("inv_1", "tapvpwrvgnd_1"):
+        cell = cells.build(short)
+        path = folder / f"{cell.name}.gds"
+        views.write_gds(cell, path)
+        gds.append(path)
+    platform = flow.make_platform(folder / "platform")
+    return folder, platform, gds
+
+
+def merge(folder, platform, gds, lefs=None):
+    lefs = lefs or [platform / "tech.lef", *flow.lef_files()]
+    (folder / "block.def").write_text(ROUTED)
+    out = folder / "final.gds"
+    if out.exists():
+        out.unlink()
+    command = ["klayout", "-zz", "-rd", f"tech={platform / 'calm.lyt'}", "-rd", f"lefs={' '.join(map(str, lefs))}",
+               "-rd", f"gds_files={' '.join(map(str, gds))}", "-rd", f"def_file={folder / 'block.def'}",
+               "-rd", "top=alu8_sel", "-rd", f"out={out}", "-r", str(flow.FLOW / "merge.py")]
+    print("running", " ".join(command[:2]), "merge.py")
+    return subprocess.run(command, capture_output=True, text=True, timeout=120), out
+
+
+def test_merge_places_the_cells_gds(merge_inputs):
+    import gdstk
+    folder, platform, gds = merge_inputs
+    result, out = merge(folder, platform, gds)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
+    assert any((polygon.layer, polygon.datatype) == (65, 20) for polygon in cells["calm_sc12t__inv_1"].polygons)
+    assert {reference.cell.name for reference in cells["alu8_sel"].references} >= {
+        "calm_sc12t__inv_1", "calm_sc12t__tapvpwrvgnd_1"}
+
+
+def test_merge_refuses_a_cell_without_gds(merge_inputs):
+    folder, platform, gds = merge_inputs
+    result, out = merge(folder, platform, [path for path in gds if "inv_1" not in path.name])
+    assert result.returncode == 1
+    assert "no GDS for calm_sc12t__inv_1" in result.stderr
+    assert not out.exists()
+
+
+def test_merge_refuses_a_missing_lef(merge_inputs):
+    folder, platform, gds = merge_inputs
+    result, out = merge(folder, platform, gds, lefs=[folder / "absent.lef", *flow.lef_files()])
+    assert result.returncode == 1
+    assert "absent.lef is missing" in result.stderr

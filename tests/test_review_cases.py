@@ -20,15 +20,6 @@ MISSES = {
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
     "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
                                    "pins of one name (gap:routed:supply_pins_by_name)",
-    "review5/block_bad_settings": "calm block ends in a traceback on CALM_JOBS=two or without signoff on PATH, "
-                                  "and passes CALM_JOBS=0 or -1 to OpenROAD",
-    "review5/block_outside_root": "calm block from another folder routes there and judges the root's older block",
-    "review5/block_run_record": "doc/block.rst and doc/template.rst cite the run as RUN_COMMIT and the wall time as "
-                                "RUN_TIME",
-    "review5/merge_unread_lef": "flow/merge.py writes a block without 959 of its 1057 vias when the technology LEF "
-                                "is not read",
-    "review5/unwired_block_checks": "no test fails with calm block's supply pin check, tap reach stop or merge "
-                                    "refusal switched off",
 }
 
 

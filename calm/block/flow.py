@@ -7,6 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from ..char.run import workers
 from ..pdk import kit_file
 from .netlist import NAME
 from .taps import TapError, farthest_point, reach_nm, tap_distance_um
@@ -93,6 +94,13 @@ def check_supply_pins(def_text):
             raise FlowError(f"supply pin {net} lies on {', '.join(sorted(layers))}; only {SUPPLY_LAYER} is allowed")
 
 
+def check_merge_log(text):
+    """Refuse a merge that KLayout warned about, because it drops an unknown via or macro and goes on."""
+    warnings = [line.strip() for line in text.splitlines() if re.match(r"\s*(warning|error)\b", line, re.IGNORECASE)]
+    if warnings:
+        raise FlowError(f"KLayout warned {len(warnings)} times in the merge, first: {warnings[0]}")
+
+
 def _run(command, log, what, env=None, cwd=None):
     start = time.monotonic()
     print(f"calm block: {what}: {' '.join(str(part) for part in command[:3])} ...", flush=True)
@@ -150,7 +158,7 @@ def run(netlist, out=OUT, threads=None):
     distance = tap_distance_um()
 
     # Place and route
-    threads = threads or int(os.environ.get("CALM_JOBS", 0)) or os.cpu_count() or 1
+    threads = threads or workers()
     env = dict(os.environ, PLATFORM_DIR=str(platform), LEF_FILES=" ".join(str(path) for path in lefs),
                LIB_FILE=str(LIBERTY), NETLIST=str(netlist), OUT=str(out), TAP_CELL=TAP_CELL,
                TAP_DISTANCE=f"{distance:.2f}", UTILISATION=str(UTILISATION))
@@ -187,4 +195,5 @@ def run(netlist, out=OUT, threads=None):
           "-r", FLOW / "merge.py"], out / "merge.log", "KLayout merge")
     if not (out / "final.gds").is_file():
         raise FlowError(f"KLayout wrote no final.gds, see {out / 'merge.log'}")
+    check_merge_log((out / "merge.log").read_text(errors="replace"))
     return out
