@@ -115,8 +115,9 @@ Block stage wall time              14 s on 5 cores (OpenROAD 11 s, merge 2 s)
 =================================  =========================================================
 
 These figures come from the run of ``.ci/run`` on a clean clone of commit 1fb529a, held to 5
-cores of an 8-core machine with ``taskset``. The block's timing, antennas and density are not
-checked, and the comparison with the same netlist on the kit's cells is not built yet
+cores of an 8-core machine with ``taskset``. In two later runs of commit 3a604e9, held to 6
+and to 2 cores, the block stage took 15 s on each. The block's timing, antennas and density are
+not checked, and the comparison with the same netlist on the kit's cells is not built yet
 (``plan:block:kit_comparison``).
 
 Planted faults

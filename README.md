@@ -39,7 +39,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
 
-Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and lengths of the mux2_1 and einvp_1 pull-ups, and the width of the einvp_1 stack pull-downs, come from the whole-cell leakage study in `doc/leakage.rst`. It gives each pull-up its own width and length and takes the lowest worst-state leakage at 25 C among the sizings that stay within 1.5 times the kit cell's delay on every arc and below the kit cell's leakage at 125 C. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
+Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and lengths of the mux2_1 and einvp_1 pull-ups, and the width of the einvp_1 stack pull-downs, come from the whole-cell leakage study in `doc/leakage.rst`. It gives each pull-up its own width and length and takes the lowest worst-state leakage at 25 C among the sizings that stay within 1.5 times the kit cell's delay on every arc and below the kit cell's leakage at 125 C. Every release 1 cell is placed and routed in the proving block alu8_sel (`doc/block.rst`), the result stage of an 8-bit ALU, which passes signoff's `routed` check with its taps 14.72 um apart, a distance derived from the kit's latch-up rules in the cell template's Taps section. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
 
 ## Commands
 
@@ -80,19 +80,20 @@ Committed views are never written by a build. After a change that moves a view, 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit dab6b60, with an empty `HOME`, on one 8-core machine at the same time: one held to 6 cores with `taskset -c 2-7` and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs as many workers as it has cores. Because the two shared the machine's memory and disk, each is somewhat slower than it would be alone.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit 3a604e9, with an empty `HOME`, on one 8-core machine at the same time: one held to 6 cores with `taskset -c 2-7` and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs as many workers as it has cores and OpenROAD as many threads. Because the two shared the machine's memory and disk, each is somewhat slower than it would be alone.
 
 | Stage | 6 cores | 2 cores |
 |---|---|---|
 | system packages (none were missing) | 0 s | 1 s |
-| install (venv and pip) | 17 s | 17 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 10 s |
-| unit tests (728 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 200 s | 191 s |
-| review cases (17 cases of the four design reviews, one after another) | 235 s | 258 s |
-| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room and two open review cases, one process per case, which never fail the stage) | 225 s | 617 s |
-| build cells | 2 s | 2 s |
-| characterise at tt (`make char`: 23 ngspice sessions) | 51 s | 155 s |
-| `signoff run signoff/calm.toml`, with the four planted faults | 23 s | 46 s |
-| whole run | 762 s | 1297 s |
+| install (venv and pip) | 15 s | 23 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 7 s | 15 s |
+| unit tests (788 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 204 s | 211 s |
+| review cases (22 cases of the five design reviews, one after another) | 321 s | 342 s |
+| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room and three open review cases, one process per case, which never fail the stage) | 230 s | 631 s |
+| build cells | 2 s | 3 s |
+| characterise at tt (`make char`: 23 ngspice sessions) | 51 s | 120 s |
+| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD 12 s, KLayout merge 3 s) | 15 s | 15 s |
+| `signoff run signoff/calm.toml`, with the eight planted faults | 102 s | 93 s |
+| whole run | 947 s | 1454 s |
 
-The CI budget is 60 minutes, and characterisation must fit 15 minutes on 2 cores. The proving block will add its stage.
+The CI budget is 60 minutes, and characterisation must fit 15 minutes on 2 cores.
