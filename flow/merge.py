@@ -20,9 +20,11 @@ for path in [tech, def_file, *lefs.split(), *gds_files.split()]:
 
 # Load each cell's own GDS
 cells = {}
+layouts = []
 for path in gds_files.split():
     layout = db.Layout()
     layout.read(path)
+    layouts.append(layout)
     for cell in layout.top_cells():
         cells[cell.name] = layout
 
@@ -32,7 +34,7 @@ technology.load(tech)
 options = technology.load_layout_options
 config = options.lefdef_config
 config.lef_files = lefs.split()
-config.macro_layouts = list({id(layout): layout for layout in cells.values()}.values())
+config.macro_layouts = layouts
 config.macro_resolution_mode = 2
 config.read_lef_with_def = False
 merged = db.Layout()

@@ -9,14 +9,15 @@ from pathlib import Path
 
 from ..char.run import workers
 from ..pdk import kit_file
+from ..template import SITE_WIDTH, full_name
 from .netlist import NAME
 from .taps import TapError, farthest_point, reach_nm, tap_distance_um
 
 ROOT = Path(__file__).resolve().parents[2]
 FLOW = ROOT / "flow"
 OUT = Path("build") / "block" / NAME
-TAP_CELL = "calm_sc12t__tapvpwrvgnd_1"
-TAP_WIDTH_UM = 0.46
+TAP_CELL = full_name("tapvpwrvgnd_1")
+TAP_WIDTH_UM = SITE_WIDTH / 1000
 UTILISATION = 50
 PLATFORM = "sky130hd"
 PLATFORM_FILES = ("make_tracks.tcl", "setRC.tcl", "sky130hd.lyt")
