@@ -10,8 +10,54 @@ from calm.block import flow, taps
 from calm.block.flow import FlowError
 from calm.block.taps import TapError
 
-CASES = Path(__file__).parent / "cases" / "block"
 TAP = "calm_sc12t__tapvpwrvgnd_1"
+
+# Two flipped rows with tapcell taps and one filler tap
+TWO_ROWS = """VERSION 5.8 ;
+DESIGN two_rows ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 40000 10000 ) ;
+ROW ROW_0 calm12t 1000 1000 N DO 60 BY 1 STEP 460 0 ;
+ROW ROW_1 calm12t 1000 5080 FS DO 60 BY 1 STEP 460 0 ;
+COMPONENTS 4 ;
+    - TAP_TAPCELL_ROW_0_0 calm_sc12t__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 11120 1000 ) N ;
+    - TAP_TAPCELL_ROW_1_1 calm_sc12t__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 2840 5080 ) FS ;
+    - TAP_TAPCELL_ROW_1_2 calm_sc12t__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 20320 5080 ) FS ;
+    - FILLER_0_0 calm_sc12t__tapvpwrvgnd_1 + SOURCE DIST + PLACED ( 1000 1000 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+# Two rows of a routed block, tapped at 14.72 um, with supply pins on met5
+ROUTED = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN alu8_sel ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 30000 10000 ) ;
+ROW ROW_0 calm12t 1000 1000 N DO 60 BY 1 STEP 460 0 ;
+ROW ROW_1 calm12t 1000 5080 FS DO 60 BY 1 STEP 460 0 ;
+COMPONENTS 3 ;
+    - TAP_TAPCELL_ROW_0_0 calm_sc12t__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 15720 1000 ) N ;
+    - TAP_TAPCELL_ROW_1_1 calm_sc12t__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 15720 5080 ) FS ;
+    - u0 calm_sc12t__inv_1 + PLACED ( 2000 1000 ) N ;
+END COMPONENTS
+PINS 3 ;
+    - VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND
+      + PORT
+        + LAYER met5 ( -12000 -800 ) ( 12000 800 )
+        + FIXED ( 15000 3000 ) N ;
+    - VPWR + NET VPWR + SPECIAL + DIRECTION INOUT + USE POWER
+      + PORT
+        + LAYER met5 ( -12000 -800 ) ( 12000 800 )
+        + FIXED ( 15000 7000 ) N ;
+    - R[0] + NET R[0] + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER met3 ( -400 -150 ) ( 400 150 )
+        + PLACED ( 29600 2000 ) N ;
+END PINS
+END DESIGN
+"""
 
 
 def test_tap_distance_by_hand():
@@ -33,7 +79,7 @@ def test_tap_distance_refuses_bad_input():
 
 def test_farthest_point_by_hand():
     # Contacts: ROW_0 at 11.35, ROW_1 at 3.07 and 20.55; rows run 1.0 to 28.6
-    text = (CASES / "two_rows.def").read_text()
+    text = TWO_ROWS
     distance, row, band = taps.farthest_point(text, TAP, 0.46)
 
     # ROW_0's own p band has one contact: 28.6 - 11.35 is its farthest
@@ -41,7 +87,7 @@ def test_farthest_point_by_hand():
 
 
 def test_farthest_point_takes_the_other_row_in_either_order():
-    text = (CASES / "two_rows.def").read_text()
+    text = TWO_ROWS
     swapped = text.replace("ROW ROW_0 calm12t 1000 1000 N", "ROW ROW_X calm12t 1000 1000 N")
     lines = swapped.splitlines()
     rows = [line for line in lines if line.startswith("ROW")]
@@ -55,10 +101,10 @@ def test_farthest_point_takes_the_other_row_in_either_order():
 
 
 def test_farthest_point_leaves_out_fillers():
-    text = (CASES / "two_rows.def").read_text().replace("FILLER_0_0", "TAP_FILLER_0_0")
+    text = TWO_ROWS.replace("FILLER_0_0", "TAP_FILLER_0_0")
     distance, _, _ = taps.farthest_point(text, TAP, 0.46)
     assert distance == pytest.approx(17.25)
-    no_taps = "\n".join(line for line in (CASES / "two_rows.def").read_text().splitlines() if "TAP_" not in line)
+    no_taps = "\n".join(line for line in TWO_ROWS.splitlines() if "TAP_" not in line)
     with pytest.raises(TapError, match="placed by tapcell"):
         taps.farthest_point(no_taps, TAP, 0.46)
 
@@ -71,7 +117,7 @@ def test_farthest_point_leaves_out_fillers():
     ("1000 5080 FS DO", "1000 5080 S DO", "only N and FS"),
 ])
 def test_farthest_point_refuses_a_garbled_def(old, new, message):
-    text = (CASES / "two_rows.def").read_text()
+    text = TWO_ROWS
     assert old in text
     with pytest.raises(TapError, match=message):
         taps.farthest_point(text.replace(old, new), TAP, 0.46)
@@ -203,7 +249,6 @@ write_def {tmp_path / 'taps.def'}
     assert farthest == pytest.approx(distance + 0.23)
 
 
-ROUTED = (CASES / "routed_small.def").read_text()
 CLEAN_LOG = "[INFO DRT-0199]   Number of violations = 4.\n[INFO DRT-0199]   Number of violations = 0.\n"
 
 
