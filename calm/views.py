@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 
+from .antenna import areas, lef_lines
 from .geometry import LAYERS, um
 from .template import LIBRARY, SITE, template
 
@@ -75,6 +76,7 @@ def _net_shapes(cell):
 def write_lef(cell, path):
     tpl = template()
     by_net = _net_shapes(cell)
+    antenna = areas(cell)
     lines = [f"# {cell.name}", generated_by("#"),
              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
              f"MACRO {cell.name}",
@@ -87,6 +89,8 @@ def write_lef(cell, path):
     for name in sorted(cell.pins):
         pin = cell.pins[name]
         lines += [f"  PIN {name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        if name in antenna:
+            lines += lef_lines(pin.direction, antenna[name])
         if pin.use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

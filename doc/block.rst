@@ -60,8 +60,11 @@ It does the following, in order, and stops at the first step that fails:
 #. It makes the platform under ``build/block/alu8_sel/platform/`` from the kit's sky130hd
    technology LEF, the sky130hd platform's track and RC scripts and its KLayout technology.
 #. It runs ``flow/alu8_sel.tcl`` in OpenROAD, as described below.
-#. It checks that the detailed router left no violation, that the supply pins lie on met5
-   alone, and that the tap pattern keeps every point within the latch-up reach.
+#. It checks that the detailed router left no violation and that the supply pins lie on met5
+   alone.
+#. It reads the report of OpenROAD's ``check_antennas`` and fails on any violation that
+   ``signoff/pending`` does not list (see Antennas below).
+#. It checks that the tap pattern keeps every point within the latch-up reach.
 #. It merges the cells' GDS into ``final.gds`` with ``flow/merge.py`` in KLayout, and fails
    on a missing input or on any warning from KLayout, which drops an unknown via and goes on.
 #. It runs ``signoff run signoff/calm.toml --only routed`` from the project root, pointed at the
@@ -89,6 +92,8 @@ Pins                met3 on the sides, met2 on the top and bottom
 Placement           global placement at density 0.6, detailed placement
 Fill                ``filler_placement`` with the one-site tap cell
 Routing             global and detailed routing on met1 to met5
+Antennas            ``check_antennas -verbose`` on the routed wires, with the ratios of the
+                    kit's technology LEF and the antenna areas of the cell LEFs
 ==================  ==========================================================================
 
 The power grid follows the sky130hd platform's. The straps matter, because flipped rows share
@@ -98,6 +103,25 @@ one-site tap cell fills every gap. From release 2, fill_1 and fill_2 take that o
 
 Note that signoff's LVS joins pins of one name, so a grid with a supply pin on every met1 rail
 passes it even without straps. The flow therefore refuses a supply pin on any layer but met5.
+
+Antennas
+--------
+
+The cell LEFs give every signal input the gate area its wiring reaches, and every pin that
+reaches diffusion that area too, so ``check_antennas`` has a gate to protect on each net that
+feeds an input. ``calm block`` reads the verbose report and fails when:
+
+- a line of the report cannot be read, or a ratio and its violation mark disagree,
+- the report leaves out a net of the DEF, or a net's gate pins differ from those that the DEF
+  and the cell LEFs give,
+- a cell LEF has a signal input with no antenna area, or no cell LEF gives a gate area at all,
+- the violation count in the OpenROAD log differs from the report's,
+- a net violates a rule and ``signoff/pending`` has no ``gap:antenna:NET`` row for it,
+- a ``gap:antenna:NET`` row names a net that no longer violates.
+
+The library has no diode cell yet, so a violation that needs one cannot be repaired. You list it
+in ``signoff/pending`` as ``gap:antenna:NET``, with the layer, the ratio and its limit as the
+reason.
 
 Results
 -------
@@ -110,26 +134,30 @@ Cells from the netlist             167 (37 mux2_1, 64 inv_1, 64 einvp_1, 2 conb_
 Taps placed by ``tapcell``         32
 Tap cells placed as fill           809
 Detailed router violations         36, 6, 10, then 0 over four passes
+Antenna violations                 none on 182 nets with 229 gate pins; nearest its limit is
+                                   the met3 side area ratio of inv_lt5/A, 173.87 against 400
 signoff ``routed``                 PASS: 886 devices match, Magic and KLayout DRC clean
 Block stage wall time              14 s on 5 cores (OpenROAD 11 s, merge 2 s)
 =================================  =========================================================
 
 These figures come from the run of ``.ci/run`` on a clean clone of commit 1fb529a, held to 5
 cores of an 8-core machine with ``taskset``. In two later runs of commit 3a604e9, held to 6
-and to 2 cores, the block stage took 15 s on each. The block's timing, antennas and density are
-not checked, and the comparison with the same netlist on the kit's cells is not built yet
-(``plan:block:kit_comparison``).
+and to 2 cores, the block stage took 15 s on each. The antenna row comes from the block stage
+of the run of ``.ci/run`` on a clean clone of commit @ANTENNA_RUN@, on 8 cores. The block's
+timing and density are not checked, and the comparison with the same netlist on the kit's
+cells is not built yet (``plan:block:kit_comparison``).
 
 Planted faults
 --------------
 
-============================  ===========================================  ==========================
-Fault                         Plants                                       Caught by
-============================  ===========================================  ==========================
-``alu8_sel_opcode``           the AND and OR drivers' enables exchanged    the Icarus check
-``alu8_sel_rail_vias``        no vias from the met1 rails to met4          ``routed`` (LVS)
-``alu8_sel_no_fill``          row gaps left unfilled                       ``routed`` (DRC and LVS)
-``alu8_sel_tap_distance``     a tap distance one site past the derived     ``calm block``'s tap measure
-============================  ===========================================  ==========================
+=========================  ============================================  ==============================
+Fault                      Plants                                        Caught by
+=========================  ============================================  ==============================
+``alu8_sel_opcode``        the AND and OR drivers' enables exchanged     the Icarus check
+``alu8_sel_rail_vias``     no vias from the met1 rails to met4           ``routed`` (LVS)
+``alu8_sel_no_fill``       row gaps left unfilled                        ``routed`` (DRC and LVS)
+``alu8_sel_tap_distance``  a tap distance one site past the derived one  ``calm block``'s tap measure
+``alu8_sel_antenna``       inv_1's gate area a thousand times too small  ``calm block``'s antenna check
+=========================  ============================================  ==============================
 
 Each is a patch under ``tests/faults/`` that signoff applies to a copy of the project.

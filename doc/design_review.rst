@@ -528,3 +528,31 @@ more cases. Each is a review case that CI runs.
 |       |          | to OpenROAD, and without ``signoff`` on PATH the whole block was routed before | block`` looks for ``signoff`` before the flow.                                 |                                                                                              |
 |       |          | a traceback.                                                                   |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the antenna change
+----------------------------
+
+The change that put antenna areas in the cell LEFs and ``check_antennas`` in the block flow
+found these cases while it was built. Each row names the test or run that covers it.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| A-1   | moderate | Without antenna areas in the cell LEFs, ``check_antennas`` on a routed block   | The LEF writer gives each input its gate area and each pin its diffusion, and  | ``test_lef_areas_match_the_extracted_devices`` in ``tests/test_antenna.py``,                 |
+|       |          | finds no gate on any net, so its count of 0 violations says nothing. The same  | ``calm block`` holds the report's gate pins on every net to those that the DEF | ``test_check_refuses_a_report_that_misses_a_gate`` in ``tests/test_block_antennas.py``, and  |
+|       |          | zero comes back if a later LEF loses its areas or a report is cut short.       | and the cell LEFs give. It fails when no LEF gives a gate area and when a      | the ``lef_gate_area`` and ``alu8_sel_antenna`` faults in every CI signoff run. Seen failing  |
+|       |          |                                                                                | signal input has no antenna area.                                              | with the gate pin comparison taken out.                                                      |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| A-2   | minor    | mux2_1's A0 and A1 drive transmission gates, so they reach diffusion and no    | An input may reach gates, diffusion or both. It carries ``ANTENNADIFFAREA``    | ``test_pass_gate_inputs_carry_diffusion_alone``, ``test_input_that_reaches_no_gate_fails``   |
+|       |          | gate. A writer that refused every input without a gate would refuse mux2_1.    | alone when it reaches no gate, as the kit's diode_2 input carries both. The    | and ``test_built_cell_with_a_cut_gate_contact_fails`` in ``tests/test_antenna.py``.          |
+|       |          |                                                                                | writer refuses an input that reaches neither, and an output that reaches no    |                                                                                              |
+|       |          |                                                                                | diffusion.                                                                     |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| A-3   | minor    | The ``einvp_1_enable`` fault cuts TE from its gates. With the antenna areas in | The fault is given as a command (``make cells``) that must print the writer's  | The ``faults`` check of every CI signoff run.                                                |
+|       |          | place, ``calm build`` refuses the cell, so the fault's build failed and        | refusal. ``lvs`` keeps the ``mux2_1_hvt_lvs`` fault.                           |                                                                                              |
+|       |          | signoff counted no catch; ``lvs`` never saw it.                                |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| A-4   | minor    | OpenROAD prints each ratio to two decimals, so a ratio printed equal to its    | The report reader fails on a mark that disagrees with a ratio printed above or | ``test_report_flags_agree_with_the_ratios`` in ``tests/test_block_antennas.py``.             |
+|       |          | limit can carry either mark, and a report whose marks disagree with its ratios | below its limit, and takes either mark at the printed limit.                   |                                                                                              |
+|       |          | would go unread.                                                               |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

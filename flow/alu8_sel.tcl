@@ -56,6 +56,9 @@ write_db $out/placed.odb
 global_route
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 
+# Check antennas on every net
+check_antennas -verbose -report_file $out/antenna.rpt
+
 # Write the routed block
 write_db $out/final.odb
 write_def $out/final.def

@@ -56,7 +56,20 @@ PINS 3 ;
         + LAYER met3 ( -400 -150 ) ( 400 150 )
         + PLACED ( 29600 2000 ) N ;
 END PINS
+NETS 2 ;
+    - R[0] ( PIN R[0] ) ( u0 Y ) + USE SIGNAL ;
+    - n0 ( u0 A ) + USE SIGNAL ;
+END NETS
 END DESIGN
+"""
+
+# The antenna report of that block
+ANTENNA_REPORT = """Net: R[0]
+Net: n0
+  Pin:   u0/A (calm_sc12t__inv_1)
+    Layer: met1
+      Partial area ratio:  @RATIO@
+      Required ratio:  400.00 (Side area) @FLAG@
 """
 
 
@@ -249,16 +262,22 @@ write_def {tmp_path / 'taps.def'}
     assert farthest == pytest.approx(distance + 0.23)
 
 
-CLEAN_LOG = "[INFO DRT-0199]   Number of violations = 4.\n[INFO DRT-0199]   Number of violations = 0.\n"
+CLEAN_LOG = ("[INFO DRT-0199]   Number of violations = 4.\n[INFO DRT-0199]   Number of violations = 0.\n"
+             "[INFO ANT-0002] Found 0 net violations.\n")
+CLEAN_ANTENNAS = ANTENNA_REPORT.replace("@RATIO@", "13.10").replace("@FLAG@", "")
+BAD_ANTENNAS = ANTENNA_REPORT.replace("@RATIO@", "525.51").replace("@FLAG@", "(VIOLATED)")
 
 
-def canned_flow(monkeypatch, tmp_path, def_text=ROUTED, log=CLEAN_LOG, merge_log="merge.py: wrote final.gds\n"):
+def canned_flow(monkeypatch, tmp_path, def_text=ROUTED, log=CLEAN_LOG, merge_log="merge.py: wrote final.gds\n",
+                antenna=CLEAN_ANTENNAS):
     """Stand in for OpenROAD and KLayout with canned outputs."""
     def fake(command, log_path, what, env=None, cwd=None):
         out = log_path.parent
         if what == "OpenROAD":
             (out / "final.def").write_text(def_text)
             (out / "final.odb").write_text("odb")
+            if antenna is not None:
+                (out / "antenna.rpt").write_text(antenna)
             text = log
         else:
             (out / "final.gds").write_text("gds")
@@ -285,10 +304,28 @@ def test_run_passes_a_canned_clean_block(tmp_path, monkeypatch):
     ({"log": CLEAN_LOG + "[INFO DRT-0199]   Number of violations = 2.\n"}, "left 2 violations"),
     ({"merge_log": "Warning: Invalid via name 'M1M2_PR' (line=12)\nmerge.py: wrote final.gds\n"},
      "KLayout warned 1 times"),
+    ({"antenna": None}, "OpenROAD wrote no antenna.rpt"),
+    ({"antenna": CLEAN_ANTENNAS.replace("Partial area ratio:  13.10", "Partial area ratio:  -")},
+     "antennas: line 5: unread antenna report line"),
+    ({"antenna": BAD_ANTENNAS, "log": CLEAN_LOG.replace("Found 0", "Found 1")},
+     "antennas: 1 nets break .* first n0: Side area ratio 525.51"),
 ])
 def test_run_stops_on_each_own_check(change, message, tmp_path, monkeypatch):
     netlist = canned_flow(monkeypatch, tmp_path, **change)
     with pytest.raises(FlowError, match=message):
+        flow.run(netlist, tmp_path / "out", threads=1)
+
+
+def test_run_passes_an_antenna_violation_that_pending_lists(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("gap:antenna:n0   met1 side area ratio 525.51 against 400; needs a diode\n")
+    monkeypatch.setattr(flow, "PENDING", pending)
+    netlist = canned_flow(monkeypatch, tmp_path, antenna=BAD_ANTENNAS, log=CLEAN_LOG.replace("Found 0", "Found 1"))
+    flow.run(netlist, tmp_path / "out", threads=1)
+
+    # Refuse the row once the net passes
+    netlist = canned_flow(monkeypatch, tmp_path)
+    with pytest.raises(FlowError, match="no longer fail: n0"):
         flow.run(netlist, tmp_path / "out", threads=1)
 
 

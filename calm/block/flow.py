@@ -10,6 +10,7 @@ from pathlib import Path
 from ..char.run import workers
 from ..pdk import kit_file
 from ..template import SITE_WIDTH, full_name
+from .antennas import AntennaReportError, check as check_antennas, entries, worst
 from .netlist import NAME
 from .taps import TapError, farthest_point, reach_nm, tap_distance_um
 
@@ -24,7 +25,9 @@ PLATFORM_FILES = ("make_tracks.tcl", "setRC.tcl", "sky130hd.lyt")
 TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
 TIMEOUT = 1800
-OUTPUTS = ("platform", "openroad.log", "merge.log", "placed.odb", "route_drc.rpt", "final.odb", "final.def",
+PENDING = ROOT / "signoff" / "pending"
+OUTPUTS = ("platform", "openroad.log", "merge.log", "placed.odb", "route_drc.rpt", "antenna.rpt", "final.odb",
+           "final.def",
            "final.v", "final.gds")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 BASE_PATH = re.compile(r"<base-path>.*?</base-path>")
@@ -175,6 +178,25 @@ def run(netlist, out=OUT, threads=None):
 
     # Keep supply pins on the straps alone, because signoff's LVS joins pins of one name
     check_supply_pins((out / "final.def").read_text())
+
+    # Read the antenna check
+    report = out / "antenna.rpt"
+    if not report.is_file():
+        raise FlowError(f"OpenROAD wrote no {report.name}, see {out / 'openroad.log'}")
+    if not PENDING.is_file():
+        raise FlowError(f"{PENDING} is missing")
+    try:
+        nets = check_antennas(report.read_text(), log, (out / "final.def").read_text(),
+                              [path.read_text() for path in lefs], PENDING.read_text())
+    except AntennaReportError as error:
+        raise FlowError(f"antennas: {error}, see {report}") from None
+    nearest = worst(nets)
+    listed = sum(1 for pins in nets.values() if any(entry.violated for entry in entries(pins)))
+    gates = sum(len(pins) for pins in nets.values())
+    print(f"calm block: antennas on {len(nets)} nets with {gates} gate pins: {listed} violations, all listed"
+          " in signoff/pending; nearest its limit"
+          + (f" {nearest.ratio:.2f} against {nearest.required:.2f} ({nearest.kind}, {nearest.layer}) at {nearest.pin}"
+             if nearest else " none"))
 
     # Measure the tap pattern
     try:

@@ -41,16 +41,34 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 
 Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and lengths of the mux2_1 and einvp_1 pull-ups, and the width of the einvp_1 stack pull-downs, come from the whole-cell leakage study in `doc/leakage.rst`. It gives each pull-up its own width and length and takes the lowest worst-state leakage at 25 C among the sizings that stay within 1.5 times the kit cell's delay on every arc and below the kit cell's leakage at 125 C. Every release 1 cell is placed and routed in the proving block alu8_sel (`doc/block.rst`), the result stage of an 8-bit ALU, which passes signoff's `routed` check with its taps 14.72 um apart, a distance derived from the kit's latch-up rules in the cell template's Taps section. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
 
+## Antenna areas
+
+Each cell's LEF gives every signal input the gate area (W x L of each gate that its poly reaches) as `ANTENNAGATEAREA`, and every signal pin that reaches diffusion that area as `ANTENNADIFFAREA`, in the kit's form. `calm build` measures both on the drawn shapes and refuses a cell with an input that reaches no gate and no diffusion, or an output that reaches no diffusion. Routers such as OpenROAD's `check_antennas` read them. The kit cell's figures are given beside CALM's.
+
+| Cell | Pin | Gate area (um2) | Diffusion area (um2) | Kit cell (um2) |
+|---|---|---|---|---|
+| inv_1 | A | 0.2670 | | gate 0.2475 |
+| inv_1 | Y | | 0.4373 | diffusion 0.4290 |
+| mux2_1 | A0, A1 | | 0.6963 | gate 0.1260 |
+| mux2_1 | S | 0.6512 | | gate 0.2520 |
+| mux2_1 | X | | 0.4975 | diffusion 0.4290 |
+| einvp_1 | A | 0.3670 | | gate 0.2475 |
+| einvp_1 | TE | 0.4426 | | gate 0.2235 |
+| einvp_1 | Z | | 0.5838 | diffusion 0.4455 |
+| conb_1 | HI, LO | | 0.1113 | none |
+
+mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffusion and no gate, and carry only a diffusion area. CALM's pull-downs are 0.18 um long against the kit's 0.15 um, and the pull-ups of mux2_1 and einvp_1 are 0.25 um long, so its inputs carry more gate area than the kit's.
+
 ## Commands
 
 | Command | Does |
 |---|---|
-| `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/` |
+| `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/`, with the antenna areas in each LEF |
 | `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
 | `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`). It refuses a corner whose temperature lies outside -40 C to 125 C. |
 | `calm access NAME ...` | runs OpenROAD's pin access on the built LEF of the cells (or `all`) in R0 and MX, prints the access points on and off each signal pin, and fails when a pin has none on it (see the cell template's Pin access section) |
 | `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio. A figure that gmin does not resolve is printed as a bound marked `<`, and the ratio is left out when the kit's worst figure is one. T must lie from -40 C to 125 C (default 25). |
-| `calm block alu8_sel` | checks the proving block's netlist against its behavioural model in Icarus Verilog, places and routes it with OpenROAD on calm12t rows, merges its GDS with KLayout and runs signoff's `routed` check (see `doc/block.rst`). `--sim-only` stops after the Icarus check and `--no-signoff` before signoff. |
+| `calm block alu8_sel` | checks the proving block's netlist against its behavioural model in Icarus Verilog, places and routes it with OpenROAD on calm12t rows, checks its antennas, merges its GDS with KLayout and runs signoff's `routed` check (see `doc/block.rst`). `--sim-only` stops after the Icarus check and `--no-signoff` before signoff. |
 | `make access` | builds every cell and runs `calm access all` |
 | `make block` | builds every cell and runs `calm block alu8_sel` |
 | `make block-netlist` | rewrites `flow/alu8_sel.v` from its generator |
