@@ -3,6 +3,8 @@
 import re
 from dataclasses import dataclass
 
+from .deffile import entries as entries_of
+
 NET = re.compile(r"^Net: (\S+)$")
 PIN = re.compile(r"^  Pin: +(\S+) \((\S+)\)$")
 LAYER = re.compile(r"^    Layer: (\S+)$")
@@ -10,10 +12,8 @@ RATIO = re.compile(r"^      (Partial|Cumulative) area ratio: +(\d+(?:\.\d+)?)$")
 REQUIRED = re.compile(r"^      Required ratio: +(\d+(?:\.\d+)?) \((Gate area|Side area|Cumulative area"
                       r"|Cumulative side area)\) ?(\(VIOLATED\))? *$")
 FOUND = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
-DEF_NETS = re.compile(r"^NETS\s+(\d+)\s*;(.*?)^END NETS", re.MULTILINE | re.DOTALL)
 MACRO = re.compile(r"^MACRO (\S+)$(.*?)^END \1$", re.MULTILINE | re.DOTALL)
 LEF_PIN = re.compile(r"^  PIN (\S+)$(.*?)^  END \1$", re.MULTILINE | re.DOTALL)
-COMPONENTS = re.compile(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", re.MULTILINE | re.DOTALL)
 CONNECTION = re.compile(r"\(\s*(\S+)\s+(\S+)\s*\)")
 GAP = "gap:antenna:"
 
@@ -79,19 +79,9 @@ def entries(net_pins):
 
 def def_nets(def_text):
     """Each net's connections, the part of its entry before the first option."""
-    section = DEF_NETS.search(def_text)
-    if not section:
-        raise AntennaReportError("the DEF has no NETS section")
     nets = {}
-    for entry in section.group(2).split(";"):
-        words = entry.split()
-        if not words:
-            continue
-        if words[0] != "-" or len(words) < 2:
-            raise AntennaReportError(f"unread DEF net: {' '.join(words[:4])}")
-        nets[words[1].replace("\\", "")] = entry.split("+", 1)[0]
-    if len(nets) != int(section.group(1)):
-        raise AntennaReportError(f"the DEF declares {section.group(1)} nets but lists {len(nets)}")
+    for entry in entries_of(def_text, "NETS", AntennaReportError):
+        nets[entry.split()[1].replace("\\", "")] = entry.split("+", 1)[0]
     return nets
 
 
@@ -114,16 +104,12 @@ def lef_gate_pins(lef_texts):
 
 def def_gate_pins(def_text, macro_pins):
     """Instance pins with a gate area, by net."""
-    section = COMPONENTS.search(def_text)
-    if not section:
-        raise AntennaReportError("the DEF has no COMPONENTS section")
     macros = {}
-    for entry in section.group(1).split(";"):
+    for entry in entries_of(def_text, "COMPONENTS", AntennaReportError):
         words = entry.split()
-        if words:
-            if words[0] != "-" or len(words) < 3:
-                raise AntennaReportError(f"unread DEF component: {' '.join(words[:4])}")
-            macros[words[1].replace("\\", "")] = words[2]
+        if len(words) < 3:
+            raise AntennaReportError(f"unread DEF component: {' '.join(words)}")
+        macros[words[1].replace("\\", "")] = words[2]
     found = {}
     for name, head in def_nets(def_text).items():
         found[name] = set()

@@ -11,6 +11,7 @@ from ..char.run import workers
 from ..pdk import kit_file
 from ..template import SITE_WIDTH, full_name
 from .antennas import AntennaReportError, check as check_antennas, entries, worst
+from .deffile import entries as def_entries
 from .netlist import NAME
 from .taps import TapError, farthest_point, reach_nm, tap_distance_um
 
@@ -31,7 +32,6 @@ OUTPUTS = ("platform", "openroad.log", "merge.log", "placed.odb", "route_drc.rpt
            "final.v", "final.gds")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 BASE_PATH = re.compile(r"<base-path>.*?</base-path>")
-PINS = re.compile(r"^PINS\s+\d+\s*;(.*?)^END PINS", re.MULTILINE | re.DOTALL)
 SUPPLY_LAYER = "met5"
 
 
@@ -71,16 +71,9 @@ def router_violations(log_text):
 
 def supply_pin_layers(def_text):
     """Layers of the block's supply pins, by net."""
-    section = PINS.search(def_text)
-    if not section:
-        raise FlowError("the DEF has no PINS section")
     layers = {}
-    for entry in section.group(1).split(";"):
+    for entry in def_entries(def_text, "PINS", FlowError):
         words = entry.split()
-        if not words:
-            continue
-        if words[0] != "-" or len(words) < 2:
-            raise FlowError(f"unread DEF pin: {' '.join(words[:6])}")
         if "USE" not in words or words[words.index("USE") + 1] not in ("POWER", "GROUND"):
             continue
         found = [words[index + 1] for index, word in enumerate(words[:-1]) if word == "LAYER"]
