@@ -186,8 +186,8 @@ def run(netlist, out=OUT, threads=None):
     nearest = worst(nets)
     listed = sum(1 for pins in nets.values() if any(entry.violated for entry in entries(pins)))
     gates = sum(len(pins) for pins in nets.values())
-    print(f"calm block: antennas on {len(nets)} nets with {gates} gate pins: {listed} violations, all listed"
-          " in signoff/pending; nearest its limit"
+    print(f"calm block: antennas on {len(nets)} nets with {gates} gate pins: {listed} violations"
+          + (", each listed in signoff/pending" if listed else "") + "; nearest its limit"
           + (f" {nearest.ratio:.2f} against {nearest.required:.2f} ({nearest.kind}, {nearest.layer}) at {nearest.pin}"
              if nearest else " none"))
 
