@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
-               for folder in ("review", "review2", "review3", "review4", "review5")
+               for folder in ("review", "review2", "review3", "review4", "review5", "review15")
                for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
 
 # Findings still open, each with its pending row
@@ -20,12 +20,21 @@ MISSES = {
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
     "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
                                    "pins of one name (gap:routed:supply_pins_by_name)",
+    "review15/antenna_run_record": "the block guide's antenna row names commit @ANTENNA_RUN@, a placeholder, "
+                                   "not the run that made it",
+    "review15/lvs_cut_fault": "no planted fault has lvs catch a cut einvp_1 enable, as the plan's fault table asks",
+    "review15/pending_ratio_unheld": "a gap:antenna:NET row passes its net at ten times the listed ratio, "
+                                     "and a row with no ratio passes too",
+    "review15/unrouted_net_refused": "calm block refuses a clean antenna report when the DEF has a one-pin net "
+                                     "that OpenROAD leaves out",
 }
 
 
 def test_every_review_case_is_run():
     assert CASES == ["review/bin_edge", "review/conb_settle", "review/edge_contact", "review/outside_root",
-                     "review/plain_pfet", "review/row_stack", "review2/diffusion_estimate", "review2/refused_tie",
+                     "review/plain_pfet", "review/row_stack", "review15/antenna_run_record",
+                     "review15/lvs_cut_fault", "review15/pending_ratio_unheld", "review15/unrouted_net_refused",
+                     "review2/diffusion_estimate", "review2/refused_tie",
                      "review2/router_notch", "review3/energy_tail", "review3/hidden_power",
                      "review3/hvt_fault_leakage", "review3/spec_extract_clash", "review4/design_review_rows",
                      "review4/doc_leak_table", "review4/drawn_delay", "review4/hvt_gap_figures",
