@@ -108,20 +108,24 @@ Antennas
 --------
 
 The cell LEFs give every signal input the gate area its wiring reaches, and every pin that
-reaches diffusion that area too, so ``check_antennas`` has a gate to protect on each net that
-feeds an input. ``calm block`` reads the verbose report and fails when:
+reaches diffusion that area too, so ``check_antennas`` sees each gate that a net reaches and the
+diffusion that protects it. Nets that reach only diffusion, such as those into mux2_1's A0 and
+A1, have no gate to protect. ``calm block`` reads the verbose report and fails when:
 
 - a line of the report cannot be read, or a ratio and its violation mark disagree,
-- the report leaves out a net of the DEF, or a net's gate pins differ from those that the DEF
-  and the cell LEFs give,
+- the report leaves out a net of the DEF that carries wires or two connections, or a net's
+  gate pins differ from those that the DEF and the cell LEFs give,
 - a cell LEF has a signal input with no antenna area, or no cell LEF gives a gate area at all,
 - the violation count in the OpenROAD log differs from the report's,
 - a net violates a rule and ``signoff/pending`` has no ``gap:antenna:NET`` row for it,
-- a ``gap:antenna:NET`` row names a net that no longer violates.
+- a net's worst entry now lies on another layer, against another limit or past the ratio that
+  its row gives,
+- a ``gap:antenna:NET`` row names a net that no longer violates, or gives no figures.
 
 The library has no diode cell yet, so a violation that needs one cannot be repaired. You list it
-in ``signoff/pending`` as ``gap:antenna:NET``, with the layer, the ratio and its limit as the
-reason.
+in ``signoff/pending`` with the net's worst entry, in this form::
+
+    gap:antenna:R[3]  met3 side area ratio 525.51 against 400.00, which needs a diode
 
 Results
 -------
@@ -143,7 +147,7 @@ Block stage wall time              14 s on 5 cores (OpenROAD 11 s, merge 2 s)
 These figures come from the run of ``.ci/run`` on a clean clone of commit 1fb529a, held to 5
 cores of an 8-core machine with ``taskset``. In two later runs of commit 3a604e9, held to 6
 and to 2 cores, the block stage took 15 s on each. The antenna row comes from the block stage
-of the run of ``.ci/run`` on a clean clone of commit @ANTENNA_RUN@, on 8 cores. The block's
+of the run of ``.ci/run`` on a clean clone of commit 8d127eb, held to 5 cores. The block's
 timing and density are not checked, and the comparison with the same netlist on the kit's
 cells is not built yet (``plan:block:kit_comparison``).
 

@@ -548,11 +548,37 @@ found these cases while it was built. Each row names the test or run that covers
 |       |          |                                                                                | writer refuses an input that reaches neither, and an output that reaches no    |                                                                                              |
 |       |          |                                                                                | diffusion.                                                                     |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| A-3   | minor    | The ``einvp_1_enable`` fault cuts TE from its gates. With the antenna areas in | The fault is given as a command (``make cells``) that must print the writer's  | The ``faults`` check of every CI signoff run.                                                |
-|       |          | place, ``calm build`` refuses the cell, so the fault's build failed and        | refusal. ``lvs`` keeps the ``mux2_1_hvt_lvs`` fault.                           |                                                                                              |
-|       |          | signoff counted no catch; ``lvs`` never saw it.                                |                                                                                |                                                                                              |
+| A-3   | minor    | The ``einvp_1_enable`` fault cuts TE from its gates. With the antenna areas in | The fault is given as a command (``make cells``) that must print the writer's  | The ``faults`` check of every CI signoff run, and review case ``review15/lvs_cut_fault``.    |
+|       |          | place, ``calm build`` refuses the cell, so the fault's build failed and        | refusal, and the new ``einvp_1_enable_cut`` fault cuts the poly between the    |                                                                                              |
+|       |          | signoff counted no catch; ``lvs`` never saw it.                                | stack and the enable inverter, which the writer accepts and ``lvs`` must catch |                                                                                              |
+|       |          |                                                                                | (R15-3).                                                                       |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | A-4   | minor    | OpenROAD prints each ratio to two decimals, so a ratio printed equal to its    | The report reader fails on a mark that disagrees with a ratio printed above or | ``test_report_flags_agree_with_the_ratios`` in ``tests/test_block_antennas.py``.             |
 |       |          | limit can carry either mark, and a report whose marks disagree with its ratios | below its limit, and takes either mark at the printed limit.                   |                                                                                              |
 |       |          | would go unread.                                                               |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+A fresh review of the change, which saw only the issue, the plan and the change, raised four
+more cases. Each is a review case that CI runs, and all four are fixed.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| R15-1 | moderate | With inv_1's gate area set to 0.000267 um2 and a ``gap:antenna:NET`` row for   | A row must give the net's worst entry as ``LAYER side area ratio R against L`` | ``test_pending_rows_hold_the_ratio_layer_and_limit``,                                        |
+|       |          | each of the 64 violating nets, ``calm block`` passed. It still passed with the | (or gate area). ``calm block`` refuses a row without it, and a net whose worst | ``test_pending_rows_without_figures_fail`` and ``test_pending_rows_hold_the_worst_entry`` in |
+|       |          | gate area ten times smaller again (worst ratio 1,738,727 against 400), and     | entry lies on another layer or kind, against another limit, or past the row's  | ``tests/test_block_antennas.py``, and review case ``review15/pending_ratio_unheld``.         |
+|       |          | with bare rows that gave no ratio, because the check matched the net name      | ratio by more than the printed rounding.                                       |                                                                                              |
+|       |          | alone.                                                                         |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R15-2 | minor    | The block guide's antenna row named its run by a placeholder, not a commit.    | The row names the block stage of the ``.ci/run`` on a clean clone of commit    | Review case ``review15/antenna_run_record``.                                                 |
+|       |          |                                                                                | 8d127eb.                                                                       |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R15-3 | minor    | Once ``einvp_1_enable`` became a command fault, the only fault left for        | That cut is planted as the ``einvp_1_enable_cut`` fault with ``fails =         | The ``faults`` check of every CI signoff run, and review case ``review15/lvs_cut_fault``.    |
+|       |          | ``lvs`` was the hvt device swap, so ``lvs`` was never shown catching a cut     | "lvs"``.                                                                       |                                                                                              |
+|       |          | connection. A poly cut between einvp_1's stack and its enable inverter builds  |                                                                                |                                                                                              |
+|       |          | (TE's gate area 0.3256 instead of 0.4426 um2) and fails ``lvs``.               |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R15-4 | minor    | OpenROAD leaves a net with one connection and no wire out of its report, and   | The check asks for every net that carries wires or has two connections, and    | ``test_unwired_net_with_one_pin_may_go_unreported`` in ``tests/test_block_antennas.py``, and |
+|       |          | the check refused such a clean report because it asked for every net of the    | accepts a missing net with neither.                                            | review case ``review15/unrouted_net_refused``.                                               |
+|       |          | DEF. A block output that drives nothing would have stopped ``calm block``.     |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

@@ -128,6 +128,14 @@ def test_hand_case_areas():
     assert found["Y"] == PinArea(gate=0.0, diff=0.45)
 
 
+def test_met1_pin_reaches_through_mcon():
+    met1 = Rect(700, 300, 870, 700)
+    pins = {"A": Pin("A", "INPUT", shapes=[("li", Rect(310, 1200, 640, 1500))]),
+            "Y": Pin("Y", "OUTPUT", shapes=[("met1", met1)])}
+    found = areas(one_device(extra=[("met1", met1), ("mcon", Rect(700, 415, 870, 585))], pins=pins))
+    assert found["Y"] == PinArea(gate=0.0, diff=0.45)
+
+
 def test_overlapping_poly_is_counted_once():
     found = areas(one_device(extra=[("poly", Rect(400, -130, 550, 1000)), ("poly", Rect(450, 0, 550, 1000))]))
     assert found["A"].gate == pytest.approx(0.15)

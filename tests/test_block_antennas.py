@@ -196,8 +196,51 @@ def test_check_refuses_a_report_that_misses_a_gate(change, message):
         check(**change)
 
 
-def test_pending_rows_name_nets():
-    assert antennas.listed("gap:antenna:R[0]  ratio\ngap:antenna:  empty\nplan:antenna:x  no\n") == {"R[0]"}
+def test_pending_rows_hold_the_worst_entry():
+    rows = antennas.listed("gap:antenna:R[0]  met3 side area ratio 525.51 against 400.00, needs a diode\n"
+                           "gap:antenna:b  via2 gate area ratio 12 against 6; needs a diode\nplan:antenna:x  no\n")
+    assert rows == {"R[0]": ("met3", "Side area", 525.51, 400.0), "b": ("via2", "Gate area", 12.0, 6.0)}
+
+
+@pytest.mark.parametrize("row", ["gap:antenna:R[0]  needs a diode", "gap:antenna:  met3 side area ratio 5 against 4",
+                                 "gap:antenna:R[0]  met3 side area ratio against 400"])
+def test_pending_rows_without_figures_fail(row):
+    with pytest.raises(AntennaReportError, match="does not give its figures"):
+        antennas.listed(row + "\n")
+
+
+VIOLATED = dict(report_text=report(a="525.51", flag="(VIOLATED)"), log_text=log(1))
+
+
+@pytest.mark.parametrize("row, good", [
+    ("met1 side area ratio 525.51 against 400.00", True),
+    ("met1 side area ratio 525.507 against 400", True),
+    ("met1 side area ratio 530 against 400", True),
+    ("met1 side area ratio 525.50 against 400", False),
+    ("met2 side area ratio 525.51 against 400", False),
+    ("met1 gate area ratio 525.51 against 400", False),
+    ("met1 side area ratio 525.51 against 2609", False),
+])
+def test_pending_rows_hold_the_ratio_layer_and_limit(row, good):
+    pending = f"gap:antenna:a   {row}, which needs a diode\n"
+    if good:
+        check(**VIOLATED, pending=pending)
+    else:
+        with pytest.raises(AntennaReportError, match="net a now breaks its antenna rule worst with Side area ratio"
+                                                     " 525.51 on met1 against 400.00, past what"):
+            check(**VIOLATED, pending=pending)
+
+
+def test_unwired_net_with_one_pin_may_go_unreported():
+    # Leave y on u1's output alone, as a net that drives nothing
+    def_text = DEF.replace("- y ( PIN y ) ( u1 Y )", "- y ( u1 Y )")
+    check(report_text=report().replace("Net: y\n", ""), def_text=def_text)
+    check(def_text=def_text)
+
+    # Expect it once it carries a wire
+    wired = def_text.replace("- y ( u1 Y ) + USE SIGNAL", "- y ( u1 Y ) + USE SIGNAL + ROUTED met1 ( 0 0 ) ( 50 * )")
+    with pytest.raises(AntennaReportError, match="missing \\['y'\\]"):
+        check(report_text=report().replace("Net: y\n", ""), def_text=wired)
 
 
 # OpenROAD against a hand calculation

@@ -20,13 +20,6 @@ MISSES = {
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
     "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
                                    "pins of one name (gap:routed:supply_pins_by_name)",
-    "review15/antenna_run_record": "the block guide's antenna row names commit @ANTENNA_RUN@, a placeholder, "
-                                   "not the run that made it",
-    "review15/lvs_cut_fault": "no planted fault has lvs catch a cut einvp_1 enable, as the plan's fault table asks",
-    "review15/pending_ratio_unheld": "a gap:antenna:NET row passes its net at ten times the listed ratio, "
-                                     "and a row with no ratio passes too",
-    "review15/unrouted_net_refused": "calm block refuses a clean antenna report when the DEF has a one-pin net "
-                                     "that OpenROAD leaves out",
 }
 
 

@@ -15,7 +15,12 @@ FOUND = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 MACRO = re.compile(r"^MACRO (\S+)$(.*?)^END \1$", re.MULTILINE | re.DOTALL)
 LEF_PIN = re.compile(r"^  PIN (\S+)$(.*?)^  END \1$", re.MULTILINE | re.DOTALL)
 CONNECTION = re.compile(r"\(\s*(\S+)\s+(\S+)\s*\)")
+WIRED = re.compile(r"\+\s*(ROUTED|FIXED|COVER|NOSHIELD)\b")
 GAP = "gap:antenna:"
+GAP_REASON = re.compile(r"^(\S+) (gate|side) area ratio (\d+(?:\.\d+)?) against (\d+(?:\.\d+)?)\b")
+GAP_FORM = "LAYER side area ratio R against L (or gate area), then why"
+# Ratios are printed to two decimals
+PRINTED = 0.005
 
 
 class AntennaReportError(Exception):
@@ -78,10 +83,11 @@ def entries(net_pins):
 
 
 def def_nets(def_text):
-    """Each net's connections, the part of its entry before the first option."""
+    """Each net's connections, and whether it carries wires."""
     nets = {}
     for entry in entries_of(def_text, "NETS", AntennaReportError):
-        nets[entry.split()[1].replace("\\", "")] = entry.split("+", 1)[0]
+        head = entry.split("+", 1)[0]
+        nets[entry.split()[1].replace("\\", "")] = (CONNECTION.findall(head), bool(WIRED.search(entry)))
     return nets
 
 
@@ -103,7 +109,7 @@ def lef_gate_pins(lef_texts):
 
 
 def def_gate_pins(def_text, macro_pins):
-    """Instance pins with a gate area, by net."""
+    """Instance pins with a gate area by net, and the nets that check_antennas must report."""
     macros = {}
     for entry in entries_of(def_text, "COMPONENTS", AntennaReportError):
         words = entry.split()
@@ -111,9 +117,12 @@ def def_gate_pins(def_text, macro_pins):
             raise AntennaReportError(f"unread DEF component: {' '.join(words)}")
         macros[words[1].replace("\\", "")] = words[2]
     found = {}
-    for name, head in def_nets(def_text).items():
+    required = set()
+    for name, (connections, wired) in def_nets(def_text).items():
         found[name] = set()
-        for instance, pin in CONNECTION.findall(head):
+        if wired or len(connections) > 1:
+            required.add(name)
+        for instance, pin in connections:
             instance = instance.replace("\\", "")
             if instance == "PIN":
                 continue
@@ -123,13 +132,23 @@ def def_gate_pins(def_text, macro_pins):
                 raise AntennaReportError(f"{macros[instance]} has no LEF")
             if pin in macro_pins[macros[instance]]:
                 found[name].add(f"{instance}/{pin}")
-    return found
+    return found, required
 
 
 def listed(pending_text):
-    """Nets that signoff/pending lists as antenna gaps."""
-    return {line.split()[0][len(GAP):] for line in pending_text.splitlines()
-            if line.startswith(GAP) and len(line.split()[0]) > len(GAP)}
+    """Antenna gaps of signoff/pending: the worst entry that each row holds, by net."""
+    rows = {}
+    for line in pending_text.splitlines():
+        if not line.startswith(GAP):
+            continue
+        key, _, reason = line.partition(" ")
+        net = key[len(GAP):]
+        match = GAP_REASON.match(reason.strip())
+        if not net or not match:
+            raise AntennaReportError(f"signoff/pending: {key} does not give its figures as '{GAP_FORM}'")
+        layer, kind, ratio, required = match.groups()
+        rows[net] = (layer, f"{kind.capitalize()} area", float(ratio), float(required))
+    return rows
 
 
 def check(report_text, log_text, def_text, lef_texts, pending_text):
@@ -138,14 +157,16 @@ def check(report_text, log_text, def_text, lef_texts, pending_text):
     counts = FOUND.findall(log_text)
     if len(counts) != 1:
         raise AntennaReportError(f"the OpenROAD log holds {len(counts)} antenna summaries, not one")
-    expected = def_gate_pins(def_text, lef_gate_pins(lef_texts))
-    if sorted(nets) != sorted(expected):
-        missing = sorted(set(expected) - set(nets))
-        extra = sorted(set(nets) - set(expected))
+    expected, required = def_gate_pins(def_text, lef_gate_pins(lef_texts))
+
+    # Expect every net with wires or two connections, and no other
+    missing = sorted(required - set(nets))
+    extra = sorted(set(nets) - set(expected))
+    if missing or extra:
         raise AntennaReportError(f"the antenna report does not name the DEF's nets (missing {missing[:3]},"
                                  f" unknown {extra[:3]})")
-    for net, pins in sorted(expected.items()):
-        seen = set(nets[net])
+    for net in sorted(nets):
+        seen, pins = set(nets[net]), expected[net]
         if seen != pins:
             raise AntennaReportError(f"net {net}: the report judges gates {sorted(seen)[:3]},"
                                      f" the DEF and LEFs give {sorted(pins)[:3]}")
@@ -156,14 +177,23 @@ def check(report_text, log_text, def_text, lef_texts, pending_text):
 
     # Hold violations against the pending list
     known = listed(pending_text)
-    new = sorted(set(violated) - known)
+    new = sorted(set(violated) - set(known))
     if new:
         first = max(violated[new[0]], key=lambda entry: entry.excess)
         raise AntennaReportError(
             f"{len(new)} nets break an antenna rule that signoff/pending does not list, first {new[0]}:"
             f" {first.kind} ratio {first.ratio:.2f} on {first.layer} against {first.required:.2f}"
-            f" at {first.pin}; a violation that needs a diode is listed as {GAP}NET with its ratio")
-    stale = sorted(known - set(violated))
+            f" at {first.pin}; a violation that needs a diode is listed as {GAP}NET '{GAP_FORM}'")
+    for net in sorted(set(violated) & set(known)):
+        first = max(violated[net], key=lambda entry: entry.excess)
+        layer, kind, ratio, required = known[net]
+        if (first.layer, first.kind) != (layer, kind) or first.ratio > ratio + PRINTED \
+                or abs(first.required - required) > PRINTED:
+            raise AntennaReportError(
+                f"net {net} now breaks its antenna rule worst with {first.kind} ratio {first.ratio:.2f} on"
+                f" {first.layer} against {first.required:.2f}, past what signoff/pending holds"
+                f" ({kind} ratio {ratio:.2f} on {layer} against {required:.2f})")
+    stale = sorted(set(known) - set(violated))
     if stale:
         raise AntennaReportError(f"signoff/pending lists antenna gaps that no longer fail: {', '.join(stale)}")
     return nets

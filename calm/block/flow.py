@@ -187,7 +187,7 @@ def run(netlist, out=OUT, threads=None):
     listed = sum(1 for pins in nets.values() if any(entry.violated for entry in entries(pins)))
     gates = sum(len(pins) for pins in nets.values())
     print(f"calm block: antennas on {len(nets)} nets with {gates} gate pins: {listed} violations"
-          + (", each listed in signoff/pending" if listed else "") + "; nearest its limit"
+          + (", each listed in signoff/pending" if listed else "") + "; highest ratio to its limit"
           + (f" {nearest.ratio:.2f} against {nearest.required:.2f} ({nearest.kind}, {nearest.layer}) at {nearest.pin}"
              if nearest else " none"))
 

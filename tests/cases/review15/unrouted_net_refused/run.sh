@@ -18,7 +18,29 @@ tech="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tl
 [ -f "$tech" ] || { echo "cannot judge: the kit's technology LEF is missing"; finish 2; }
 
 # Route net a by hand onto inv_1's input, and leave its output on net y with nothing to drive
-cp "$here/one_pin.def" "$work/"
+# Keep the DEF here, because .gitignore hides DEF files
+cat > "$work/one_pin.def" <<'DEF'
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN hand ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 250000 20000 ) ;
+COMPONENTS 1 ;
+- u1 calm_sc12t__inv_1 + PLACED ( 1380 8160 ) N ;
+END COMPONENTS
+PINS 1 ;
+- a + NET a + DIRECTION INPUT + USE SIGNAL
+  + PORT + LAYER met1 ( -70 -70 ) ( 70 70 ) + FIXED ( 51840 9950 ) N ;
+END PINS
+NETS 2 ;
+- a ( PIN a ) ( u1 A ) + USE SIGNAL
+  + ROUTED met1 ( 1840 9950 ) ( 51840 * )
+  NEW li1 ( 1840 9950 ) L1M1_PR ;
+- y ( u1 Y ) + USE SIGNAL ;
+END NETS
+END DESIGN
+DEF
 echo "one_pin.def: net a from a block pin along 50 um of met1 to u1/A, net y on u1/Y alone and unrouted"
 cat > "$work/check.tcl" <<TCL
 read_lef $tech
