@@ -300,3 +300,16 @@ def test_openroad_ratios_match_a_hand_calculation(length_um, violated, tmp_path)
             antennas.check((tmp_path / "antenna.rpt").read_text(), run.stdout, def_text, lef_texts, "")
     else:
         antennas.check((tmp_path / "antenna.rpt").read_text(), run.stdout, def_text, lef_texts, "")
+
+
+@pytest.mark.parametrize("mcon, worst", [("6.00", "mcon gate area ratio 6.00 against 3.00"),
+                                         ("3.50", "met1 side area ratio 525.51 against 400.00")])
+def test_pending_rows_hold_the_worst_of_two_violations_in_either_order(mcon, worst):
+    # mcon at 6.00 of 3.00 is worse than met1 at 525.51 of 400, and at 3.50 of 3.00 it is not
+    text = report(a="525.51", flag="(VIOLATED)").replace(
+        "      Partial area ratio:    0.11\n      Required ratio:    3.00 (Gate area) \n",
+        f"      Partial area ratio:    {mcon}\n      Required ratio:    3.00 (Gate area) (VIOLATED)\n")
+    rows = {"mcon gate area ratio 6.00 against 3.00", "met1 side area ratio 525.51 against 400.00"}
+    check(text, log(1), pending=f"gap:antenna:a  {worst}, which needs a diode\n")
+    with pytest.raises(AntennaReportError, match="net a now breaks"):
+        check(text, log(1), pending=f"gap:antenna:a  {(rows - {worst}).pop()}, which needs a diode\n")
