@@ -87,8 +87,6 @@ def areas(cell):
             for other in range(index):
                 if _touch(rect, rects[other]):
                     nodes.join((layer, index), (layer, other))
-    for tile in free:
-        nodes.join(("diff", regions.find(tile)), ("diff", regions.find(tile)))
 
     # Join layers through contacts
     for cut, (upper, lowers) in CUTS.items():

@@ -170,7 +170,8 @@ def run(netlist, out=OUT, threads=None):
             raise FlowError(f"OpenROAD wrote no {name}, see {out / 'openroad.log'}")
 
     # Keep supply pins on the straps alone, because signoff's LVS joins pins of one name
-    check_supply_pins((out / "final.def").read_text())
+    def_text = (out / "final.def").read_text()
+    check_supply_pins(def_text)
 
     # Read the antenna check
     report = out / "antenna.rpt"
@@ -179,8 +180,8 @@ def run(netlist, out=OUT, threads=None):
     if not PENDING.is_file():
         raise FlowError(f"{PENDING} is missing")
     try:
-        nets = check_antennas(report.read_text(), log, (out / "final.def").read_text(),
-                              [path.read_text() for path in lefs], PENDING.read_text())
+        nets = check_antennas(report.read_text(), log, def_text, [path.read_text() for path in lefs],
+                              PENDING.read_text())
     except AntennaReportError as error:
         raise FlowError(f"antennas: {error}, see {report}") from None
     nearest = worst(nets)
@@ -193,7 +194,7 @@ def run(netlist, out=OUT, threads=None):
 
     # Measure the tap pattern
     try:
-        farthest, row, band = farthest_point((out / "final.def").read_text(), TAP_CELL, TAP_WIDTH_UM)
+        farthest, row, band = farthest_point(def_text, TAP_CELL, TAP_WIDTH_UM)
     except TapError as error:
         raise FlowError(f"tap pattern: {error}") from None
     reach = reach_nm() / 1000
