@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 MUTATIONS = {
-    "supply_pins": ("calm/block/flow.py", '    check_supply_pins((out / "final.def").read_text())\n', ""),
+    "supply_pins": ("calm/block/flow.py", "    check_supply_pins(def_text)\n", ""),
     "reach_units": ("calm/block/flow.py", "    reach = reach_nm() / 1000\n", "    reach = reach_nm()\n"),
     "merge_refusal": ("flow/merge.py", "if unknown:\n", "if False:\n"),
 }
