@@ -17,8 +17,13 @@ ROUTING = ("met1", "met2", "met3", "met4", "met5")
 PLANAR = ("NORTH", "SOUTH", "EAST", "WEST")
 ORIENTATIONS = {"R0": "N", "MX": "FS"}
 GAP_SITES = 4
-TIMEOUT = 120
 PROBE = Path(__file__).with_name("access_probe.py")
+
+# Watchdog for one orientation. OpenROAD finds the access points of the release cells' 11
+# signal pins in about 1.5 s, so 10 s per pin over a 60 s floor for its start keeps a wide
+# margin on a loaded 2-core machine.
+FLOOR_S = 60
+PIN_S = 10
 
 
 class AccessError(RuntimeError):
@@ -108,6 +113,12 @@ def block_def(cells, orientation):
     return "\n".join(lines)
 
 
+def time_limit(cells):
+    """Seconds allowed for one orientation, growing with the signal pins, and how they were reckoned."""
+    pins = sum(len(cell.signals) for cell in cells)
+    return FLOOR_S + PIN_S * pins, f"{FLOOR_S:g} s and {PIN_S:g} s for each of {pins} signal pins"
+
+
 def run(site_lef, lefs, folder, orientation):
     """Run OpenROAD's pin access on a block of the cells in the LEFs and return its report."""
     if shutil.which("openroad") is None:
@@ -135,12 +146,14 @@ def run(site_lef, lefs, folder, orientation):
     # Run the probe in OpenROAD's own Python
     log = run_folder / "openroad.log"
     command = ["openroad", "-python", "-no_splash", "-exit", "-threads", "1", str(PROBE), str(job_file)]
+    limit, reckoned = time_limit(cells)
     try:
         with log.open("w") as handle:
             result = subprocess.run(command, cwd=run_folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
+                                    timeout=limit)
     except subprocess.TimeoutExpired:
-        raise AccessError(f"openroad pin access in {orientation} ran past {TIMEOUT} s, see {log}") from None
+        raise AccessError(f"openroad pin access in {orientation} ran past {limit:g} s ({reckoned}),"
+                          f" see {log}") from None
     if result.returncode != 0:
         errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if "ERROR" in line]
         raise AccessError(f"openroad pin access in {orientation} exited with {result.returncode}"

@@ -16,7 +16,7 @@ from .char.leak import bench, leak
 from .char.liberty import LibertyError
 from .char.logic import LogicError
 from .char.measure import MeasureError
-from .char.run import CharError, characterise
+from .char.run import VERILOG_CORNER, CharError, characterise, characterised_paths, specify_source
 from .pdk import PdkError
 from .rules import RuleError
 from .schematic import SchematicError
@@ -46,11 +46,25 @@ def build_cell(short, out=BUILD):
     views.write_gds(cell, out / "gds" / f"{cell.name}.gds")
     views.write_lef(cell, out / "views" / "lef" / f"{cell.name}.lef")
     views.write_site_lef(out / "views" / "lef" / f"{SITE}.lef")
-    views.write_verilog(cell, out / "views" / "verilog" / f"{cell.name}.v")
+    write_model(cell, out)
     views.write_cdl(cell, schematic, out / "views" / "cdl" / f"{cell.name}.cdl")
     height = template().height / 1000
     print(f"calm build: {cell.name} {cell.width / 1000:.2f} x {height:.2f} um in {time.monotonic() - start:.1f} s")
     return cell
+
+
+def write_model(cell, out=BUILD):
+    """The Verilog model, keeping the specify delays of a characterisation of this very layout."""
+    path = out / "views" / "verilog" / f"{cell.name}.v"
+    paths, reason = characterised_paths(cell.name, out)
+    if paths is not None:
+        views.write_verilog(cell, path, paths, specify_source())
+        return
+    had_delays = path.is_file() and "specify" in path.read_text()
+    views.write_verilog(cell, path)
+    if had_delays:
+        print(f"calm build: {path} no longer has specify delays, because {reason}; "
+              f"run calm char --corner {VERILOG_CORNER} {cell.name.split('__', 1)[1]}")
 
 
 def _from_root(path):

@@ -23,6 +23,14 @@ VOIDING_MESSAGES = (
 
 RESULT_LINE = re.compile(r"^\s*([^\s=]+)\s*=(.*)$")
 
+# Watchdog allowance for a deck. One transient at one grid point of a cell takes well under
+# a second on a loaded core, so 30 s per analysis leaves a wide margin on a 2-core machine
+# that runs the review cases side by side, and the floor covers loading the kit's models.
+FLOOR_S = 120
+ANALYSIS_S = 30
+ANALYSIS = re.compile(r"^\s*\.?(tran|op|dc|ac|noise|tf|sens|pz|disto)\b", re.IGNORECASE)
+BLOCKS = ("foreach", "repeat", "while", "dowhile", "if")
+
 
 class SpiceError(RuntimeError):
     pass
@@ -67,11 +75,58 @@ def parse_output(text):
     return results
 
 
-def run_deck(text, workdir, timeout_s=600):
+def _times(words):
+    """How often a control block runs its body, or None where the deck does not say."""
+    if words[0] == "foreach":
+        return len(words) - 2
+    if words[0] == "repeat":
+        return int(words[1]) if len(words) > 1 and words[1].isdecimal() else None
+    if words[0] == "if":
+        return 1
+    return None
+
+
+def analyses(text):
+    """Analyses a deck runs, with foreach and repeat loops counted out.
+
+    A while, dowhile or endless repeat loop around an analysis is refused,
+    because the deck does not say how often it runs.
+    """
+    counts, blocks = [0], []
+    for line in text.splitlines():
+        words = line.lower().split()
+        head = words[0] if words else ""
+        if head in BLOCKS:
+            blocks.append((_times(words), line.strip()))
+            counts.append(0)
+        elif head == "end" and blocks:
+            times, opening = blocks.pop()
+            inner = counts.pop()
+            if inner and times is None:
+                raise SpiceError(f"deck runs analyses in '{opening}', which it does not count: give a time limit")
+            counts[-1] += inner * (times or 0)
+        elif ANALYSIS.match(line):
+            counts[-1] += 1
+    if blocks:
+        raise SpiceError(f"deck leaves '{blocks[-1][1]}' without an end")
+    return counts[0]
+
+
+def time_limit(text):
+    """Seconds allowed for a deck, growing with its analyses, and how they were reckoned."""
+    count = analyses(text)
+    return FLOOR_S + ANALYSIS_S * count, f"{FLOOR_S:g} s and {ANALYSIS_S:g} s for each of {count} analyses"
+
+
+def run_deck(text, workdir, timeout_s=None):
     """Run one deck with `ngspice -b` in its own folder and return its printed results."""
     program = shutil.which("ngspice")
     if program is None:
         raise SpiceError("ngspice is not on PATH")
+    if timeout_s is None:
+        timeout_s, reckoned = time_limit(text)
+    else:
+        reckoned = "given by the caller"
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -94,7 +149,8 @@ def run_deck(text, workdir, timeout_s=600):
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         _keep_logs(workdir, *process.communicate())
-        raise SpiceError(f"ngspice timed out after {timeout_s} s in {workdir}") from None
+        log = workdir / "ngspice.out"
+        raise SpiceError(f"ngspice timed out after {timeout_s:g} s ({reckoned}), see {log}") from None
 
     _keep_logs(workdir, stdout, stderr)
 

@@ -1,5 +1,6 @@
 """GDS, LEF, Verilog and CDL writers"""
 
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
@@ -21,6 +22,10 @@ def generated_by(comment):
 
 
 GRID = 5
+
+# Stamp every GDS with one fixed time, because gdstk writes the time of writing
+# into the header and a layout digest must name the layout, not the moment
+GDS_TIME = datetime(2000, 1, 1)
 
 
 def off_grid(cell):
@@ -52,7 +57,7 @@ def write_gds(cell, path):
         layer, texttype = LAYERS[label.layer]
         top.add(gdstk.Label(label.text, (um(label.x), um(label.y)), layer=layer, texttype=texttype))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    library.write_gds(str(path), timestamp=GDS_TIME)
 
 
 def _rect(rect):

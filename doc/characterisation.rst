@@ -18,9 +18,16 @@ three-state cell, the output capacitance. Release 1 has 23 sessions. The session
 process may use (``CALM_JOBS`` or ``--jobs`` sets the count), each ngspice on one thread, in its
 own folder under ``build/char/CORNER/runs/``. Each cell's figures go to
 ``build/char/CORNER/CELL.json``. Each result records the hash of the GDS it was made from. Once every cell of the library
-has a result at the corner that matches its current layout, the Liberty ``build/views/lib/calm_sc12t__CORNER.lib`` is written, and then the Verilog models in
-``build/views/verilog/``, whose ``specify`` delays are read back from that Liberty. ``make
+has a result at the corner that matches its current layout, the Liberty ``build/views/lib/calm_sc12t__CORNER.lib`` is written. At the typical corner
+(``tt_025C_1v80``) the Verilog models in ``build/views/verilog/`` are written too, with
+``specify`` delays read back from that Liberty. Other corners leave the models alone. ``make
 views`` copies both into the committed folders ``lib/`` and ``verilog/``.
+
+A build gives the same GDS bytes from the same source, because every GDS carries one fixed time
+in its header, so the hash names the layout. ``calm build`` keeps a model's ``specify`` delays
+when the cell's typical result was made on the layout it has just drawn. When the layout has
+changed, it writes the model without delays and says so, naming the ``calm char`` command that
+puts them back.
 
 Temperatures
 ------------
@@ -93,6 +100,33 @@ Load      0.0005, 0.00111, 0.00247, 0.00548, 0.0122, 0.027, 0.06 pF
 Each edge's window allows for 200 kOhm times the load after the ramp, and each output must
 settle within 2 % of its rail before the window ends, or the run fails. A delay may be negative, because a slow ramp into a light load can move the output
 before the pin's mid-swing.
+
+Three-state outputs
+-------------------
+
+A three-state output keeps a ``capacitance``, its off-state capacitance, because every disabled
+driver on a bus loads the net. OpenSTA adds that pin capacitance to the net's load before it
+looks up the driver's own tables, so a table indexed by the external load alone would count the
+output's own diffusion twice, once in the extracted netlist and once in the pin. The tables of a
+three-state output are therefore indexed by the whole load on its net, the pin's own
+capacitance included. Each bench loads the output with the plain load index above, and the
+Liberty writes that load plus the pin capacitance as ``index_2`` of every timing and
+``internal_power`` table of the pin, and as ``max_capacitance``. The kit's
+``sky130_fd_sc_hd__einvp_1`` indexes its Z tables the same way.
+
+======================  ===========================================================
+einvp_1, pin Z          Value
+======================  ===========================================================
+Off-state capacitance   3.107 fF
+Load index              0.003607 to 0.06311 pF (external 0.0005 to 0.06 pF)
+max_capacitance         0.03011 pF (external 0.027 pF)
+======================  ===========================================================
+
+signoff's ``arcs`` check reads such an index as the external load, so it simulates einvp_1's Z
+tables 3.1 fF too heavy and fails their delay and slew items. The two ``tool:`` rows in
+``signoff/pending`` record what it prints. The hand benches in ``tests/test_char_compare.py``
+stand in for it: they check every einvp_1 Z table from A and TE, delay and slew, at one grid
+point with the external load that the index less the pin capacitance gives.
 
 Figures that move with gmin
 ---------------------------

@@ -582,3 +582,87 @@ more cases. Each is a review case that CI runs, and all four are fixed.
 |       |          | the check refused such a clean report because it asked for every net of the    | accepts a missing net with neither.                                            | review case ``review15/unrouted_net_refused``.                                               |
 |       |          | DEF. A block output that drives nothing would have stopped ``calm block``.     |                                                                                |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the block, antenna and re-sizing work
+-----------------------------------------------
+
+The re-sized cells, the proving block and the antenna areas were reviewed once they had landed.
+The review ran the user's own commands on a fresh clone, fourteen bad inputs, OpenSTA against
+ngspice on short chains, and the kit's low-leakage cells on the same leakage bench. Revision 4
+of the plan carries the fixes, and the repair change gives each a test or a run.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| P4-1  | serious  | After make library, calm build mux2_1, calm check mux2_1 and calm char         | Every GDS carries one fixed time (calm.views.GDS_TIME), and the block's        | ``test_two_builds_give_the_same_bytes``, ``test_build_keeps_the_delays_of_this_layout`` and  |
+|       |          | --corner tt_025C_1v80 mux2_1 ended in exit 2 ("tapvpwrvgnd_1.json was          | KLayout merge writes no timestamps. calm build keeps a model's specify delays  | ``test_build_says_when_the_delays_are_dropped`` in ``tests/test_builds.py``,                 |
+|       |          | characterised on another layout"), because gdstk writes the time of writing    | when the cell's typical result was made on the layout it has just drawn, and   | ``test_merge_gives_the_same_bytes_twice`` in ``tests/test_block_flow.py``, and the user      |
+|       |          | into every GDS, so two builds a second apart differed from byte 22 on. calm    | says so when it writes the model without them. Only the typical corner writes  | sequence stage of ``scripts/test.sh``, which runs the three commands after make char and     |
+|       |          | build also replaced the characterised Verilog model by a plain one and said    | the Verilog models.                                                            | fails unless each exits 0 and the Liberty is written. That stage failed with exit 2 when the |
+|       |          | nothing.                                                                       |                                                                                | fixed time was taken out.                                                                    |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| P4-2  | serious  | OpenSTA read einvp_1 driving 10 fF as 131.8 and 398.5 ps where ngspice gives   | The tables of a three-state output are indexed by the whole load on its net,   | ``test_path_delay_matches_ngspice`` in ``tests/test_paths.py`` (einvp_1 113.3 against 113.5  |
+|       |          | 113.5 and 329.0 ps, because it adds Z's own 3.1 fF pin capacitance to the net  | its own capacitance included, as the kit's einvp_1 indexes its Z tables. Z     | ps and 329.0 against 329.0 ps), which the ``einvp_1_z_index`` fault fails by putting the     |
+|       |          | before the lookup, and the tables were indexed by the external load with Z's   | keeps its capacitance for the bus. signoff's arcs reads that index as the      | double count back. ``test_three_state_tables_hold_the_pin_in_their_load`` in                 |
+|       |          | diffusion already in the extracted netlist.                                    | external load and fails einvp_1's Z delay and slew items, which stand in       | ``tests/test_liberty_index.py``. ``test_drive_tables_match_at_the_external_load`` and        |
+|       |          |                                                                                | signoff/pending as two tool: rows.                                             | ``test_enable_delay_needs_held_output`` in ``tests/test_char_compare.py`` stand in for arcs  |
+|       |          |                                                                                |                                                                                | on every einvp_1 Z table.                                                                    |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| P4-3  | moderate | A transmission-gate input takes its charge late: by the driver's 50 % point    | The effect and its size are stated in the Whole paths section of               | ``test_stage_arrivals`` and ``test_transmission_gate_input_charges_late`` in                 |
+|       |          | only 3.2 to 4.4 fC of A0's 14.8 fC has gone in, so STA over-predicts the       | doc/characterisation.rst. The Liberty keeps the lumped pin capacitance,        | ``tests/test_paths.py``, and the listed miss                                                 |
+|       |          | driver by 19 to 24 ps and the arrival at the pin by up to 41 %, while the path | because the path end agrees within 2 % where one driver feeds A0. The fanout-4 | ``test_path_delay_matches_ngspice[mux2_1_fanout_4]``.                                        |
+|       |          | end is within 5 %.                                                             | rise misses the 8 % path tolerance and stands as gap:paths:mux2_1_fanout_4.    |                                                                                              |
+|       |          |                                                                                | mux2i_1's topology study weighs it (plan:cell:mux2i_1).                        |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| P4-4  | moderate | alu8_sel's bus is inv_1 and einvp_1 where the plan asks for ebufn_2, and no    | The row plan:block:ebufn_bus stands until ebufn_2 drives the bus. The inverter | ``test_pending_lists_every_part_not_built`` and                                              |
+|       |          | pending row said so.                                                           | study that the plan's revision 4 adds is the row plan:study:inverters.         | ``test_inverter_study_row_follows_the_study`` in ``tests/test_pending.py``, which read the   |
+|       |          |                                                                                |                                                                                | block netlist's bus drivers, the built cells and the study's cells.                          |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| P4-5  | moderate | The inverters were never studied: 64 inv_1 give 90 % of alu8_sel's 25 C        | None in this change, which repairs the other findings. The inverter study is   | ``test_inverter_study_row_follows_the_study`` in ``tests/test_pending.py``.                  |
+|       |          | standby (173.5 of 193.4 pW).                                                   | the next issue, and the row plan:study:inverters stands until it lands.        |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| P4-6  | minor    | calm leak named the kit column "kit", printed no temperature, printed "<0" for | calm leak heads its columns with both cells and the process, temperature and   | ``test_leak_heads_the_table_with_both_cells_and_the_corner``,                                |
+|       |          | every state of the tap cell and "<0 pW" for conb_1's kit figure. An unknown    | supply, refuses a cell without a transistor, and prints a bound no lower than  | ``test_cli_leak_refuses_a_cell_without_a_transistor``,                                       |
+|       |          | process got only the format message. calm was not on PATH after make library,  | one gmin conductance across the supply (0.00324 pW). A corner names the kit's  | ``test_leak_prints_the_floor_just_below_it``,                                                |
+|       |          | and the README said neither that nor why make library ends in SIGNOFF PARTIAL. | processes, read from its model library, when its own is unknown. The README    | ``test_cli_names_the_kit_processes_for_an_unknown_one`` and                                  |
+|       |          | Its test counts and the plan:char:corners figures were stale, and nothing told | says how to run calm, why SIGNOFF PARTIAL is expected, and how to use the      | ``test_corner_names_the_kit_processes_for_an_unknown_one`` in ``tests/test_char.py``, and    |
+|       |          | a block team how to use the library.                                           | library in your own block, and its times name the runs of this change. The     | ``test_corners_row_names_the_hot_figures`` in ``tests/test_char_compare.py``.                |
+|       |          |                                                                                | corners row gives 61.9 and 126.7 pW.                                           |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+The same review found four more cases outside the plan, and the repair change found a fifth
+while it built the fix for P4-2. The two changes to the code in R21-2 and R21-3 came from a
+random draw of 32 single-operator changes over the code that had landed since the previous
+review (seed 20261221), of which the unit tests caught the other 30.
+
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++=======+==========+================================================================================+================================================================================+==============================================================================================+
+| R21-1 | moderate | The review cases ran one after another, because some built in the checkout:    | Each case runs in its own copy of the project without build/, with the         | ``test_a_case_copy_leaves_out_the_build`` and ``test_a_case_imports_its_own_copy`` in        |
+|       |          | 426 s of a 1,423 s run on 8 cores.                                             | checkout's .venv and .git linked and PYTHONPATH on the copy. The cases run     | ``tests/test_review_cases.py``, and the review stage's time in the README.                   |
+|       |          |                                                                                | side by side, as many at a time as there are cores, each with CALM_JOBS=1.     |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-2 | moderate | In calm/router.py, _route_net, changing "None not in prices and                | A test with a lone port pin whose cheapest entry leaves an li.3 notch.         | ``test_lone_pin_skips_an_entry_that_notches_its_own_li`` in ``tests/test_router.py``, which  |
+|       |          | board.legal(entry, net)" to "or" let an entry that notches its own net seed    |                                                                                | fails under the change.                                                                      |
+|       |          | the route, and every unit test passed. A net with two or more pins checks its  |                                                                                |                                                                                              |
+|       |          | whole path again in _search, but a lone pin's seed goes into the route         |                                                                                |                                                                                              |
+|       |          | unchecked.                                                                     |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-3 | minor    | In calm/block/flow.py, changing "time.monotonic() - start" to "+ start"        | A test of the runner's printed duration.                                       | ``test_tool_run_prints_its_own_duration`` in ``tests/test_block_flow.py``, which fails under |
+|       |          | printed a wrong duration for OpenROAD and KLayout, which the block guide       |                                                                                | the change.                                                                                  |
+|       |          | quotes, and every unit test passed.                                            |                                                                                |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-4 | moderate | Watchdogs in seconds (calm access 120 s, calm block 1,800 s, ngspice 600 s, a  | Each limit grows with the work it guards: ngspice 120 s and 30 s per analysis  | ``test_time_limit_grows_with_the_analyses`` and                                              |
+|       |          | review case 900 s) could fire on a sound run on a loaded 2-core machine.       | in the deck, pin access 60 s and 10 s per signal pin, OpenROAD and KLayout 300 | ``test_run_deck_time_out_names_its_limit_and_log`` in ``tests/test_spice.py``,               |
+|       |          |                                                                                | s and 5 s per instance, Icarus 60 s and 50 ms per vector. A review case keeps  | ``test_time_limit_grows_with_the_pins`` and ``test_openroad_time_out_fails`` in              |
+|       |          |                                                                                | a fixed 900 s, ten times its slowest run. Each names its limit, how it was     | ``tests/test_access.py``, ``test_time_limit_grows_with_the_instances`` and                   |
+|       |          |                                                                                | reckoned and its log when it fires.                                            | ``test_tool_run_past_its_limit_fails_naming_the_limit_and_log`` in                           |
+|       |          |                                                                                |                                                                                | ``tests/test_block_flow.py``, ``test_time_limit_grows_with_the_vectors`` and                 |
+|       |          |                                                                                |                                                                                | ``test_time_out_names_the_tool_its_limit_and_log`` in ``tests/test_block_sim.py``, and       |
+|       |          |                                                                                |                                                                                | ``test_a_case_past_its_limit_is_stopped`` in ``tests/test_review_cases.py``.                 |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-5 | moderate | Found while building the fix for P4-2: signoff's arcs check simulates a        | None in the design: the index stays as OpenSTA and the kit read it. The eight  | ``test_drive_tables_match_at_the_external_load`` and ``test_enable_delay_needs_held_output`` |
+|       |          | three-state output's table with its index as the external load, so with the    | einvp_1 Z delay and slew items stand in signoff/pending as tool: rows, and the | in ``tests/test_char_compare.py``, ``test_path_delay_matches_ngspice`` in                    |
+|       |          | index holding Z's own 3.107 fF it reads einvp_1's A to Z fall as 156.9 ps      | hand benches of every einvp_1 Z table at the index less Z's capacitance, with  | ``tests/test_paths.py``, and the two calm:arcs rows printed at the end of every CI run.      |
+|       |          | against the table's 127.6 ps at index 8.587 fF.                                | the whole-path test, stand in.                                                 |                                                                                              |
++-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

@@ -56,5 +56,8 @@ for name in sorted(name for name in placed if name in cells):
         print(f"merge.py: {name} is empty after the merge", file=sys.stderr)
         sys.exit(1)
 
-merged.write(out)
+# Write without timestamps, so that one DEF gives one GDS
+save = db.SaveLayoutOptions()
+save.gds2_write_timestamps = False
+merged.write(out, save)
 print(f"merge.py: wrote {out} with {len(placed)} cell kinds under {top}")

@@ -1,6 +1,8 @@
 """Pin access tests"""
 
 import json
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -216,9 +218,30 @@ def test_openroad_error_fails(tmp_path):
 
 
 def test_openroad_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(access, "TIMEOUT", 0.01)
-    with pytest.raises(AccessError, match="ran past 0.01 s"):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "openroad").write_text("#!/bin/sh\nexec sleep 30\n")
+    (tools / "openroad").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(access, "FLOOR_S", 0.5)
+    monkeypatch.setattr(access, "PIN_S", 0.25)
+    started = time.monotonic()
+    with pytest.raises(AccessError) as error:
         access.run(site_lef(tmp_path), [CASES / "calm_case__open.lef"], tmp_path / "access", "R0")
+    print(error.value)
+    log = tmp_path / "access" / "R0" / "openroad.log"
+    assert str(error.value) == (f"openroad pin access in R0 ran past 0.75 s (0.5 s and 0.25 s for each of"
+                                f" 1 signal pins), see {log}")
+    assert time.monotonic() - started < 20
+
+
+def test_time_limit_grows_with_the_pins():
+    one, reckoned_one = access.time_limit([CELL])
+    more, reckoned_more = access.time_limit([CELL, Macro("calm_case__wide", 2760, 4080, ("A0", "A1", "S", "X"))])
+    print(reckoned_one, "|", reckoned_more)
+    assert one == access.FLOOR_S + access.PIN_S
+    assert more == access.FLOOR_S + 5 * access.PIN_S
+    assert reckoned_more.endswith("for each of 5 signal pins")
 
 
 # Command line

@@ -1,7 +1,10 @@
 """Block flow helpers"""
 
+import re
 import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -262,6 +265,18 @@ write_def {tmp_path / 'taps.def'}
     assert farthest == pytest.approx(distance + 0.23)
 
 
+NETLIST = """module alu8_sel (A, Y);
+  input A;
+  output Y;
+  wire n0, n1;
+
+  calm_sc12t__inv_1 u0 (.A(A), .Y(n0));
+
+  calm_sc12t__inv_1 u1 (.A(n0), .Y(n1));
+
+  calm_sc12t__mux2_1 u2 (.A0(n0), .A1(n1), .S(A), .X(Y));
+endmodule
+"""
 CLEAN_LOG = ("[INFO DRT-0199]   Number of violations = 4.\n[INFO DRT-0199]   Number of violations = 0.\n"
              "[INFO ANT-0002] Found 0 net violations.\n")
 CLEAN_ANTENNAS = ANTENNA_REPORT.replace("@RATIO@", "13.10").replace("@FLAG@", "")
@@ -270,8 +285,9 @@ BAD_ANTENNAS = ANTENNA_REPORT.replace("@RATIO@", "525.51").replace("@FLAG@", "(V
 
 def canned_flow(monkeypatch, tmp_path, def_text=ROUTED, log=CLEAN_LOG, merge_log="merge.py: wrote final.gds\n",
                 antenna=CLEAN_ANTENNAS):
-    """Stand in for OpenROAD and KLayout with canned outputs."""
-    def fake(command, log_path, what, env=None, cwd=None):
+    """Stand in for OpenROAD and KLayout with canned outputs, keeping the time limit each was given."""
+    def fake(command, log_path, what, limit, env=None, cwd=None):
+        limits[what] = limit
         out = log_path.parent
         if what == "OpenROAD":
             (out / "final.def").write_text(def_text)
@@ -284,16 +300,22 @@ def canned_flow(monkeypatch, tmp_path, def_text=ROUTED, log=CLEAN_LOG, merge_log
             text = merge_log
         log_path.write_text(text)
         return text
+    limits = {}
     monkeypatch.setattr(flow, "_run", fake)
     monkeypatch.setattr(flow, "gds_files", lambda: [tmp_path / "cell.gds"])
     netlist = tmp_path / "alu8_sel.v"
-    netlist.write_text("module alu8_sel; endmodule\n")
-    return netlist
+    netlist.write_text(NETLIST)
+    return netlist, limits
 
 
 def test_run_passes_a_canned_clean_block(tmp_path, monkeypatch):
-    netlist = canned_flow(monkeypatch, tmp_path)
+    netlist, limits = canned_flow(monkeypatch, tmp_path)
     assert flow.run(netlist, tmp_path / "out", threads=1) == (tmp_path / "out").resolve()
+
+    # Give each tool the limit of the netlist's three instances
+    print(limits)
+    assert limits == {"OpenROAD": flow.time_limit(NETLIST), "KLayout merge": flow.time_limit(NETLIST)}
+    assert limits["OpenROAD"][0] == flow.FLOOR_S + 3 * flow.INSTANCE_S
 
 
 @pytest.mark.parametrize("change, message", [
@@ -311,7 +333,7 @@ def test_run_passes_a_canned_clean_block(tmp_path, monkeypatch):
      "antennas: 1 nets break .* first n0: Side area ratio 525.51"),
 ])
 def test_run_stops_on_each_own_check(change, message, tmp_path, monkeypatch):
-    netlist = canned_flow(monkeypatch, tmp_path, **change)
+    netlist, _ = canned_flow(monkeypatch, tmp_path, **change)
     with pytest.raises(FlowError, match=message):
         flow.run(netlist, tmp_path / "out", threads=1)
 
@@ -320,22 +342,56 @@ def test_run_passes_an_antenna_violation_that_pending_lists(tmp_path, monkeypatc
     pending = tmp_path / "pending"
     pending.write_text("gap:antenna:n0   met1 side area ratio 525.51 against 400; needs a diode\n")
     monkeypatch.setattr(flow, "PENDING", pending)
-    netlist = canned_flow(monkeypatch, tmp_path, antenna=BAD_ANTENNAS, log=CLEAN_LOG.replace("Found 0", "Found 1"))
+    netlist, _ = canned_flow(monkeypatch, tmp_path, antenna=BAD_ANTENNAS, log=CLEAN_LOG.replace("Found 0", "Found 1"))
     flow.run(netlist, tmp_path / "out", threads=1)
 
     # Refuse the row once the net passes
-    netlist = canned_flow(monkeypatch, tmp_path)
+    netlist, _ = canned_flow(monkeypatch, tmp_path)
     with pytest.raises(FlowError, match="no longer fail: n0"):
         flow.run(netlist, tmp_path / "out", threads=1)
 
 
 def test_run_takes_the_reach_in_um(tmp_path, monkeypatch):
     # 14.95 um is inside a 15.0 um reach, and one site more is not
-    netlist = canned_flow(monkeypatch, tmp_path)
+    netlist, _ = canned_flow(monkeypatch, tmp_path)
     flow.run(netlist, tmp_path / "out", threads=1)
     monkeypatch.setattr(flow, "reach_nm", lambda: 14950)
     with pytest.raises(FlowError, match="14.95 um .* past the reach of 14.95 um"):
         flow.run(netlist, tmp_path / "out", threads=1)
+
+
+# Tool runs
+
+def test_tool_run_prints_its_own_duration(tmp_path, capsys):
+    started = time.monotonic()
+    flow._run([sys.executable, "-c", "import time; time.sleep(1.2)"], tmp_path / "sleep.log", "Sleeper",
+              (60, "a test's limit"))
+    wall = time.monotonic() - started
+    printed = capsys.readouterr().out
+    print(printed)
+    took = int(re.search(r"Sleeper took (\d+) s", printed).group(1))
+    print(f"printed {took} s against {wall:.2f} s of wall time")
+    assert 1 <= took <= wall + 0.5
+
+
+def test_tool_run_past_its_limit_fails_naming_the_limit_and_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "FLOOR_S", 0.2)
+    monkeypatch.setattr(flow, "INSTANCE_S", 0.1)
+    log = tmp_path / "openroad.log"
+    started = time.monotonic()
+    with pytest.raises(FlowError) as error:
+        flow._run(["sleep", "30"], log, "OpenROAD", flow.time_limit(NETLIST))
+    print(error.value)
+    assert str(error.value) == f"OpenROAD ran past 0.5 s (0.2 s and 0.1 s for each of 3 instances), see {log}"
+    assert time.monotonic() - started < 20
+
+
+def test_time_limit_grows_with_the_instances():
+    two = NETLIST.replace("  calm_sc12t__inv_1 u1 (.A(n0), .Y(n1));\n", "")
+    print(flow.time_limit(two), flow.time_limit(NETLIST))
+    assert flow.time_limit(two)[0] == flow.FLOOR_S + 2 * flow.INSTANCE_S
+    assert flow.time_limit(NETLIST)[0] == flow.FLOOR_S + 3 * flow.INSTANCE_S
+    assert flow.time_limit("module alu8_sel; endmodule\n")[0] == flow.FLOOR_S
 
 
 def test_merge_log_passes_a_clean_merge():
@@ -396,3 +452,17 @@ def test_merge_refuses_a_missing_lef(merge_inputs):
     result, out = merge(folder, platform, gds, lefs=[folder / "absent.lef", *flow.lef_files()])
     assert result.returncode == 1
     assert "absent.lef is missing" in result.stderr
+
+
+def test_merge_gives_the_same_bytes_twice(merge_inputs):
+    folder, platform, gds = merge_inputs
+    result, out = merge(folder, platform, gds)
+    assert result.returncode == 0, result.stdout + result.stderr
+    first = out.read_bytes()
+
+    # Cross a second, which a GDS timestamp would record
+    time.sleep(1.1)
+    result, out = merge(folder, platform, gds)
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(f"final.gds: {len(first)} bytes")
+    assert out.read_bytes() == first

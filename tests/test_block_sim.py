@@ -1,8 +1,10 @@
 """alu8_sel Icarus check tests"""
 
+import os
 import re
 import subprocess
 import sys
+import time
 import types
 from pathlib import Path
 
@@ -113,6 +115,30 @@ def test_missing_vvp_fails(tmp_path, monkeypatch):
 
 def test_time_out_fails(tmp_path):
     assert "timed out" in failure(generated(tmp_path), tmp_path, timeout=0.001)
+
+
+def test_time_out_names_the_tool_its_limit_and_log(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for tool in ("iverilog", "vvp"):
+        (tools / tool).write_text("#!/bin/sh\necho started\nexec sleep 30\n")
+        (tools / tool).chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setattr(sim, "FLOOR_S", 0.5)
+    monkeypatch.setattr(sim, "VECTOR_S", 0.0005)
+    started = time.monotonic()
+    message = failure(generated(tmp_path), tmp_path)
+    log = tmp_path / "sim" / "iverilog.log"
+    assert message == f"iverilog timed out after 1.524 s (0.5 s and 0.5 ms for each of 2048 vectors), see {log}"
+    assert log.read_text() == "started\n"
+    assert time.monotonic() - started < 20
+
+
+def test_time_limit_grows_with_the_vectors():
+    print(sim.time_limit(256), sim.time_limit())
+    assert sim.time_limit(256)[0] == sim.FLOOR_S + 256 * sim.VECTOR_S
+    assert sim.time_limit()[0] == sim.FLOOR_S + sim.VECTORS * sim.VECTOR_S
+    assert sim.time_limit()[1].endswith(f"for each of {sim.VECTORS} vectors")
 
 
 def test_missing_netlist_fails(tmp_path):

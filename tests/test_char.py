@@ -10,9 +10,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from calm.char import leak, liberty, run
-from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy, Edge, checked_temperature,
-                             corner, current_name, grid)
+from calm.char import decks, leak, liberty, run
+from calm.char.decks import (LOADS_PF, SETTLED_SHARE, SLEWS_NS, BenchError, Copy, Corner, Edge,
+                             checked_temperature, corner, current_name, grid, kit_processes)
 from calm.char.liberty import MAX_TRANSITION_NS, LibertyError, library_text, max_capacitance
 from calm.char.logic import Arc, Expression, LogicError, arcs
 from calm.char.measure import (CAP_POINT, EdgeFigures, Leakage, MeasureError, copy_figures,
@@ -20,6 +20,7 @@ from calm.char.measure import (CAP_POINT, EdgeFigures, Leakage, MeasureError, co
                                power_groups, resolved, slowest, state_leakage, table_of, timing_groups,
                                worst)
 from calm.char.run import SPECIFY_POINT, CharError, specify_paths
+from calm.pdk import PdkError
 from calm.spice import SpiceError, run_deck
 
 CASES = Path(__file__).parent / "cases" / "char_units"
@@ -172,6 +173,9 @@ def test_arcs_refuse_a_pin_that_is_no_input(functions, three_states):
 @pytest.mark.parametrize("name, process, temp_c, vdd", [
     ("tt_025C_1v80", "tt", 25, 1.8),
     ("ss_n40C_1v60", "ss", -40, 1.6),
+    ("ff_n40C_1v95", "ff", -40, 1.95),
+    ("sf_100C_1v60", "sf", 100, 1.6),
+    ("fs_025C_1v80", "fs", 25, 1.8),
 ])
 def test_corner_reads_good_names(name, process, temp_c, vdd):
     found = corner(name)
@@ -180,12 +184,77 @@ def test_corner_reads_good_names(name, process, temp_c, vdd):
     assert found.vdd == pytest.approx(vdd)
 
 
-@pytest.mark.parametrize("name", ["nokit_025C_1v80", "tt_25C_1v8", "tt_025C_1v80_x", "tt_025C_1v80 ",
-                                  "tt_025_1v80", "tt_\u0662\u0665C_1v80", "tt_2x5C_1v80", "", None])
+@pytest.mark.parametrize("name", ["tt_25C_1v8", "tt_025C_1v80_x", "tt_025C_1v80 ", "tt_025_1v80",
+                                  "tt_\u0662\u0665C_1v80", "tt_2x5C_1v80", "tt_", "", None])
 def test_corner_refuses_garbled_names(name):
     print(f"corner {name!r}")
     with pytest.raises(BenchError, match="is not PROCESS_TEMPC_VvMV"):
         corner(name)
+
+
+KIT_PROCESSES = "tt, sf, ff, ss, fs, ll, hh, hl and lh"
+CALM_PROCESSES = "tt, ss, ff, sf and fs"
+
+
+@pytest.mark.parametrize("name, process", [("nokit_tt", "nokit"), ("xx_025C_1v80", "xx"),
+                                           ("nokit_025C_1v80", "nokit"), ("TT_025C_1v80", "TT"),
+                                           ("tt0_025C_1v80", "tt0"), ("nokit_25C_1v8", "nokit")])
+def test_corner_names_the_kit_processes_for_an_unknown_one(name, process):
+    print(f"corner {name!r}")
+    with pytest.raises(BenchError) as error:
+        corner(name)
+    print(error.value)
+    assert str(error.value) == (f"corner '{name}': process '{process}' is unknown: the kit's processes are "
+                                f"{KIT_PROCESSES}, of which CALM characterises {CALM_PROCESSES}")
+
+
+@pytest.mark.parametrize("name", ["ll_025C_1v80", "hh_025C_1v80", "hl_n40C_1v60", "lh_125C_1v95"])
+def test_corner_refuses_a_kit_process_it_does_not_characterise(name):
+    with pytest.raises(BenchError) as error:
+        corner(name)
+    print(error.value)
+    assert str(error.value) == (f"corner '{name}': process '{name[:2]}' is the kit's, but CALM "
+                                f"characterises only {CALM_PROCESSES}")
+
+
+def model_library(path, sections):
+    path.write_text("* nokit model library\n" + "".join(f".lib {name}\n.include nokit.spice\n.endl {name}\n"
+                                                         for name in sections))
+    return path
+
+
+def test_kit_processes_leave_out_the_statistical_sections(tmp_path):
+    library = model_library(tmp_path / "nokit.lib.spice", ["tt", "tt_mm", "ss", "ll", "ss_mm", "mc"])
+    found = kit_processes(library)
+    print(found)
+    assert found == ["tt", "ss", "ll"]
+
+
+def test_corner_takes_the_processes_from_the_kit(tmp_path, monkeypatch):
+    # Leave ss out of the library, so a good name with it is refused and the message follows the file
+    library = model_library(tmp_path / "nokit.lib.spice", ["tt", "ff", "fs", "sf", "ll"])
+    monkeypatch.setattr(decks, "spice_lib", lambda: library)
+    assert corner("ff_n40C_1v95").process == "ff"
+    with pytest.raises(BenchError) as error:
+        corner("ss_n40C_1v60")
+    print(error.value)
+    assert str(error.value) == ("corner 'ss_n40C_1v60': process 'ss' is unknown: the kit's processes are "
+                                "tt, ff, fs, sf and ll, of which CALM characterises tt, ff, sf and fs")
+
+
+@pytest.mark.parametrize("sections", [[], ["tt_mm", "mc"], ["ll", "hh"]])
+def test_corner_refuses_a_library_without_its_processes(tmp_path, monkeypatch, sections):
+    library = model_library(tmp_path / "nokit.lib.spice", sections)
+    monkeypatch.setattr(decks, "spice_lib", lambda: library)
+    print(f"sections {sections}")
+    with pytest.raises(BenchError, match="holds none of the process sections tt, ss, ff, sf and fs"):
+        corner("tt_025C_1v80")
+
+
+def test_corner_refuses_a_missing_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(PdkError, match="sky130A is missing"):
+        corner("tt_025C_1v80")
 
 
 def test_corner_refuses_trailing_newline():
@@ -1119,9 +1188,17 @@ def test_cli_refuses_an_unknown_cell():
 
 
 def test_cli_refuses_a_garbled_corner():
-    process = calm_char("--corner", "nokit_025C_1v80", "inv_1")
+    process = calm_char("--corner", "tt_25C_1v8", "inv_1")
     assert process.returncode == 2
-    assert "calm char: corner 'nokit_025C_1v80' is not PROCESS_TEMPC_VvMV" in process.stderr
+    assert "calm char: corner 'tt_25C_1v8' is not PROCESS_TEMPC_VvMV" in process.stderr
+
+
+@pytest.mark.parametrize("name, field", [("nokit_tt", "nokit"), ("xx_025C_1v80", "xx")])
+def test_cli_names_the_kit_processes_for_an_unknown_one(tmp_path, name, field):
+    process = calm_char("--corner", name, "inv_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert (f"calm char: corner '{name}': process '{field}' is unknown: the kit's processes are "
+            f"{KIT_PROCESSES}, of which CALM characterises {CALM_PROCESSES}\n") in process.stderr
 
 
 # Temperatures on the command line
@@ -1169,7 +1246,38 @@ def test_cli_leak_refuses_a_garbled_temperature(tmp_path, temp):
     assert f"argument --temp: '{temp}' is not a temperature in C" in process.stderr
 
 
+TAP_REFUSAL = ("calm_sc12t__tapvpwrvgnd_1 has no transistor, so it has no leakage to compare with "
+               "sky130_fd_sc_hd__tapvpwrvgnd_1")
+
+
+def test_cli_leak_refuses_a_cell_without_a_transistor(tmp_path):
+    # Run where there is no build, so the refusal must come before any extraction
+    process = calm("leak", "tapvpwrvgnd_1", cwd=tmp_path)
+    assert process.returncode == 2
+    assert process.stdout == ""
+    assert process.stderr == f"calm leak: {TAP_REFUSAL}\n"
+
+
+def test_leak_bench_refuses_a_cell_without_a_transistor(tmp_path, monkeypatch):
+    for name in leak.BENCH_VARIABLES:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(CharError) as error:
+        leak.bench("tapvpwrvgnd_1", report=lambda line: pytest.fail(f"printed '{line}'"))
+    print(error.value)
+    assert str(error.value) == TAP_REFUSAL
+
+
+def test_leak_takes_a_cell_with_two_transistors():
+    info = leak.leaking_cell("conb_1")
+    print(f"{info.name}: outputs {info.outputs}")
+    assert info.name == "calm_sc12t__conb_1"
+
+
 # Leak comparison
+
+TYPICAL = Corner("tt_025C_1v80", "tt", 25, VDD)
+
 
 def leak_states(cell, totals):
     return {(cell, (("S", index),)): {"supply": Leakage(total, total), "total": Leakage(total, total)}
@@ -1182,7 +1290,7 @@ def leak_states(cell, totals):
 def test_leak_ratio_takes_each_worst_state(ours, theirs, ratio):
     info = type("Info", (), {"name": "units__mux2_1"})()
     figures = {info.name: leak_states(info.name, ours), "kit__mux2_1": leak_states("kit__mux2_1", theirs)}
-    lines, found = leak.report_lines(figures, info, "kit__mux2_1")
+    lines, found = leak.report_lines(figures, info, "kit__mux2_1", TYPICAL)
     print("\n".join(lines))
     assert found == pytest.approx(ratio)
 
@@ -1197,15 +1305,69 @@ def bound_states(cell, reading):
     return {(cell, ()): {"supply": reading, "total": reading}}
 
 
-def test_leak_prints_a_cell_below_the_floor_as_bounds():
-    figures = {CONB.name: bound_states(CONB.name, BELOW_FLOOR), KIT: bound_states(KIT, NOTHING)}
-    lines, ratio = leak.report_lines(figures, CONB, KIT)
+def test_leak_heads_the_table_with_both_cells_and_the_corner():
+    info = SimpleNamespace(name="units__mux2_1")
+    figures = {info.name: leak_states(info.name, (2e-12, 3e-12)),
+               "kit__mux2_1": leak_states("kit__mux2_1", (4e-12, 8e-12))}
+    lines, _ = leak.report_lines(figures, info, "kit__mux2_1", Corner("tt_025C_1v80", "tt", 125, 1.8))
     print("\n".join(lines))
-    assert lines[1].split() == ["-", "<2.5e-05", "<2.5e-05", "<0", "<0"]
-    assert lines[2] == ("worst state: - at <2.5e-05 pW; kit - at <0 pW; "
-                        "no ratio, because the kit's worst figure is a bound")
-    assert lines[3].startswith("< marks an upper bound")
-    assert ratio is None
+    assert lines[0].split() == ["state", "at", "tt,", "125", "C,", "1.80", "V", "units__mux2_1", "supply,",
+                                "total", "pW", "kit__mux2_1", "supply,", "total", "pW"]
+
+    # Right-align each pair of figures under its cell's name
+    assert lines[1].split() == ["!S", "2", "2", "4", "4"]
+    assert lines[2].split() == ["S", "3", "3", "8", "8"]
+    ours_end = lines[0].index(" pW") + len(" pW")
+    for line in lines[1:3]:
+        assert len(line) == len(lines[0])
+        assert line[ours_end - 1] != " " and line[ours_end] == " "
+
+
+def test_leak_runs_and_heads_its_table_at_the_temperature_asked(tmp_path, monkeypatch):
+    # Stand our inv_1 schematic in for both cells, so the two sides must agree
+    schematic = (ROOT / "cells" / "calm_sc12t__inv_1.spice").read_text()
+    netlists = {"calm_sc12t__inv_1": tmp_path / "ours.spice", "sky130_fd_sc_hd__inv_1": tmp_path / "kit.spice"}
+    netlists["calm_sc12t__inv_1"].write_text(schematic)
+    netlists["sky130_fd_sc_hd__inv_1"].write_text(schematic.replace("calm_sc12t__inv_1", "sky130_fd_sc_hd__inv_1"))
+    monkeypatch.setattr(leak, "extract", lambda names: {name: netlists[name] for name in names})
+    lines = []
+    ratio = leak.leak("inv_1", 125.0, out=tmp_path / "build", report=lines.append)
+    print("\n".join(lines))
+    assert lines[0].split()[:7] == ["state", "at", "tt,", "125", "C,", "1.80", "V"]
+    assert "calm_sc12t__inv_1 supply, total pW" in lines[0]
+    assert "sky130_fd_sc_hd__inv_1 supply, total pW" in lines[0]
+    assert ".temp 125\n" in (tmp_path / "build" / "leak" / "inv_1_125C" / "deck.spice").read_text()
+    assert ratio == pytest.approx(1.0, rel=1e-9)
+
+
+def test_leak_prints_a_cell_below_the_floor_as_bounds():
+    # Print the floor as the bound, which a sub-floor figure such as the kit's exact 0 pW cannot give
+    floor = f"<{FLOOR_W * 1e12:.4g}"
+    for ours, kit in ((BELOW_FLOOR, NOTHING), (NOTHING, BELOW_FLOOR)):
+        figures = {CONB.name: bound_states(CONB.name, ours), KIT: bound_states(KIT, kit)}
+        lines, ratio = leak.report_lines(figures, CONB, KIT, TYPICAL)
+        print("\n".join(lines))
+        assert floor == "<0.00324"
+        assert lines[1].split() == ["-", floor, floor, floor, floor]
+        assert lines[2] == (f"worst state: - at {floor} pW; kit - at {floor} pW; "
+                            "no ratio, because the kit's worst figure is a bound")
+        assert lines[3].startswith("< marks an upper bound")
+        assert lines[3].endswith("across the supply (0.00324 pW), the least the bench resolves")
+        assert ratio is None
+
+
+@pytest.mark.parametrize("share, shown", [(0.99, "<0.00324"), (1.01, "0.003272")])
+def test_leak_prints_the_floor_just_below_it(share, shown):
+    reading = Leakage(share * FLOOR_W, share * FLOOR_W, floor=FLOOR_W)
+    print(f"{share} of the floor: {leak.shown(reading)}")
+    assert leak.shown(reading) == shown
+
+
+def test_leak_prints_a_bound_above_the_floor_as_it_is():
+    # Keep a bound that moves with gmin, which lies above the floor
+    reading = Leakage(0.15e-12, 0.19e-12, floor=FLOOR_W)
+    assert not reading.accepted
+    assert leak.shown(reading) == "<0.19"
 
 
 @pytest.mark.parametrize("ours, kit, ratio, shown", [
@@ -1215,7 +1377,7 @@ def test_leak_prints_a_cell_below_the_floor_as_bounds():
 ])
 def test_leak_forms_a_ratio_over_an_accepted_kit_figure(ours, kit, ratio, shown):
     figures = {CONB.name: bound_states(CONB.name, ours), KIT: bound_states(KIT, kit)}
-    lines, found = leak.report_lines(figures, CONB, KIT)
+    lines, found = leak.report_lines(figures, CONB, KIT, TYPICAL)
     print("\n".join(lines))
     assert lines[2].endswith(f"; {shown}")
     assert found == (None if ratio is None else pytest.approx(ratio))
@@ -1237,7 +1399,7 @@ def bench_report(ours, theirs):
     info = SimpleNamespace(name="units__mux2_1")
     copies, results = bench_copies(info.name, 0, ours)
     kit_copies, kit_results = bench_copies("kit__mux2_1", len(ours), theirs)
-    return leak.bench_report({**results, **kit_results}, copies + kit_copies, info, "kit__mux2_1")
+    return leak.bench_report({**results, **kit_results}, copies + kit_copies, info, "kit__mux2_1", TYPICAL)
 
 
 PICOAMP = -1e-12 / VDD
@@ -1250,6 +1412,10 @@ def test_leak_bench_reports_the_worst_ratio():
         lines = bench_report(ours, KIT_RESOLVED)
         print("\n".join(lines))
         assert lines[-3:] == ["worst_pw = 10", "kit_worst_pw = 20", "worst_ratio = 0.5"]
+
+        # Keep every other line a comment without an equals sign, which signoff would read as a figure
+        assert all(line.startswith("# ") and "=" not in line for line in lines[:-3])
+        assert lines[0].startswith("# state at tt, 25 C, 1.80 V   units__mux2_1 supply, total pW   kit__mux2_1")
 
 
 @pytest.mark.parametrize("ours, theirs, error, message", [

@@ -114,17 +114,20 @@ def numbers(text):
     return [float(item) for item in text.split(",")]
 
 
-def table_point(pin, kind, table):
+def table_point(pin, kind, table, related="TE"):
     """The value of one timing table at POINT, checked to lie at the bench's slew and load."""
     groups = [group for group in pin.find("timing")
-              if group.attributes.get("timing_type") == kind and group.attributes.get("related_pin") == "TE"]
-    assert len(groups) == 1, f"{EINVP} Z has {len(groups)} {kind} groups from TE"
+              if group.attributes.get("timing_type") == kind and group.attributes.get("related_pin") == related]
+    assert len(groups) == 1, f"{EINVP} Z has {len(groups)} {kind} groups from {related}"
     found = groups[0].find(table)
     assert len(found) == 1, f"{kind} has {len(found)} {table} tables"
     row, column = POINT
     slew, load = numbers(found[0].complex["index_1"][0][0]), numbers(found[0].complex["index_2"][0][0])
     assert slew[row] == pytest.approx(decks.SLEWS_NS[row], rel=1e-5)
-    assert load[column] == pytest.approx(decks.LOADS_PF[column], rel=1e-5)
+
+    # Take off Z's own capacitance, which a three-state output's load index holds
+    own = float(pin.attributes["capacitance"])
+    assert load[column] - own == pytest.approx(decks.LOADS_PF[column], rel=1e-5)
     return liberty.values(found[0])[row][column]
 
 
@@ -155,6 +158,21 @@ def test_disable_delay_matches_liberty(netlists, output_pin, tmp_path):
     gap = relative_gap(ours["cell_rise"], ours["cell_fall"])
     report(f"disable rise and fall differ by {gap:.0%}")
     assert gap > 10 * DELAY_TOLERANCE
+
+
+# Drive from A, which signoff's arcs loads at the index itself
+
+def test_drive_tables_match_at_the_external_load(netlists, output_pin, tmp_path):
+    slew, ramp, load = point_values()
+    results = simulate("einvp_drive.spice", tmp_path / "drive", netlists[EINVP], EDGE_NS=EDGE_NS,
+                       EDGE_END_NS=f"{EDGE_NS + ramp:.6g}", LOAD_PF=load, STOP_NS=STOP_NS)
+    ours = {"cell_rise": figure(results, "delay_rise"), "cell_fall": figure(results, "delay_fall"),
+            "rise_transition": figure(results, "slew_rise"), "fall_transition": figure(results, "slew_fall")}
+    for table, value in ours.items():
+        listed = table_point(output_pin, "combinational", table, related="A")
+        report(f"A to Z {table} at slew {slew} ns, {load} pF on Z: bench {value * NANO:.5f} ns, "
+               f"Liberty {listed:.5f} ns")
+        assert value * NANO == pytest.approx(listed, rel=DELAY_TOLERANCE)
 
 
 # Three-state output capacitance
@@ -392,6 +410,23 @@ def test_mux_total_leakage_counts_inputs(netlists, tmp_path):
     assert relative_gap(supply, total) > 5 * LEAKAGE_TOLERANCE
 
 
+def test_corners_row_names_the_hot_figures(netlists, tmp_path):
+    row = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+           if line.startswith("plan:char:corners ")]
+    assert len(row) == 1, "signoff/pending has no single plan:char:corners row"
+    found = re.search(r"A0&A1&!S draws ([\d.]+) pW from VPWR against ([\d.]+) pW in all", row[0])
+    assert found, f"the corners row names no A0&A1&!S figures: {row[0]}"
+    listed_supply, listed_total = (float(value) for value in found.groups())
+
+    state = {"A0": 1, "A1": 1, "S": 0}
+    entry = code_leakage("mux2_1", netlists[MUX2], (state,), tmp_path / "code")[key_of(state)]
+    supply, total = entry["supply"].value * PICO, entry["total"].value * PICO
+    report(f"mux2_1 A0&A1&!S at 125 C: supply {supply:.2f} pW, total {total:.2f} pW; "
+           f"the corners row gives {listed_supply} and {listed_total} pW")
+    assert supply == pytest.approx(listed_supply, rel=LEAKAGE_TOLERANCE)
+    assert total == pytest.approx(listed_total, rel=LEAKAGE_TOLERANCE)
+
+
 # Enable delay with Z held until the edge
 
 def waveforms(path):
@@ -442,6 +477,14 @@ def test_enable_delay_needs_held_output(netlists, output_pin, tmp_path):
 
         # Check that a bench starting from the floating level would miss the Liberty figure
         assert delays["floating"] != pytest.approx(listed, rel=DELAY_TOLERANCE)
+
+        # Time the held output's 20 % to 80 % slew
+        wave = waves[f"v(z_{name}_held)"]
+        low, high = (arrival(times, wave, share * VDD, rising, edge) for share in (0.2, 0.8))
+        held_slew = abs(high - low) * NANO
+        listed_slew = table_point(output_pin, "three_state_enable", f"{name}_transition")
+        report(f"enable {name}_transition: held {held_slew:.5f} ns, Liberty {listed_slew:.5f} ns")
+        assert held_slew == pytest.approx(listed_slew, rel=DELAY_TOLERANCE)
 
 
 # Enable and disable energy

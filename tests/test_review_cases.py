@@ -1,8 +1,11 @@
 """Review cases"""
 
 import os
+import shutil
+import signal
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -22,6 +25,11 @@ MISSES = {
                                    "pins of one name (gap:routed:supply_pins_by_name)",
 }
 
+# Watchdog for each case. The slowest case takes about 80 s, on 8 cores or on 2 with the cases
+# side by side, so 900 s leaves a margin of ten times and still stops a hung case well inside
+# the CI budget.
+CASE_LIMIT_S = 900
+
 
 def test_every_review_case_is_run():
     assert CASES == ["review/bin_edge", "review/conb_settle", "review/edge_contact", "review/outside_root",
@@ -36,13 +44,85 @@ def test_every_review_case_is_run():
                      "review5/supply_pins_by_name", "review5/unwired_block_checks"]
 
 
+def copy_project(folder, root=ROOT):
+    """Copy the checkout without its build, and link its venv and history, which cases read."""
+    shutil.copytree(root, folder, symlinks=True,
+                    ignore=lambda where, names: [name for name in names
+                                                 if Path(where) == root and name in (".git", ".venv", "build")])
+    for name in (".venv", ".git"):
+        if (root / name).exists():
+            (folder / name).symlink_to(root / name)
+
+
+def case_environment(copy):
+    """The venv's tools, with the copy's own package ahead of the editable install."""
+    return dict(os.environ, BIN=str(Path(sys.executable).parent), PYTHONPATH=str(copy))
+
+
+def run_script(name, script, copy, limit_s=CASE_LIMIT_S):
+    """Run a case's script in its copy and return its exit code, stopping all it started past the limit."""
+    process = subprocess.Popen(["bash", str(script)], cwd=copy, env=case_environment(copy),
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        try:
+            output, _ = process.communicate(timeout=10)
+        except subprocess.TimeoutExpired:
+            output = "(no output: a tool the case started still holds it)"
+        print(output)
+        pytest.fail(f"review case {name} ran past {limit_s:g} s, the limit for every case, and was stopped;"
+                    f" its output up to then is in the captured stdout", pytrace=False)
+    print(output)
+    return process.returncode
+
+
 def run_case(case):
-    environment = dict(os.environ, BIN=str(Path(sys.executable).parent))
-    result = subprocess.run(["bash", str(ROOT / "tests" / "cases" / case / "run.sh")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
-    print(result.stdout)
-    print(result.stderr)
-    assert result.returncode == 0, f"review case {case} exited {result.returncode}"
+    # Run each case in its own copy, so that cases can run side by side without sharing build/
+    with tempfile.TemporaryDirectory(prefix=f"review_{case.replace('/', '_')}.") as folder:
+        copy = Path(folder) / "project"
+        copy_project(copy)
+        print(f"review case {case} in {copy}, CALM_JOBS={os.environ.get('CALM_JOBS', 'unset')}")
+        code = run_script(case, copy / "tests" / "cases" / case / "run.sh", copy)
+    assert code == 0, f"review case {case} exited {code}"
+
+
+def test_a_case_copy_leaves_out_the_build(tmp_path):
+    root = tmp_path / "checkout"
+    for path in ("calm/spice.py", "build/gds/cell.gds", ".venv/bin/python", ".git/HEAD", "tests/build/keep.txt"):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text(path)
+    copy = tmp_path / "copy"
+    copy_project(copy, root)
+    assert (copy / "calm" / "spice.py").read_text() == "calm/spice.py"
+    assert (copy / "tests" / "build" / "keep.txt").is_file()
+    assert not (copy / "build").exists()
+    for name in (".venv", ".git"):
+        assert (copy / name).is_symlink() and (copy / name).resolve() == (root / name).resolve()
+
+
+def test_a_case_imports_its_own_copy(tmp_path, capsys):
+    copy = tmp_path / "project"
+    copy_project(copy)
+    (copy / "where").mkdir()
+    (copy / "where" / "where.py").write_text("import calm\nprint(calm.__file__)\n")
+    script = copy / "where" / "run.sh"
+    script.write_text('"$BIN/python" where/where.py\n')
+    assert run_script("where", script, copy) == 0
+    found = capsys.readouterr().out.strip()
+    print(found)
+    assert Path(found) == copy / "calm" / "__init__.py"
+
+
+def test_a_case_past_its_limit_is_stopped(tmp_path, capsys):
+    script = tmp_path / "hang.sh"
+    script.write_text("echo started\nsleep 30 &\nwait\n")
+    with pytest.raises(pytest.fail.Exception) as error:
+        run_script("review9/hang", script, tmp_path, limit_s=0.5)
+    assert str(error.value) == ("review case review9/hang ran past 0.5 s, the limit for every case, and was"
+                                " stopped; its output up to then is in the captured stdout")
+    assert capsys.readouterr().out == "started\n\n"
 
 
 @pytest.mark.parametrize("case", [case for case in CASES if case not in MISSES])

@@ -206,6 +206,21 @@ def test_port_with_short_li_gets_a_strip():
     assert found
 
 
+def test_lone_pin_skips_an_entry_that_notches_its_own_li():
+    tracks = tuple(Track(y0, y1) for y0, y1 in template().contact_tracks)
+    strap = Pin("A", 0, "bottom", "li", 1000, 170, Rect(510, 600, 680, 1000))
+
+    # Leave a gap of 85 nm, under li.3, between the nearest track and li of A above it
+    above = ("li", Rect(510, tracks[0].y1 + 85, 680, 2300), "A")
+    channel = Channel((595, 1055), tracks, (strap,), ports=("A",), port_tracks=template().pin_tracks,
+                      obstacles=(above,))
+    result, found = routed(channel)
+    tops = sorted(shape.rect.y1 for shape in result.shapes.items if shape.layer == "li")
+    print(f"li of A ends at {tops}: {found}")
+    assert found == []
+    assert tops[-1] > above[1].y0
+
+
 def test_route_without_via_room_says_so():
     tracks = tuple(Track(y0, y1) for y0, y1 in template().contact_tracks)
     gate = Pin("A", 0, "bottom", "poly", 825, 150, Rect(520, 300, 670, 825))

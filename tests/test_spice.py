@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from calm import pdk
-from calm.spice import GMIN, SpiceError, leakage_checked, parse_output, run_deck
+from calm import pdk, spice
+from calm.spice import GMIN, SpiceError, analyses, leakage_checked, parse_output, run_deck, time_limit
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -160,6 +160,63 @@ def test_run_deck_kills_a_hung_program(tmp_path, monkeypatch):
     started = time.monotonic()
     with pytest.raises(SpiceError, match="timed out"):
         run_deck(case("results.spice"), tmp_path / "run", timeout_s=1)
+    assert time.monotonic() - started < 20
+
+
+# Watchdog
+
+def control(*lines):
+    return "* watchdog deck\nR1 a 0 1k\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("lines, count", [
+    ([], 0),
+    (["op"], 1),
+    (["tran 1p 1n", "alter R1 = 2k", "tran 1p 1n", "op"], 3),
+    (["foreach value 1 2 3", "  alter R1 = $value", "  op", "end"], 3),
+    (["repeat 4", "  op", "  tran 1p 1n", "end"], 8),
+    (["foreach value 1 2", "  repeat 3", "    op", "  end", "  ac lin 1 1meg 1meg", "end", "op"], 9),
+    (["if 1", "  op", "end"], 1),
+    (["while count >= 0", "  let count = count + 1", "end"], 0),
+    (["* op in a comment", "meas tran d trig v(a) val=0.5 rise=1 targ v(a) val=0.5 fall=1", "option gmin=1e-15"], 0),
+])
+def test_analyses_are_counted(lines, count):
+    print(f"{lines}: {count} analyses")
+    assert analyses(control(*lines)) == count
+
+
+def test_time_limit_grows_with_the_analyses():
+    one, reckoned_one = time_limit(control("tran 1p 1n"))
+    many, reckoned_many = time_limit(control(*["tran 1p 1n"] * 49))
+    print(reckoned_one, "|", reckoned_many)
+    assert one == spice.FLOOR_S + spice.ANALYSIS_S
+    assert many == spice.FLOOR_S + 49 * spice.ANALYSIS_S
+    assert reckoned_many.endswith("for each of 49 analyses")
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["while count >= 0", "  op", "end"], "in 'while count >= 0', which it does not count"),
+    (["dowhile count < 3", "  tran 1p 1n", "end"], "in 'dowhile count < 3'"),
+    (["repeat", "  op", "end"], "in 'repeat'"),
+    (["foreach value 1 2", "  op"], "leaves 'foreach value 1 2' without an end"),
+])
+def test_time_limit_refuses_a_deck_it_cannot_count(lines, message):
+    with pytest.raises(SpiceError, match=message):
+        time_limit(control(*lines))
+
+
+def test_run_deck_time_out_names_its_limit_and_log(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path / "bin", "sleep 30")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "FLOOR_S", 0.5)
+    monkeypatch.setattr(spice, "ANALYSIS_S", 0.25)
+    started = time.monotonic()
+    with pytest.raises(SpiceError) as error:
+        run_deck(control("op", "tran 1p 1n"), tmp_path / "run")
+    print(error.value)
+    assert str(error.value) == (f"ngspice timed out after 1 s (0.5 s and 0.25 s for each of 2 analyses),"
+                                f" see {tmp_path / 'run' / 'ngspice.out'}")
+    assert (tmp_path / "run" / "ngspice.out").is_file()
     assert time.monotonic() - started < 20
 
 

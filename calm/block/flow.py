@@ -25,7 +25,6 @@ PLATFORM = "sky130hd"
 PLATFORM_FILES = ("make_tracks.tcl", "setRC.tcl", "sky130hd.lyt")
 TECH_LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
-TIMEOUT = 1800
 PENDING = ROOT / "signoff" / "pending"
 OUTPUTS = ("platform", "openroad.log", "merge.log", "placed.odb", "route_drc.rpt", "antenna.rpt", "final.odb",
            "final.def",
@@ -33,6 +32,13 @@ OUTPUTS = ("platform", "openroad.log", "merge.log", "placed.odb", "route_drc.rpt
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 BASE_PATH = re.compile(r"<base-path>.*?</base-path>")
 SUPPLY_LAYER = "met5"
+INSTANCE = re.compile(r"^\s*calm_sc12t__\w+\s+\S+\s*\(", re.M)
+
+# Watchdog for each tool. OpenROAD places and routes alu8_sel's 167 instances in about 12 s
+# and KLayout merges them in a few seconds, so 5 s per instance over a 300 s floor keeps a
+# wide margin on a loaded 2-core machine.
+FLOOR_S = 300
+INSTANCE_S = 5
 
 
 class FlowError(Exception):
@@ -98,15 +104,23 @@ def check_merge_log(text):
         raise FlowError(f"KLayout warned {len(warnings)} times in the merge, first: {warnings[0]}")
 
 
-def _run(command, log, what, env=None, cwd=None):
+def time_limit(netlist_text):
+    """Seconds allowed for each tool, growing with the instances, and how they were reckoned."""
+    instances = len(INSTANCE.findall(netlist_text))
+    reckoned = f"{FLOOR_S:g} s and {INSTANCE_S:g} s for each of {instances} instances"
+    return FLOOR_S + INSTANCE_S * instances, reckoned
+
+
+def _run(command, log, what, limit, env=None, cwd=None):
     start = time.monotonic()
+    seconds, reckoned = limit
     print(f"calm block: {what}: {' '.join(str(part) for part in command[:3])} ...", flush=True)
     try:
         with log.open("w") as handle:
             result = subprocess.run([str(part) for part in command], stdout=handle, stderr=subprocess.STDOUT,
-                                    env=env, cwd=cwd, timeout=TIMEOUT)
+                                    env=env, cwd=cwd, timeout=seconds)
     except subprocess.TimeoutExpired:
-        raise FlowError(f"{what} ran past {TIMEOUT} s, see {log}") from None
+        raise FlowError(f"{what} ran past {seconds:g} s ({reckoned}), see {log}") from None
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         errors = [line.strip() for line in text.splitlines() if "ERROR" in line or line.startswith("Error")]
@@ -153,6 +167,7 @@ def run(netlist, out=OUT, threads=None):
     lefs = lef_files()
     cells = gds_files()
     distance = tap_distance_um()
+    limit = time_limit(netlist.read_text())
 
     # Place and route
     threads = threads or workers()
@@ -160,7 +175,7 @@ def run(netlist, out=OUT, threads=None):
                LIB_FILE=str(LIBERTY), NETLIST=str(netlist), OUT=str(out), TAP_CELL=TAP_CELL,
                TAP_DISTANCE=f"{distance:.2f}", UTILISATION=str(UTILISATION))
     log = _run(["openroad", "-exit", "-no_init", "-threads", threads, FLOW / f"{NAME}.tcl"],
-               out / "openroad.log", "OpenROAD", env=env, cwd=out)
+               out / "openroad.log", "OpenROAD", limit, env=env, cwd=out)
     left = router_violations(log)
     print(f"calm block: detailed router violations by pass: {', '.join(VIOLATIONS.findall(log))}")
     if left:
@@ -209,7 +224,7 @@ def run(netlist, out=OUT, threads=None):
           "-rd", f"lefs={' '.join(str(path) for path in [platform / 'tech.lef', *lefs])}",
           "-rd", f"gds_files={' '.join(str(path.resolve()) for path in cells)}",
           "-rd", f"def_file={out / 'final.def'}", "-rd", f"top={NAME}", "-rd", f"out={out / 'final.gds'}",
-          "-r", FLOW / "merge.py"], out / "merge.log", "KLayout merge")
+          "-r", FLOW / "merge.py"], out / "merge.log", "KLayout merge", limit)
     if not (out / "final.gds").is_file():
         raise FlowError(f"KLayout wrote no final.gds, see {out / 'merge.log'}")
     check_merge_log((out / "merge.log").read_text(errors="replace"))

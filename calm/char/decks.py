@@ -3,6 +3,7 @@
 import re
 from dataclasses import dataclass
 
+from ..pdk import spice_lib
 from ..spice import GMIN
 
 CHECK_GMIN = 1e-16
@@ -17,7 +18,12 @@ DISABLE_SHARE = 0.1
 SETTLED_SHARE = 0.02
 NEWTON_STEPS = 500
 SETTLE_MARGIN_NS = 0.001
-CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)", re.ASCII)
+CORNER_NAME = re.compile(r"([A-Za-z0-9]+)_(n?)(\d+)C_(\d)v(\d\d)", re.ASCII)
+PROCESS_FIELD = re.compile(r"([A-Za-z0-9]+)_", re.ASCII)
+
+# Characterise the five FET corners only, because the kit's ll, hh, hl and lh sections hold
+# typical FETs and move only resistors and capacitors, which no cell holds
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # Reach from the kit's coldest cell corner up to the library's own 125 C point, 25 C above the
 # kit's hottest corner
@@ -55,9 +61,40 @@ def checked_supply(vdd):
     return vdd
 
 
+def listed(names):
+    return f"{', '.join(names[:-1])} and {names[-1]}" if len(names) > 1 else "".join(names)
+
+
+def kit_processes(path=None):
+    """Process sections of the kit's model library, less the mismatch and Monte Carlo ones."""
+    path = path or spice_lib()
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            found.append(words[1])
+    processes = [name for name in found if not name.endswith("_mm") and name != "mc"]
+    if not any(name in processes for name in PROCESSES):
+        raise BenchError(f"{path} holds none of the process sections {listed(PROCESSES)} (.lib NAME)")
+    return processes
+
+
 def corner(name):
     """Process, temperature and supply from a corner name such as tt_025C_1v80."""
     match = CORNER_NAME.fullmatch(name or "")
+    field = match or PROCESS_FIELD.match(name or "")
+
+    # Name the processes for a bad one, even where the rest of the name is garbled too
+    if field:
+        process = field.group(1)
+        kit = kit_processes()
+        accepted = [entry for entry in PROCESSES if entry in kit]
+        if process in kit and process not in accepted:
+            raise BenchError(f"corner '{name}': process '{process}' is the kit's, but CALM characterises "
+                             f"only {listed(accepted)}")
+        if process not in kit:
+            raise BenchError(f"corner '{name}': process '{process}' is unknown: the kit's processes are "
+                             f"{listed(kit)}, of which CALM characterises {listed(accepted)}")
     if not match:
         raise BenchError(f"corner '{name}' is not PROCESS_TEMPC_VvMV, for example tt_025C_1v80 "
                          "or ss_n40C_1v60")

@@ -4,6 +4,7 @@ import os
 import shutil
 from pathlib import Path
 
+from .. import cells
 from ..pdk import spice_lib
 from ..spice import run_deck
 from . import decks, measure
@@ -55,9 +56,14 @@ def compare(results, copies, info, kit):
     return figures
 
 
+def bound(reading):
+    """The figure, or for a refused one the larger of its bound and the floor that gmin resolves."""
+    return reading.figure if reading.accepted else max(reading.figure, reading.floor)
+
+
 def shown(reading):
     """A figure in pW, with a bound marked by a leading <."""
-    text = f"{reading.figure * 1e12:.4g}"
+    text = f"{bound(reading) * 1e12:.4g}"
     return text if reading.accepted else f"<{text}"
 
 
@@ -65,34 +71,59 @@ def state_name(state):
     return when(dict(state)) or "-"
 
 
-def report_lines(figures, info, kit):
+def conditions(corner):
+    return f"{corner.process}, {corner.temp_c:g} C, {corner.vdd:.2f} V"
+
+
+def report_lines(figures, info, kit, corner):
     """The table of states, the worst states and their ratio, or None where no ratio can be formed.
 
     A ratio is formed only over the kit's accepted worst figure, and is itself a
     bound when ours is one.
     """
     ours, theirs = figures[info.name], figures[kit]
-    lines = [f"{'state':<16} {'supply pW':>10} {'total pW':>10} {'kit supply pW':>14} {'kit total pW':>13}"]
+
+    # Head each cell's pair of columns with its name, so the heading stays one line
+    first = f"state at {conditions(corner)}"
+    sides = [f"{name} supply, total pW" for name in (info.name, kit)]
+    width = max(len(first), *(len(state_name(state)) for _, state in ours))
+    lines = [f"{first:<{width}}   {sides[0]}   {sides[1]}"]
     for (_, state), entry in ours.items():
         other = theirs[(kit, state)]
-        lines.append(f"{state_name(state):<16} {shown(entry['supply']):>10} {shown(entry['total']):>10} "
-                     f"{shown(other['supply']):>14} {shown(other['total']):>13}")
+        columns = [f"{shown(side['supply']):>10} {shown(side['total']):>10}" for side in (entry, other)]
+        lines.append(f"{state_name(state):<{width}}   {columns[0]:>{len(sides[0])}}   "
+                     f"{columns[1]:>{len(sides[1])}}")
+
+    # Form the ratio over the figures as printed
     worst_ours, worst_kit = measure.worst(ours), measure.worst(theirs)
     ours_total, kit_total = ours[worst_ours]["total"], theirs[worst_kit]["total"]
     ratio = None
     if not kit_total.accepted:
         ratio_text = "no ratio, because the kit's worst figure is a bound"
     else:
-        ratio = ours_total.figure / kit_total.figure
+        ratio = bound(ours_total) / kit_total.figure
         ratio_text = f"ratio {ratio:.3f}" if ours_total.accepted else f"ratio <{ratio:.3g}"
     lines.append(f"worst state: {state_name(worst_ours[1])} at {shown(ours_total)} pW; "
                  f"kit {state_name(worst_kit[1])} at {shown(kit_total)} pW; {ratio_text}")
+
+    # Explain the bounds, with the floor where the readings carry one
     readings = [entry[figure] for side in (ours, theirs) for entry in side.values()
                 for figure in ("supply", "total")]
     if not all(reading.accepted for reading in readings):
+        floor = max(reading.floor for reading in readings)
+        least = f" ({floor * 1e12:.3g} pW), the least the bench resolves" if floor else ""
         lines.append("< marks an upper bound: the figure moves with gmin, or is smaller than the power "
-                     "of one gmin conductance across the supply")
+                     f"of one gmin conductance across the supply{least}")
     return lines, ratio
+
+
+def leaking_cell(short):
+    """A cell's characterisation view, refused where its schematic holds no transistor."""
+    schematic = cells.schematic(short)
+    if not schematic.devices:
+        raise CharError(f"{schematic.name} has no transistor, so it has no leakage to compare "
+                        f"with {kit_name(short)}")
+    return cell_info(short)
 
 
 def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print):
@@ -100,7 +131,7 @@ def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print
     decks.checked_temperature(temp_c)
     corner = decks.corner(corner_name)
     corner = decks.Corner(corner.name, corner.process, temp_c, corner.vdd)
-    info = cell_info(short)
+    info = leaking_cell(short)
     kit = kit_name(short)
     netlists = extract([info.name, kit])
     ports = kit_ports(netlists[kit], kit)
@@ -112,13 +143,13 @@ def leak(short, temp_c=25.0, corner_name="tt_025C_1v80", out=BUILD, report=print
     if folder.exists():
         shutil.rmtree(folder)
     results = run_deck(text, folder)
-    lines, ratio = report_lines(compare(results, copies, info, kit), info, kit)
+    lines, ratio = report_lines(compare(results, copies, info, kit), info, kit, corner)
     for line in lines:
         report(line)
     return ratio
 
 
-def bench_report(results, copies, info, kit):
+def bench_report(results, copies, info, kit, corner):
     """The bench's lines for signoff, refused where a figure gmin cannot resolve decides the ratio.
 
     Our worst figure may be a bound, because a bound over the kit's accepted
@@ -136,11 +167,12 @@ def bench_report(results, copies, info, kit):
                             f"is a bound ({reading.value:.4g} W at 1e-15 S, {reading.lower_gmin_value:.4g} W "
                             "at 1e-16 S), so no worst_ratio can be formed")
         worsts[name] = reading
-    lines, ratio = report_lines(figures, info, kit)
+    lines, _ = report_lines(figures, info, kit, corner)
     ours = worsts[info.name]
     if not ours.accepted:
         lines.append(f"worst_pw and worst_ratio are upper bounds, because {info.name}'s worst total "
                      "leakage is a bound")
+    ratio = ours.figure / worsts[kit].figure
     return [*(f"# {line}" for line in lines), f"worst_pw = {ours.figure * 1e12:.6g}",
             f"kit_worst_pw = {worsts[kit].figure * 1e12:.6g}", f"worst_ratio = {ratio:.6g}"]
 
@@ -154,7 +186,7 @@ def bench(short, report=print):
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = decks.Corner(os.environ.get("SIGNOFF_CORNER", "bench"), os.environ.get("SIGNOFF_PROCESS", "tt"),
                           float(os.environ.get("SIGNOFF_TEMP", "25")), vdd)
-    info = cell_info(short)
+    info = leaking_cell(short)
     kit = kit_name(short)
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     if not netlist.is_file():
@@ -167,5 +199,5 @@ def bench(short, report=print):
                               [f".include {os.environ['SIGNOFF_HEADER']}"], [netlist, kit_path],
                               pair_copies(info, kit, ports, vdd), corner)
     results = run_deck(text, folder / "leak")
-    for line in bench_report(results, copies, info, kit):
+    for line in bench_report(results, copies, info, kit, corner):
         report(line)

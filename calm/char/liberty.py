@@ -26,13 +26,13 @@ def _index(values):
     return ", ".join(number(value) for value in values)
 
 
-def _table(name, template, table, indent):
+def _table(name, template, table, indent, loads=LOADS_PF):
     pad = " " * indent
     rows = [f'"{_index(row)}"' for row in table]
     joined = (", \\\n" + pad + "       ").join(rows)
     return [f"{pad}{name} (\"{template}\") {{",
             f'{pad}  index_1 ("{_index(SLEWS_NS)}");',
-            f'{pad}  index_2 ("{_index(LOADS_PF)}");',
+            f'{pad}  index_2 ("{_index(loads)}");',
             f"{pad}  values ({joined});",
             f"{pad}}}"]
 
@@ -100,14 +100,30 @@ def _header(name, corner, voltage_maps):
     return lines
 
 
-def max_capacitance(groups, pin):
+def output_loads(info):
+    """Load index of an output's tables.
+
+    A three-state output's tables are indexed by the whole load on its net,
+    its own off-state capacitance included, because OpenSTA adds that pin
+    capacitance to the net before it looks a table up. The benches load the
+    output with LOADS_PF alone, its own diffusion being in the netlist.
+    """
+    if "three_state" not in info:
+        return LOADS_PF
+    own = info.get("capacitance")
+    if own is None or not own > 0:
+        raise LibertyError(f"three-state output has no capacitance to index its tables by ({own})")
+    return tuple(load + own for load in LOADS_PF)
+
+
+def max_capacitance(groups, pin, loads=LOADS_PF):
     """The greatest table load at which every output slew of the pin stays within max_transition."""
     tables = [group[name] for group in groups if group["output"] == pin
               for name in ("rise_transition", "fall_transition") if name in group]
     if not tables:
         raise LibertyError(f"pin {pin}: no transition table to bound its load")
     allowed = None
-    for column, load in enumerate(LOADS_PF):
+    for column, load in enumerate(loads):
         if all(row[column] <= MAX_TRANSITION_NS for table in tables for row in table):
             allowed = load
         else:
@@ -166,12 +182,13 @@ def _cell(result):
                 lines += _row("fall_power", INPUT_ENERGY_TEMPLATE, group["fall_power"], 8)
                 lines.append("      }")
         else:
+            loads = output_loads(info)
             lines.append(f'      function : "{info["function"]}";')
             if "three_state" in info:
                 lines += [f'      three_state : "{info["three_state"]}";',
                           f"      capacitance : {number(info['capacitance'])};"]
             if result.get("timing"):
-                lines += [f"      max_capacitance : {number(max_capacitance(result['timing'], pin))};",
+                lines += [f"      max_capacitance : {number(max_capacitance(result['timing'], pin, loads))};",
                           f"      max_transition : {number(MAX_TRANSITION_NS)};"]
             for group in result.get("power", []):
                 if group["output"] != pin:
@@ -180,8 +197,8 @@ def _cell(result):
                 lines.append(f"        related_pin : {group['pin']};")
                 if group["when"]:
                     lines.append(f'        when : "{group["when"]}";')
-                lines += _table("rise_power", ENERGY_TEMPLATE, group["rise_power"], 8)
-                lines += _table("fall_power", ENERGY_TEMPLATE, group["fall_power"], 8)
+                lines += _table("rise_power", ENERGY_TEMPLATE, group["rise_power"], 8, loads)
+                lines += _table("fall_power", ENERGY_TEMPLATE, group["fall_power"], 8, loads)
                 lines.append("      }")
             for group in result.get("timing", []):
                 if group["output"] != pin:
@@ -191,7 +208,7 @@ def _cell(result):
                           f"        timing_sense : {group['sense']};"]
                 for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     if table in group:
-                        lines += _table(table, DELAY_TEMPLATE, group[table], 8)
+                        lines += _table(table, DELAY_TEMPLATE, group[table], 8, loads)
                     else:
                         lines += [f"        {table} (scalar) {{", '          values ("0");', "        }"]
                 lines.append("      }")

@@ -19,6 +19,7 @@ from .logic import Expression, arcs, states, when
 BUILD = Path("build")
 CONFIG = "signoff/calm.toml"
 SPECIFY_POINT = (3, 3)
+VERILOG_CORNER = "tt_025C_1v80"
 
 
 class CharError(RuntimeError):
@@ -296,14 +297,39 @@ def write_views(corner, out=BUILD, report=print):
     path.write_text(text)
     report(f"calm char: wrote {path}")
 
-    # Read the delays back from the Liberty just written
+    # Read the typical corner's delays back from the Liberty just written
+    if corner.name != VERILOG_CORNER:
+        return path
     library = liberty.read(text)
     for result in results:
         short = result["cell"].split("__", 1)[1]
         cell = cells.build(short)
         views.write_verilog(cell, out / "views" / "verilog" / f"{cell.name}.v",
-                            specify_paths(library, cell.name), f"{name}.lib at grid point {SPECIFY_POINT}")
+                            specify_paths(library, cell.name), specify_source())
     return path
+
+
+def specify_source():
+    return f"{library_name(VERILOG_CORNER)}.lib at grid point {SPECIFY_POINT}"
+
+
+def characterised_paths(name, out=BUILD):
+    """Path delays of a cell from its typical result on the layout now built, else None and the reason."""
+    path = out / "char" / VERILOG_CORNER / f"{name}.json"
+    if not path.is_file():
+        return None, f"it is not characterised at {VERILOG_CORNER}"
+    try:
+        result = json.loads(path.read_text())
+        digest = result["layout_sha256"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise CharError(f"{path} cannot be read ({error!r}): run calm char --corner {VERILOG_CORNER} again") from None
+    if digest != layout_digest(name, out):
+        return None, f"its layout changed since calm char --corner {VERILOG_CORNER}"
+
+    # Write the cell's own Liberty text and read it back, as write_views does
+    corner = decks.corner(VERILOG_CORNER)
+    text = liberty.library_text(library_name(VERILOG_CORNER), corner, [result], "calm build")
+    return specify_paths(liberty.read(text), name), None
 
 
 def characterise(shorts, corner_name, jobs=None, out=BUILD, report=print):

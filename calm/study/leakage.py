@@ -1710,12 +1710,12 @@ def run_study(jobs, plans=CELLS, options=OPTIONS, run_folder=RUN_FOLDER, report=
             if session.kind == "leakage":
                 text, copies = leakage_deck(plan, netlist, session.order, session.steps,
                                             session.temp_c, kit_lines, spice_lib)
-                result = leakage_points(plan, run_deck(text, folder, timeout_s=1800), copies,
+                result = leakage_points(plan, run_deck(text, folder), copies,
                                         session.steps, session.temp_c)
             else:
                 text = delay_deck(plan, netlist, session.order, session.steps, kit_lines,
                                   spice_lib)
-                result = delay_points(plan, run_deck(text, folder, timeout_s=1800),
+                result = delay_points(plan, run_deck(text, folder),
                                       session.steps)
         except SpiceError as error:
             raise SpiceError(f"session in {folder}: {error}") from None

@@ -178,7 +178,7 @@ def session_points(results, lengths, temp_c):
     return points
 
 
-def run_session(lengths, temp_c, workdir, bench=Bench(), waves=False, timeout_s=600):
+def run_session(lengths, temp_c, workdir, bench=Bench(), waves=False, timeout_s=None):
     text = bench_deck(lengths, temp_c, bench, waves=waves)
     try:
         results = run_deck(text, workdir, timeout_s=timeout_s)

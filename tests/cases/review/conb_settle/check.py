@@ -1,12 +1,12 @@
 """conb_1 start-up case"""
 
-import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from calm import pdk
+from calm.char.run import workers
 from calm.spice import run_deck
 
 HERE = Path(__file__).resolve().parent
@@ -46,7 +46,7 @@ def main(out):
         return 2
     shutil.rmtree(out, ignore_errors=True)
     print(f"conb_settle: {len(RUNS)} ngspice runs on {NETLIST}")
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(lambda item: simulate(out, *item), enumerate(RUNS)))
 
     # Compare each figure with the documented one

@@ -36,7 +36,7 @@ fi
 echo "building every cell with the fault"
 "$root/.venv/bin/calm" build inv_1 mux2_1 einvp_1 conb_1 tapvpwrvgnd_1 | tail -n 1
 echo "running signoff's arcs check"
-signoff run signoff/calm.toml --only arcs -v > arcs.log 2>&1
+signoff run signoff/calm.toml --only arcs -v -j "${CALM_JOBS:-$(nproc)}" > arcs.log 2>&1
 grep -E "^(PASS|FAIL|ERROR) +arcs" arcs.log
 echo "mux2_1 leakage items:"
 grep -E "calm_sc12t__mux2_1/[^ ]*/leakage/" arcs.log | sed 's/^ *//' | cut -c1-200

@@ -24,7 +24,7 @@ echo "building every cell"
 for run in $(seq $runs); do
     echo
     echo "== spec run $run of $runs"
-    signoff run signoff/calm.toml --only spec -v > "spec_$run.log" 2>&1
+    signoff run signoff/calm.toml --only spec -v -j "${CALM_JOBS:-$(nproc)}" > "spec_$run.log" 2>&1
     grep -E "^(PASS|FAIL|ERROR|OPEN) +spec" "spec_$run.log"
     grep -oE "at tt_025C_1v80( temp=125)?, the command of bench leak_[a-z0-9_]+ exited with [0-9]+: SIGNOFF ERROR: another run is using [^;]+" \
         "spec_$run.log" | sort -u > "clash_$run.txt"

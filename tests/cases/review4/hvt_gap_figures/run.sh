@@ -37,7 +37,7 @@ fi
 echo "building every cell with the fault"
 "$root/.venv/bin/calm" build inv_1 mux2_1 einvp_1 conb_1 tapvpwrvgnd_1 | tail -n 1
 echo "running signoff's arcs check"
-signoff run signoff/calm.toml --only arcs -v > arcs.log 2>&1
+signoff run signoff/calm.toml --only arcs -v -j "${CALM_JOBS:-$(nproc)}" > arcs.log 2>&1
 item=$(grep -E "calm_sc12t__mux2_1/tt_025C_1v80/leakage/!A0&!A1&S:" arcs.log | sed 's/^ *//')
 echo "$item"
 listed=$(echo "$item" | sed -nE 's/.*Liberty gives ([0-9.eE+-]+) pW.*/\1/p')

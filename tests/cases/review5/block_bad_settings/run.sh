@@ -55,7 +55,7 @@ for tool in iverilog vvp openroad klayout; do
     found=$(command -v "$tool") || { echo "cannot judge: $tool is not on PATH"; finish 2; }
     ln -s "$found" "tools/$tool"
 done
-PATH="$work/tools:/usr/bin:/bin" CALM_JOBS=3 "$bin/calm" block alu8_sel > nosignoff.log 2>&1
+PATH="$work/tools:/usr/bin:/bin" CALM_JOBS=${CALM_JOBS:-3} "$bin/calm" block alu8_sel > nosignoff.log 2>&1
 code=$?
 grep -E "^calm block: KLayout merge took|^[A-Za-z]*Error" nosignoff.log
 if grep -q "^Traceback" nosignoff.log; then

@@ -9,7 +9,7 @@ class Stop(Exception):
     pass
 
 
-def capture(command, log, what, env=None, cwd=None):
+def capture(command, *_, **__):
     print(f"threads: {command[command.index('-threads') + 1]}")
     raise Stop
 

@@ -56,7 +56,7 @@ echo "judging it with signoff's routed check"
 if [ "$routed" != build/block/alu8_sel ]; then
     cp "$routed/final.odb" "$routed/final.gds" build/block/alu8_sel/
 fi
-signoff run signoff/calm.toml --only routed > routed.log 2>&1
+signoff run signoff/calm.toml --only routed -j "$CALM_JOBS" > routed.log 2>&1
 verdict=$(tail -n 1 routed.log)
 echo "$verdict"
 case "$verdict" in

@@ -27,7 +27,7 @@ flow.run('flow/alu8_sel.v', 'build/block/alu8_sel')
 grep -c "LAYER met1" build/block/alu8_sel/final.def > /dev/null || { echo "cannot judge: no met1 pin in the DEF"; rm -rf "$work"; exit 2; }
 
 # Judge the block
-signoff run signoff/calm.toml --only routed -v > routed.log 2>&1
+signoff run signoff/calm.toml --only routed -v -j "${CALM_JOBS:-$(nproc)}" > routed.log 2>&1
 verdict=$(tail -n 1 routed.log)
 grep -E "lvs|drc" routed.log
 echo "$verdict"

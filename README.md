@@ -13,6 +13,15 @@ On a fresh machine, these two commands do all the set-up:
 
 `.ci/run` calls `make test` and works with an empty `HOME`.
 
+`make` installs the `calm` command in `.venv`, not on your `PATH`. Run it as `.venv/bin/calm`, or activate the environment first:
+
+```
+source .venv/bin/activate
+calm build mux2_1 && calm check mux2_1
+```
+
+`make library` ends with `SIGNOFF PARTIAL`, and that is expected there. It runs signoff twice with `--only`: `calm check` runs the drawn checks of one cell and `calm block` runs the `routed` check of the block, and a run with `--only` leaves the other checks out, so it cannot sign anything off. The whole sign-off is `signoff run signoff/calm.toml`, which `make test` runs.
+
 ## Tools you need
 
 The package itself needs Python 3.11 and gdstk, which `make` installs from PyPI into `.venv`. The flow needs these tools on `PATH`, with the SKY130 kit in `$PDK_ROOT/sky130A`:
@@ -35,7 +44,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, and logic at tt and ss |
 | mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 13 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.2 times the kit cell's area (`gap:mux2_1:area`). |
-| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row |
+| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn and characterised, passes signoff's drawn checks, liberty at tt, logic at tt and ss, and the leakage spec row. Its Z tables are indexed by the whole load on the net, Z's own 3.1 fF included, as OpenSTA reads them, and signoff's arcs check reads that index as the external load, so its Z delay and slew items stand in `signoff/pending` as `tool:` rows (see `doc/characterisation.rst`) |
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
 
@@ -63,11 +72,11 @@ mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffu
 
 | Command | Does |
 |---|---|
-| `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/`, with the antenna areas in each LEF |
+| `calm build NAME ...` | draws the cells (and the tap cell) and writes `build/gds/` and `build/views/`, with the antenna areas in each LEF. The same source gives the same bytes. A Verilog model keeps its `specify` delays when the cell was characterised at tt on the layout just drawn, and otherwise `calm build` says that it wrote the model without them |
 | `calm check NAME` | runs signoff's drawn checks other than `routed` on one built cell and the tap cell, prints signoff's output and exits with its status |
-| `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty and the Verilog models with `specify` delays under `build/views/` (see `doc/characterisation.rst`). It refuses a corner whose temperature lies outside -40 C to 125 C. |
+| `calm char --corner tt_025C_1v80 NAME ...` | characterises the cells (or `all`) on `signoff extract`'s netlists and, once every cell has a result at that corner, writes the library's Liberty under `build/views/`, and at tt the Verilog models with `specify` delays (see `doc/characterisation.rst`). It refuses a corner whose temperature lies outside -40 C to 125 C, and a process that the kit's model library does not hold, naming the kit's processes. It characterises tt, ss, ff, sf and fs only, because the kit's ll, hh, hl and lh corners keep typical transistors and vary only resistors and capacitors. |
 | `calm access NAME ...` | runs OpenROAD's pin access on the built LEF of the cells (or `all`) in R0 and MX, prints the access points on and off each signal pin, and fails when a pin has none on it (see the cell template's Pin access section) |
-| `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio. A figure that gmin does not resolve is printed as a bound marked `<`, and the ratio is left out when the kit's worst figure is one. T must lie from -40 C to 125 C (default 25). |
+| `calm leak [--temp T] NAME` | prints the supply and total leakage of every static state beside the kit counterpart's, from one bench on both cells' extracted netlists, then the worst states and their ratio. The heading names both cells and the process, temperature and supply. A figure that gmin does not resolve is printed as a bound marked `<`, never below the power of one gmin conductance across the supply (0.00324 pW at 1.80 V), and the ratio is left out when the kit's worst figure is a bound. A cell without a transistor (tapvpwrvgnd_1) is refused with exit status 2. T must lie from -40 C to 125 C (default 25). |
 | `calm block alu8_sel` | checks the proving block's netlist against its behavioural model in Icarus Verilog, places and routes it with OpenROAD on calm12t rows, checks its antennas, merges its GDS with KLayout and runs signoff's `routed` check (see `doc/block.rst`). `--sim-only` stops after the Icarus check and `--no-signoff` before signoff. |
 | `make access` | builds every cell and runs `calm access all` |
 | `make block` | builds every cell and runs `calm block alu8_sel` |
@@ -83,7 +92,45 @@ You can check one cell right after drawing it:
 calm build inv_1 && calm check inv_1
 ```
 
+`calm leak mux2_1` prints, on the layout of commit b5b8a20:
+
+```
+state at tt, 25 C, 1.80 V   calm_sc12t__mux2_1 supply, total pW   sky130_fd_sc_hd__mux2_1 supply, total pW
+!A0&!A1&!S                                   <0.1537    <0.1537                           2.836      2.836
+!A0&!A1&S                                    <0.1867    <0.1867                           6.833      6.833
+!A0&A1&!S                                    <0.1113    <0.1211                           2.878      2.878
+!A0&A1&S                                     <0.1364    <0.1545                           8.475      8.475
+A0&!A1&!S                                    <0.1035    <0.1216                           4.478      4.478
+A0&!A1&S                                     <0.1442    <0.1541                           6.876      6.876
+A0&A1&!S                                    <0.06104   <0.07859                           8.375      8.375
+A0&A1&S                                     <0.09419    <0.1117                           12.37      12.37
+worst state: !A0&!A1&S at <0.1867 pW; kit A0&A1&S at 12.37 pW; ratio <0.0151
+< marks an upper bound: the figure moves with gmin, or is smaller than the power of one gmin conductance across the supply (0.00324 pW), the least the bench resolves
+```
+
 Committed views are never written by a build. After a change that moves a view, run `make views` and commit the result, because signoff's `rebuilt` check compares the committed files with a fresh build.
+
+## Using the library in your own block
+
+You can place and route CALM cells in your own OpenROAD flow with the settings that `flow/alu8_sel.tcl` and `calm block` use for the proving block. Build the cells first (`make cells`), because the GDS is not committed.
+
+| Setting | Value |
+|---|---|
+| Technology LEF | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` |
+| Cell LEF | `lef/calm12t.lef` and `lef/calm_sc12t__*.lef` |
+| Liberty | `lib/calm_sc12t__tt_025C_1v80.lib`, the only corner built so far |
+| Verilog models | `verilog/calm_sc12t__*.v` |
+| GDS | `build/gds/calm_sc12t__*.gds`, written with a 1 nm database unit |
+| Site | `calm12t`, 0.46 x 4.08 um (`initialize_floorplan -site calm12t`) |
+| Tracks and RC | `make_tracks.tcl` and `setRC.tcl` of the sky130hd platform in `$FLOW_HOME/platforms/sky130hd` |
+| Tap cell | `calm_sc12t__tapvpwrvgnd_1`, placed by `tapcell -distance 14.72` (the cell template's Taps section derives the distance) |
+| Filler | `calm_sc12t__tapvpwrvgnd_1` in `filler_placement`, until fill_1 and fill_2 are drawn. Rows must have no gaps, because two n-wells 0.46 um apart break nwell.2a |
+| Tie cell | `calm_sc12t__conb_1`, pins HI and LO |
+| `dont_use` | `calm_sc12t__tapvpwrvgnd_1`, which is physical only in the Liberty |
+| Global connections | VPWR and VPB to the power net, VGND and VNB to the ground net |
+| Power grid | met1 follow-pins 0.48 um wide, joined by met4 and met5 straps, with the supply pins on met5. Flipped rows share rails in pairs, so met1 rails alone leave every second VPWR rail in a separate piece |
+
+Each LEF pin carries its antenna areas, so `check_antennas` works as it does on the kit's cells. A three-state output's tables already count its own pin capacitance (see `doc/characterisation.rst`), so give `set_load` the external load only, as you would for any other cell.
 
 ## Documents
 
