@@ -112,7 +112,18 @@ three-state output are therefore indexed by the whole load on its net, the pin's
 capacitance included. Each bench loads the output with the plain load index above, and the
 Liberty writes that load plus the pin capacitance as ``index_2`` of every timing and
 ``internal_power`` table of the pin, and as ``max_capacitance``. The kit's
-``sky130_fd_sc_hd__einvp_1`` indexes its Z tables the same way.
+``sky130_fd_sc_hd__einvp_1`` indexes its Z timing tables the same way, though not its energy tables. OpenSTA's switching power
+charges the pin capacitance too, so the internal energy of an edge that drives the output high
+has the C VDD^2 of the pin taken off as well as the load's. einvp_1's rise energies are
+therefore below zero (-0.0020 to -0.0002 pJ), because Z's own diffusion draws less while
+the driver is on than the 3.107 fF that the pin carries for the bus.
+
+On a bus the pin capacitance is only a rough figure. einvp_1's A device sits next to Z, so the
+load that a disabled driver adds by the enabled one's 50 % point depends on its A level and on
+the edge. With one einvp_1 enabled and seven disabled on 10 fF, OpenSTA reads the path 10.5 %
+fast to 41.7 % slow against ngspice (review case ``review21/einvp_bus``, listed as
+``gap:paths:einvp_bus``). You should allow that margin on a bus of einvp_1 until the cell is
+redrawn with its enable devices next to Z.
 
 ======================  ===========================================================
 einvp_1, pin Z          Value
@@ -123,10 +134,56 @@ max_capacitance         0.03011 pF (external 0.027 pF)
 ======================  ===========================================================
 
 signoff's ``arcs`` check reads such an index as the external load, so it simulates einvp_1's Z
-tables 3.1 fF too heavy and fails their delay and slew items. The two ``tool:`` rows in
-``signoff/pending`` record what it prints. The hand benches in ``tests/test_char_compare.py``
+tables 3.1 fF too heavy and fails their delay and slew items, and it takes off only that load's
+C VDD^2 from Z's energy. The three ``tool:`` rows in ``signoff/pending`` record what it prints. The hand benches in ``tests/test_char_compare.py``
 stand in for it: they check every einvp_1 Z table from A and TE, delay and slew, at one grid
 point with the external load that the index less the pin capacitance gives.
+
+Whole paths
+-----------
+
+signoff's ``arcs`` check simulates each table at its own grid point, so a path of several cells
+is checked in ``tests/test_paths.py``. OpenSTA reads the committed Liberty with a 100 ps input
+slew, ``set_load`` on the output and no wire parasitics, and ngspice runs the same chain of
+``signoff extract``'s netlists at tt, 25 C, 1.8 V. Each path delay must agree within 8 %, half
+the error that einvp_1's double-counted pin capacitance gave. A chain that misses it is a listed
+miss with a ``gap:paths`` row.
+
+================  ===========  =======================  ===========  ===========  ========
+Chain             Input edge   Arrival at               OpenSTA ps   ngspice ps   Error
+================  ===========  =======================  ===========  ===========  ========
+einvp_1 to 10 fF  rise         einvp_1 Z                113.3        113.5        -0.2 %
+einvp_1 to 10 fF  fall         einvp_1 Z                329.0        329.0        +0.0 %
+inv_1, mux2_1     rise         inv_1 Y, mux2_1 A0       74.1         55.3         +33.9 %
+inv_1, mux2_1     rise         mux2_1 X, 10 fF          327.3        323.3        +1.3 %
+inv_1, mux2_1     fall         inv_1 Y, mux2_1 A0       125.0        100.8        +24.1 %
+inv_1, mux2_1     fall         mux2_1 X, 10 fF          437.5        430.5        +1.6 %
+mux2_1 fanout 4   rise         mux2_1 X, four A0        585.0        504.4        +16.0 %
+mux2_1 fanout 4   rise         first load's X, 5 fF     1005.2       901.6        +11.5 %
+mux2_1 fanout 4   fall         mux2_1 X, four A0        404.5        332.3        +21.7 %
+mux2_1 fanout 4   fall         first load's X, 5 fF     719.4        710.9        +1.2 %
+================  ===========  =======================  ===========  ===========  ========
+
+Every path end agrees within 2 % except the rise through mux2_1 X into four A0 inputs, which
+reads 11.5 % slow and is listed as ``gap:paths:mux2_1_fanout_4``. The split along a path is
+less accurate than its end, because A0 and A1 of mux2_1 are transmission-gate inputs. Such an
+input takes much of its charge after its driver has passed 50 %, since the charge flows on
+through the gate into the node behind it. A 0 V source in series with A0 measures it.
+
+=====================  ==========  ==========================  ==============  ================
+Driver into A0         Input edge  Charge by driver's 50 %     Effective (fF)  Share of 8.22 fF
+=====================  ==========  ==========================  ==============  ================
+inv_1                  rise        3.27 fC of 14.81 fC         3.63            44 %
+inv_1                  fall        4.44 fC of 14.81 fC         4.94            60 %
+mux2_1 X, fanout 4     rise        5.90 fC of 14.72 fC         6.55            80 %
+mux2_1 X, fanout 4     fall        4.56 fC of 14.73 fC         5.11            62 %
+=====================  ==========  ==========================  ==============  ================
+
+The charge over the whole edge gives back the Liberty's 8.22 fF, so the pin capacitance itself
+is right. STA, which lumps it, reads inv_1 driving A0 19 to 24 ps slow and mux2_1 X driving four
+A0 inputs 16 to 22 % slow, and the mux stage after the pin about 5 % fast, so the two nearly
+cancel at the path end. You should read an arrival time or slew at an A0 or A1 pin as
+pessimistic. These figures come from ``pytest -s tests/test_paths.py`` on commit f3def4a.
 
 Figures that move with gmin
 ---------------------------
@@ -200,24 +257,28 @@ signoff's ``arcs`` check simulates one point of every delay and slew table, thre
 states, the input pin capacitances and one energy sum per pin again, and ``liberty`` reads
 the file with OpenSTA and Yosys. signoff does not simulate disable arcs, the three-state output
 capacitance, the energy of the enable pin, disabled-state leakage or the total leakage that
-includes input sources. Each of these is compared at one point with a second, hand-written
-simulation in ``tests/test_char_compare.py``.
+includes input sources, and it reads einvp_1's Z tables at the wrong load (see Three-state
+outputs). Each of these is compared at one point with a second, hand-written simulation in
+``tests/test_char_compare.py``.
 
 =============================  =====================================  ==========  ===========
 Figure                         Compared with                          Tolerance   Agreement
 =============================  =====================================  ==========  ===========
 Disable delay, 0 to Z, 1 to Z  hand-written deck, same definition     2 %         0.1 %
 Z capacitance, driver off      AC analysis over the swing             10 %        4 %
-TE energy, turn-on, turn-off   hand-written deck, 5 ns windows        3 %         0.3 %
+TE energy, turn-on, turn-off   hand-written deck, 5 ns windows        3 %         1.6 %
 Disabled-state leakage, 125 C  hand-written deck, both holds          1 %         0.0 %
 Total leakage, mux2_1, 125 C   hand-written deck, every source        1 %         0.0 %
 Leakage of every state, 25 C   committed Liberty read back by         1 %         0.07 %
                                ``when``, hand-written deck
 Enable delay, Z held           hand-written deck, switch on Z         2 %         0.1 %
+Enable slew, Z held            the same deck, 20 % to 80 %            2 %         0.7 %
+A to Z delay and slew          hand-written deck at the index less    2 %         0.5 %
+                               Z's capacitance
 =============================  =====================================  ==========  ===========
 
 The agreement column is from a run of ``pytest -s tests/test_char_compare.py`` on commit
-f40736f, where conb_1 is left out of the read-back row because its figure is below the gmin
+f40736f, and the rows of the TE energy, the enable slew and A to Z on commit f3def4a, where conb_1 is left out of the read-back row because its figure is below the gmin
 floor. In each pair the two figures that a
 swap would exchange (rise and fall, the two holds, supply
 and total) differ by more than the tolerance, so a swapped edge or sense fails the test.

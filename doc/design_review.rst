@@ -666,3 +666,32 @@ review (seed 20261221), of which the unit tests caught the other 30.
 |       |          | index holding Z's own 3.107 fF it reads einvp_1's A to Z fall as 156.9 ps      | hand benches of every einvp_1 Z table at the index less Z's capacitance, with  | ``tests/test_paths.py``, and the two calm:arcs rows printed at the end of every CI run.      |
 |       |          | against the table's 127.6 ps at index 8.587 fF.                                | the whole-path test, stand in.                                                 |                                                                                              |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+A fresh review of the change, which saw only the issue, the plan and the change, raised four
+more cases. Each is a review case that CI runs. R21-F2 to R21-F4 are fixed, and R21-F1 is a
+listed miss with its pending row.
+
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID     | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++========+==========+================================================================================+================================================================================+==============================================================================================+
+| R21-F1 | serious  | One enabled einvp_1 and seven disabled ones on one net with 10 fF, alu8_sel's  | None in this change. A disabled einvp_1's A device sits next to Z, so the load | Review case ``review21/einvp_bus``, a listed miss.                                           |
+|        |          | bus form: OpenSTA reads 240.6 and 809.8 ps where ngspice gives 268.8 and 571.6 | it adds by the enabled driver's 50 % point depends on its A level and on the   |                                                                                              |
+|        |          | ps with the disabled drivers' A low (-10.5 %, +41.7 %), and is off by +32.3 %  | edge, which no single Liberty pin capacitance can say. The lever is the stack  |                                                                                              |
+|        |          | and -2.4 % with A high. With the disabled drivers replaced by 3.107 fF         | order, enable devices next to Z, in the denser rows redraw of einvp_1. The row |                                                                                              |
+|        |          | capacitors ngspice agrees with OpenSTA, so the tables are right and the pin    | gap:paths:einvp_bus stands until then.                                         |                                                                                              |
+|        |          | capacitance is not.                                                            |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-F2 | moderate | A lone einvp_1 toggling into 10 fF draws 40.44 fJ per cycle in ngspice, and    | The internal energy of an edge that drives a three-state output high has the   | Review case ``review21/einvp_power``,                                                        |
+|        |          | OpenSTA's report_power gave 51.39 fJ (+27.1 %), because its switching power    | pin's C VDD^2 taken off as well as the load's, so OpenSTA gives 41.78 fJ (+3.3 | ``test_edge_figures_take_off_a_three_state_pin_on_a_rise_only`` in ``tests/test_char.py``    |
+|        |          | counts Z's 3.107 fF pin and the Z internal_power tables still held that        | %). The rise energies fall below zero, and signoff's arcs, which takes off     | and ``test_enable_and_disable_energy_match_liberty`` in ``tests/test_char_compare.py``.      |
+|        |          | diffusion's energy.                                                            | only the index's C VDD^2 at the index as external load, fails einvp_1's        |                                                                                              |
+|        |          |                                                                                | energy/Z item, a third tool: row.                                              |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-F3 | moderate | The characterisation guide had no whole-path figures, no per-stage figures and | The section is written, naming the run of tests/test_paths.py that made its    | Review case ``review21/whole_paths_doc``.                                                    |
+|        |          | no effective capacitance of a transmission-gate input, although P4-3 names its | figures.                                                                       |                                                                                              |
+|        |          | Whole paths section.                                                           |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R21-F4 | minor    | The README's times table still gave 788 unit tests, 22 review cases run one    | The table gives the stage times of the clean-clone runs of this change on 8    | Review case ``review21/readme_times``.                                                       |
+|        |          | after another and eight planted faults, had no user sequence row, and named    | and 2 cores, with the counts of those runs.                                    |                                                                                              |
+|        |          | the runs of commit 3a604e9.                                                    |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

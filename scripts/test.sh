@@ -26,8 +26,9 @@ stage "one-cell check" bash -c "$BIN/calm build inv_1 && $BIN/calm check inv_1" 
 stage "unit tests" "$BIN/python" -m pytest -q -p no:cacheprovider -k "not review_finding" || status=1
 
 # Run the review cases side by side, one process per case, each in its own copy of the project.
-# As many cases run at once as there are cores, and each holds its ngspice, OpenROAD and signoff
-# runs to one worker through CALM_JOBS, so the cases share the cores rather than each taking all.
+# As many cases run at once as there are cores. CALM_JOBS=1 holds each case's calm char, OpenROAD
+# and its own signoff runs (-j) to one worker, so the cases share the cores rather than each
+# taking all. The signoff run inside calm check is not held and may start a few tools at once.
 review_cases() {
   local cases
   cases=$("$BIN/python" -m pytest -q -p no:cacheprovider --collect-only -k review_finding_stays_fixed \

@@ -1,5 +1,9 @@
 """Shared test fixtures"""
 
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 import calm.devices
@@ -52,3 +56,21 @@ def changed_rules(monkeypatch):
     template.cache_clear()
     yield apply
     template.cache_clear()
+
+
+def built_and_extracted(names, tmp_path_factory, label):
+    """Build cells in the checkout and extract them into folders of the caller's own, by full name."""
+    root = Path(__file__).resolve().parents[1]
+    shorts = [name.split("__", 1)[1] for name in names]
+    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", *shorts], cwd=root,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, f"calm build failed:\n{built.stdout}{built.stderr}"
+    folder = tmp_path_factory.mktemp(f"{label}_extracted")
+    extracted = subprocess.run(["signoff", "extract", "signoff/calm.toml", *names, "--to", str(folder),
+                                "--out", str(tmp_path_factory.mktemp(f"{label}_extract_work"))],
+                               cwd=root, capture_output=True, text=True)
+    assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout}{extracted.stderr}"
+    paths = {name: folder / f"{name}.spice" for name in names}
+    for name, path in paths.items():
+        assert path.is_file(), f"signoff extract wrote no netlist for {name}"
+    return paths

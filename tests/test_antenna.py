@@ -1,10 +1,7 @@
 """Pin antenna areas"""
 
 import re
-import subprocess
-import sys
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
@@ -12,8 +9,8 @@ from calm.antenna import AntennaError, PinArea, areas, lef_lines, netlist_areas
 from calm.cells import Cell, Pin, build
 from calm.geometry import Rect, Shapes
 from calm.views import write_lef
+from conftest import built_and_extracted
 
-ROOT = Path(__file__).resolve().parents[1]
 # The smallest gate of mux2_1 is 12 % of S's area and of einvp_1 17 % of TE's, so 2 % catches a missed gate
 TOLERANCE = 0.02
 ANTENNA = re.compile(r"^  PIN (\S+)$(.*?)^  END \1$", re.MULTILINE | re.DOTALL)
@@ -37,17 +34,9 @@ def lef_figures(text):
 def extracted(tmp_path_factory):
     """mux2_1 and einvp_1 as built and as signoff extracts them, in folders of this module's own."""
     shorts = ("mux2_1", "einvp_1")
-    names = [f"calm_sc12t__{short}" for short in shorts]
-    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", *shorts], cwd=ROOT,
-                           capture_output=True, text=True)
-    assert built.returncode == 0, f"calm build failed:\n{built.stdout}{built.stderr}"
-    folder = tmp_path_factory.mktemp("extracted")
-    run = subprocess.run(["signoff", "extract", "signoff/calm.toml", *names, "--to", str(folder),
-                          "--out", str(tmp_path_factory.mktemp("extract_work"))],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, f"signoff extract failed:\n{run.stdout}{run.stderr}"
+    paths = built_and_extracted([f"calm_sc12t__{short}" for short in shorts], tmp_path_factory, "antenna")
     report(f"extracted {', '.join(shorts)}")
-    return {short: (folder / f"calm_sc12t__{short}.spice").read_text() for short in shorts}
+    return {short: paths[f"calm_sc12t__{short}"].read_text() for short in shorts}
 
 
 # Written figures against the extraction

@@ -335,6 +335,18 @@ def test_edge_figures_of_a_rising_output():
     assert found.energy_pj == pytest.approx(0.036 - 0.0000018 - 0.0324)
 
 
+def test_edge_figures_take_off_a_three_state_pin_on_a_rise_only():
+    rise = edge_figures(edge_results(RISE), RISE, ENABLE, VDD, "einvp", LEAKAGE_W, own_pf=0.003)
+    fall = edge_figures(edge_results(FALL), FALL, ENABLE, VDD, "einvp", LEAKAGE_W, own_pf=0.003)
+    release = edge_figures(edge_results(RELEASE), RELEASE, ENABLE, VDD, "einvp", LEAKAGE_W, own_pf=0.003)
+    print(rise.energy_pj, fall.energy_pj, release.energy_pj)
+
+    # Check by hand: 10 fF of load and 3 fF of pin, each times (1.8 V)^2, on the driven rise
+    assert rise.energy_pj == pytest.approx(0.036 - 0.0000018 - 0.0324 - 0.00972)
+    assert fall.energy_pj == pytest.approx(0.036 - 0.0000018)
+    assert release.energy_pj == pytest.approx(0.036 - 0.0000018)
+
+
 def test_edge_figures_of_a_falling_output_keep_the_load():
     found = edge_figures(edge_results(FALL), FALL, ARC, VDD, "inv", LEAKAGE_W)
     print(found)

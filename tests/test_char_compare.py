@@ -11,6 +11,7 @@ import pytest
 from calm.char import decks, leak, liberty, measure, run
 from calm.pdk import spice_lib
 from calm.spice import run_deck
+from conftest import built_and_extracted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
@@ -43,20 +44,8 @@ def report(message):
 def netlists(tmp_path_factory):
     """Build every logic cell and extract it into a folder of this module's own."""
     start = time.monotonic()
-    names = (INV, MUX2, EINVP, CONB)
-    shorts = [name.split("__", 1)[1] for name in names]
-    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", *shorts],
-                           cwd=ROOT, capture_output=True, text=True)
-    assert built.returncode == 0, f"calm build failed:\n{built.stdout}{built.stderr}"
-    folder = tmp_path_factory.mktemp("extracted")
-    extracted = subprocess.run(["signoff", "extract", "signoff/calm.toml", *names, "--to", str(folder),
-                                "--out", str(tmp_path_factory.mktemp("extract_work"))],
-                               cwd=ROOT, capture_output=True, text=True)
-    assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout}{extracted.stderr}"
-    paths = {name: folder / f"{name}.spice" for name in names}
-    for name, path in paths.items():
-        assert path.is_file(), f"signoff extract wrote no netlist for {name}"
-    report(f"built and extracted {', '.join(shorts)} in {time.monotonic() - start:.1f} s")
+    paths = built_and_extracted((INV, MUX2, EINVP, CONB), tmp_path_factory, "compare")
+    report(f"built and extracted inv_1, mux2_1, einvp_1, conb_1 in {time.monotonic() - start:.1f} s")
     return paths
 
 
@@ -512,8 +501,10 @@ def test_enable_and_disable_energy_match_liberty(netlists, output_pin, tmp_path)
                        SECOND_END_NS=f"{second + ramp:.6g}", LOAD_PF=load, STOP_NS=f"{stop:.6g}")
     assert figure(results, "on_level") == pytest.approx(VDD, abs=0.01), "Z did not reach VDD"
 
-    # Take off the load's C V^2 from the turn-on, whose supply charges it
-    turn_on = (-VDD * figure(results, "on_charge") - load / PICO * VDD * VDD) * PICO
+    # Take off the C V^2 of the load and of Z's own capacitance, which the tables count as load, from the
+    # turn-on, whose supply charges both
+    own = float(output_pin.attributes["capacitance"])
+    turn_on = (-VDD * figure(results, "on_charge") - (load + own) / PICO * VDD * VDD) * PICO
     turn_off = -VDD * figure(results, "off_charge") * PICO
     listed_on = power_point(output_pin, "TE", "!A", "rise_power")
     listed_off = power_point(output_pin, "TE", "!A", "fall_power")

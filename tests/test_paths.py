@@ -3,7 +3,6 @@
 import re
 import shutil
 import subprocess
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ import pytest
 from calm.char import decks, leak, liberty
 from calm.pdk import spice_lib
 from calm.spice import run_deck
+from conftest import built_and_extracted
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "calm_sc12t__tt_025C_1v80.lib"
@@ -425,20 +425,8 @@ def run_chain(chain, netlists, folder):
 def netlists(tmp_path_factory):
     """Build the chain's cells and extract them into a folder of this module's own."""
     start = time.monotonic()
-    names = (INV, MUX2, EINVP)
-    shorts = [name.split("__", 1)[1] for name in names]
-    built = subprocess.run([sys.executable, "-m", "calm.cli", "build", *shorts],
-                           cwd=ROOT, capture_output=True, text=True)
-    assert built.returncode == 0, f"calm build failed:\n{built.stdout}{built.stderr}"
-    folder = tmp_path_factory.mktemp("paths_extracted")
-    extracted = subprocess.run(["signoff", "extract", "signoff/calm.toml", *names, "--to", str(folder),
-                                "--out", str(tmp_path_factory.mktemp("paths_extract_work"))],
-                               cwd=ROOT, capture_output=True, text=True)
-    assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout}{extracted.stderr}"
-    paths = {name: folder / f"{name}.spice" for name in names}
-    for name, path in paths.items():
-        assert path.is_file(), f"signoff extract wrote no netlist for {name}"
-    report(f"built and extracted {', '.join(shorts)} in {time.monotonic() - start:.1f} s")
+    paths = built_and_extracted((INV, MUX2, EINVP), tmp_path_factory, "paths")
+    report(f"built and extracted inv_1, mux2_1, einvp_1 in {time.monotonic() - start:.1f} s")
     return paths
 
 

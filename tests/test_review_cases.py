@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
-               for folder in ("review", "review2", "review3", "review4", "review5", "review15")
+               for folder in ("review", "review2", "review3", "review4", "review5", "review15", "review21")
                for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
 
 # Findings still open, each with its pending row
@@ -23,6 +23,8 @@ MISSES = {
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
     "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
                                    "pins of one name (gap:routed:supply_pins_by_name)",
+    "review21/einvp_bus": "a disabled einvp_1 loads the bus by its A level and the edge, which Z's one capacitance "
+                          "cannot say, so OpenSTA reads the bus -10.5 % to +41.7 % off (gap:paths:einvp_bus)",
 }
 
 # Watchdog for each case. The slowest case takes about 80 s, on 8 cores or on 2 with the cases
@@ -36,7 +38,8 @@ def test_every_review_case_is_run():
                      "review/plain_pfet", "review/row_stack", "review15/antenna_run_record",
                      "review15/lvs_cut_fault", "review15/pending_ratio_unheld", "review15/unrouted_net_refused",
                      "review2/diffusion_estimate", "review2/refused_tie",
-                     "review2/router_notch", "review3/energy_tail", "review3/hidden_power",
+                     "review2/router_notch", "review21/einvp_bus", "review21/einvp_power",
+                     "review21/readme_times", "review21/whole_paths_doc", "review3/energy_tail", "review3/hidden_power",
                      "review3/hvt_fault_leakage", "review3/spec_extract_clash", "review4/design_review_rows",
                      "review4/doc_leak_table", "review4/drawn_delay", "review4/hvt_gap_figures",
                      "review4/negative_bound", "review4/supply_range", "review5/block_bad_settings",

@@ -37,11 +37,13 @@ class EdgeFigures:
     kind: str = "driven"
 
 
-def edge_figures(results, edge, arc, vdd, where, leakage_w=0.0):
+def edge_figures(results, edge, arc, vdd, where, leakage_w=0.0, own_pf=0.0):
     """Delay, slew, internal energy and pin capacitance of one measured edge.
 
     leakage_w is the DC supply leakage of the state the edge ends in, which is
-    taken off the supply's energy over the edge's window.
+    taken off the supply's energy over the edge's window. own_pf is the output
+    pin's own capacitance where the Liberty counts it as load, a three-state
+    output's, whose C V^2 is taken off a driven rise with the load's.
 
     A driven edge gives all four. A disable edge, against its pull resistor,
     gives only its delay. A release edge, which turns the output off with
@@ -72,7 +74,8 @@ def edge_figures(results, edge, arc, vdd, where, leakage_w=0.0):
         window = (edge.end_ns - edge.start_ns) / NANO
         supplied = -vdd * _value(results, f"q_{edge.tag}", where)
         leakage = leakage_w * window
-        load = edge.load_pf / PICO * vdd * vdd if edge.output_rises and edge.kind == "driven" else 0.0
+        charged = (edge.load_pf + own_pf) / PICO
+        load = charged * vdd * vdd if edge.output_rises and edge.kind == "driven" else 0.0
         energy = (supplied - leakage - load) * PICO
 
         # Take the pin's charge over its swing

@@ -170,6 +170,10 @@ def cell_result(info, corner, sessions, outputs):
                         "holds": [hold for hold in entry["holds"] if hold is not None],
                         "bound": not entry["cell"].accepted})
 
+    # Count a three-state output's own capacitance as load, as its tables do
+    own = {output: measure.output_capacitance(results, off_count, corner.vdd, info.name)
+           for output in info.three_state_outputs()}
+
     measured = []
     for (session_info, label, _, detail), session_results in zip(sessions, outputs):
         if session_info is not info or detail[0] != "arc":
@@ -181,7 +185,8 @@ def cell_result(info, corner, sessions, outputs):
             if state is None:
                 raise CharError(f"{info.name} {label}: no leakage for the state an edge ends in")
             figures.append(measure.edge_figures(session_results, edge, arc, corner.vdd,
-                                                f"{info.name} {label}", state["supply"].figure))
+                                                f"{info.name} {label}", state["supply"].figure,
+                                                own.get(arc.output, 0.0)))
         measured.append((arc, figures))
 
     pins = {}
@@ -194,7 +199,7 @@ def cell_result(info, corner, sessions, outputs):
         entry = {"direction": "output", "function": info.cell.function[output]}
         if output in info.cell.three_state:
             entry["three_state"] = info.cell.three_state[output]
-            entry["capacitance"] = measure.output_capacitance(results, off_count, corner.vdd, info.name)
+            entry["capacitance"] = own[output]
         pins[output] = entry
     return {
         "cell": info.name,
