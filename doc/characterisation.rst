@@ -278,7 +278,7 @@ A to Z delay and slew          hand-written deck at the index less    2 %       
 =============================  =====================================  ==========  ===========
 
 The agreement column is from a run of ``pytest -s tests/test_char_compare.py`` on commit
-f40736f, and the rows of the TE energy, the enable slew and A to Z on commit f3def4a, where conb_1 is left out of the read-back row because its figure is below the gmin
+f40736f, the rows of the enable slew and A to Z on commit f3def4a and the TE energy row on 7a11084, where conb_1 is left out of the read-back row because its figure is below the gmin
 floor. In each pair the two figures that a
 swap would exchange (rise and fall, the two holds, supply
 and total) differ by more than the tolerance, so a swapped edge or sense fails the test.

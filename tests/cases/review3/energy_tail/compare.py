@@ -24,9 +24,16 @@ if len(groups) != 1:
     print(f"cannot judge: {len(groups)} internal_power groups of Z from A when TE")
     sys.exit(2)
 slews, loads, values = groups[0].table("rise_power")
-slew_ns, load_pf = slews[0], loads[-1]
+slew_ns, index_pf = slews[0], loads[-1]
 table_fj = values[0][-1] * 1e3
-print(f"Liberty rise_power from A when TE at slew {slew_ns:g} ns, load {load_pf:g} pF: {table_fj:.3f} fJ")
+print(f"Liberty rise_power from A when TE at slew {slew_ns:g} ns, load index {index_pf:g} pF: {table_fj:.3f} fJ")
+
+# Take the external load from the index, which holds Z's own capacitance, and add that
+# capacitance's C V^2 back to the table, so both sides are the energy beyond the external load's
+own_pf = float(pin.attributes["capacitance"])
+load_pf = index_pf - own_pf
+table_fj += own_pf * VDD * VDD * 1e3
+print(f"Z's own {own_pf:g} pF added back: {table_fj:.3f} fJ beyond the C V^2 of {load_pf:g} pF external")
 
 # Simulate A falling with Z rising, until long after the load has charged
 ramp = slew_ns / 0.6

@@ -145,20 +145,21 @@ Each LEF pin carries its antenna areas, so `check_antennas` works as it does on 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit 3a604e9, with an empty `HOME`, on one 8-core machine at the same time: one held to 6 cores with `taskset -c 2-7` and one held to 2 cores with `taskset -c 0,1`, where `calm char` runs as many workers as it has cores and OpenROAD as many threads. Because the two shared the machine's memory and disk, each is somewhat slower than it would be alone.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones with an empty `HOME`: one on all 8 cores of an 8-core machine (commit 7a11084) and one held to 2 cores with `taskset -c 0,1` (commit f3def4a) while a review ran on three other cores. `calm char` runs as many workers as it has cores and OpenROAD as many threads. The 8-core run failed its review stage on two cases that the next commit mends (`review21/readme_times` and `review3/energy_tail`), and every later stage ran.
 
-| Stage | 6 cores | 2 cores |
+| Stage | 8 cores | 2 cores |
 |---|---|---|
-| system packages (none were missing) | 0 s | 1 s |
-| install (venv and pip) | 15 s | 23 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 7 s | 15 s |
-| unit tests (788 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 204 s | 211 s |
-| review cases (22 cases of the five design reviews, one after another) | 321 s | 342 s |
-| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room and three open review cases, one process per case, which never fail the stage) | 230 s | 631 s |
-| build cells | 2 s | 3 s |
-| characterise at tt (`make char`: 23 ngspice sessions) | 51 s | 120 s |
-| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD 12 s, KLayout merge 3 s) | 15 s | 15 s |
-| `signoff run signoff/calm.toml`, with the eight planted faults | 102 s | 93 s |
-| whole run | 947 s | 1454 s |
+| system packages (none were missing) | 1 s | 0 s |
+| install (venv and pip) | 16 s | 17 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 12 s |
+| unit tests (986 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 300 s | 276 s |
+| review cases (29 cases of the seven design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 134 s | 323 s |
+| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room, the fanout-4 path and four open review cases, one process per case, which never fail the stage) | 222 s | 720 s |
+| build cells | 2 s | 2 s |
+| characterise at tt (`make char`: 23 ngspice sessions) | 44 s | 149 s |
+| user sequence (`calm build`, `calm check` and `calm char` of mux2_1 after `make char`) | 40 s | 106 s |
+| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD, KLayout merge) | 15 s | 18 s |
+| `signoff run signoff/calm.toml`, with the 12 planted faults | 147 s | 187 s |
+| whole run | 930 s | 1810 s |
 
-The CI budget is 60 minutes, and characterisation must fit 15 minutes on 2 cores.
+The CI budget is 60 minutes, the whole run must stay under 40 minutes on 2 cores, and characterisation must fit 15 minutes on 2 cores.
