@@ -302,5 +302,5 @@ the hvt device at 25 C.
 Time
 ----
 
-``make char`` took 36 s on 8 workers and 146 s on 2, in the two CI runs of commit 3c7c479 that
+``make char`` took 37 s on 8 workers and 116 s on 2, in the two CI runs of commit b27692d that
 the README lists. The plan allows 15 minutes on 2 cores.

@@ -145,21 +145,21 @@ Each LEF pin carries its antenna areas, so `check_antennas` works as it does on 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones with an empty `HOME`: one on all 8 cores of an 8-core machine (commit 7a11084) and one held to 2 cores with `taskset -c 0,1` (commit f3def4a) while a review ran on three other cores. `calm char` runs as many workers as it has cores and OpenROAD as many threads. The 8-core run failed its review stage on two cases that the next commit mends (`review21/readme_times` and `review3/energy_tail`), and every later stage ran.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit b27692d with an empty `HOME`, one after the other on one 8-core machine: one on all 8 cores, and one held to 2 cores with `taskset -c 0,1` in a clone beside the shared lock. `calm char` runs as many workers as it has cores and OpenROAD as many threads.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| system packages (none were missing) | 1 s | 0 s |
-| install (venv and pip) | 16 s | 17 s |
+| system packages (none were missing) | 1 s | 1 s |
+| install (venv and pip) | 18 s | 16 s |
 | one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 12 s |
-| unit tests (986 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 300 s | 276 s |
-| review cases (29 cases of the seven design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 134 s | 323 s |
-| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room, the fanout-4 path and four open review cases, one process per case, which never fail the stage) | 222 s | 720 s |
-| build cells | 2 s | 2 s |
-| characterise at tt (`make char`: 23 ngspice sessions) | 44 s | 149 s |
-| user sequence (`calm build`, `calm check` and `calm char` of mux2_1 after `make char`) | 40 s | 106 s |
-| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD, KLayout merge) | 15 s | 18 s |
-| `signoff run signoff/calm.toml`, with the 12 planted faults | 147 s | 187 s |
-| whole run | 930 s | 1810 s |
+| unit tests (986 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 275 s | 288 s |
+| review cases (29 cases of the seven design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 130 s | 356 s |
+| listed misses (mux4_1 in its 16 column orders, one mux2_1 order without via room, the fanout-4 path and four open review cases, one process per case, which never fail the stage) | 212 s | 619 s |
+| build cells | 2 s | 1 s |
+| characterise at tt (`make char`: 23 ngspice sessions) | 37 s | 116 s |
+| user sequence (`calm build`, `calm check` and `calm char` of mux2_1 after `make char`) | 35 s | 91 s |
+| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD, KLayout merge) | 15 s | 19 s |
+| `signoff run signoff/calm.toml`, with the 12 planted faults | 145 s | 162 s |
+| whole run | 878 s | 1681 s |
 
 The CI budget is 60 minutes, the whole run must stay under 40 minutes on 2 cores, and characterisation must fit 15 minutes on 2 cores.
