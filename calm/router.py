@@ -3,7 +3,7 @@
 import heapq
 import itertools
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .geometry import Rect, Shapes, nm
 from .rules import load_rules
@@ -63,6 +63,7 @@ class Channel:
     ports: tuple = ()
     port_tracks: tuple = ()
     obstacles: tuple = ()
+    jumpers: bool = True
 
     def nets(self):
         return sorted({pin.net for pin in self.pins})
@@ -315,7 +316,7 @@ def _neighbours(grid, node):
     if tracks[track].contacts and layer in ("li", "poly"):
         for along in ("track", "slot"):
             steps.append((("licon", slot, track, along), ("poly" if layer == "li" else "li", slot, track)))
-    if layer in ("li", "met1"):
+    if layer in ("li", "met1") and grid.channel.jumpers:
         steps.append((("mcon", slot, track), ("met1" if layer == "li" else "li", slot, track)))
     return steps
 
@@ -396,7 +397,7 @@ def _entries(grid, index):
     for track in grid.reach[index]:
         landing = (pin.layer, pin.slot, track)
         ways.append((landing, [grid.element(("entry", index, track)), grid.element(landing)]))
-        if pin.layer == "li":
+        if pin.layer == "li" and grid.channel.jumpers:
             landing = ("met1", pin.slot, track)
             ways.append((landing, [grid.element(("strap-jumper", index, track)), grid.element(landing)]))
     return ways
@@ -486,17 +487,24 @@ def route(channel):
     then ripped up and routed again while any two clash. Each pass raises the
     price of shared and much-fought-over places, so that nets move to other
     tracks, dogleg at free slots, cross in poly under li1, or, last, take a
-    met1 jumper.
+    met1 jumper where the channel allows jumpers.
 
     Each port keeps met1 room for a via on its pin strip, which other nets'
-    met1 must clear. Where no routing keeps that room, the channel is routed
-    again without it, and the result says so in `via_room`.
+    met1 must clear. A channel is first routed with no met1 at all, and only
+    where that fails with the jumpers it allows. Where no routing keeps via
+    room, the channel is routed again without it, and the result says so in
+    `via_room`.
     """
     _check(channel)
-    try:
-        return _negotiate(channel, True)
-    except RouteError:
-        return _negotiate(channel, False)
+    tries = [replace(channel, jumpers=False)] + ([channel] if channel.jumpers else [])
+    failures = []
+    for via_room in (True, False):
+        for attempt in tries:
+            try:
+                return _negotiate(attempt, via_room)
+            except RouteError as error:
+                failures.append(error)
+    raise failures[-1]
 
 
 def _negotiate(channel, via_room):

@@ -9,6 +9,6 @@ module calm_sc12t__einvp_1 (Z, A, TE);
   assign Z = (~TE) ? 1'bz : ~A;
   specify
     (A => Z) = (0.237, 0.094);
-    (TE => Z) = (0.265, 0.085, 0.268);
+    (TE => Z) = (0.265, 0.084, 0.271);
   endspecify
 endmodule

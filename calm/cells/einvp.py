@@ -5,8 +5,8 @@ from .common import expect, only
 from .rows import Island, draw, row
 
 
-def islands(netlist):
-    """Stack island and enable-inverter island, for either stack order."""
+def island(netlist):
+    """One island: the stack from Z to the rail, then the enable inverter sharing that rail."""
     enable_n = expect(netlist, "nfet", "TE", "TE_B", "VGND")
     enable_p = expect(netlist, "pfet", "TE", "TE_B", "VPWR")
     stack_n = [device for device in netlist.devices if device.kind == "nfet" and device is not enable_n]
@@ -15,40 +15,39 @@ def islands(netlist):
         raise CellError(f"{netlist.name}: expected a stack of two nfets and two pfets")
     only(netlist, [enable_n, enable_p, *stack_n, *stack_p])
 
-    # Order each stack from Z to the rail
+    # Order each stack from Z to the rail, and end the row in the enable device
     chains = []
-    for kind, devices, rail in (("nfet", stack_n, "VGND"), ("pfet", stack_p, "VPWR")):
+    for kind, devices, rail, enable in (("nfet", stack_n, "VGND", enable_n), ("pfet", stack_p, "VPWR", enable_p)):
         outer = [device for device in devices if "Z" in (device.drain, device.source)]
         if len(outer) != 1:
             raise CellError(f"{netlist.name}: one {kind} of the stack must meet Z")
         inner = [device for device in devices if device is not outer[0]][0]
         for device in devices:
             expect(netlist, kind, device.gate, device.drain, device.source)
-        chains.append(row(netlist, kind, [outer[0].name, inner.name], ["Z", None, rail]))
-    gates = {(chains[0].devices[0].gate, chains[1].devices[0].gate), (chains[0].devices[1].gate, chains[1].devices[1].gate)}
-    if gates != {("A", "A"), ("TE", "TE_B")}:
+        chains.append(row(netlist, kind, [outer[0].name, inner.name, enable.name], ["Z", None, rail, "TE_B"]))
+    gates = [(lower.gate, upper.gate) for lower, upper in zip(chains[0].devices, chains[1].devices)]
+    if gates[:2] not in ([("A", "A"), ("TE", "TE_B")], [("TE", "TE_B"), ("A", "A")]):
         raise CellError(f"{netlist.name}: the stack must gate A in both rows and TE over TE_B")
-    stack = Island(*chains)
-    enable = Island(row(netlist, "nfet", [enable_n.name], ["VGND", "TE_B"]),
-                    row(netlist, "pfet", [enable_p.name], ["VPWR", "TE_B"]))
-    return stack, enable
+
+    # Keep room for gate contacts beside Z and between the stack gates
+    return Island(*chains, room={0: "li", 1: "li"})
 
 
 ORDERS = ("stack-enable", "enable-stack")
 
 
 def arrange(netlist, order):
-    stack, enable = islands(netlist)
+    drawn = island(netlist)
     if order == "stack-enable":
-        return [stack, enable]
+        return [drawn]
     if order == "enable-stack":
-        return [enable.flipped(), stack.flipped()]
+        return [drawn.flipped()]
     raise CellError(f"no column order '{order}' for einvp: choose from {', '.join(ORDERS)}")
 
 
 def build(short="einvp_1", order=ORDERS[0]):
     netlist = schematic(short)
-    drawing, _ = draw(arrange(netlist, order), ["A", "TE", "Z"])
+    drawing, _ = draw(arrange(netlist, order), ["A", "TE", "Z"], jumpers=False)
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)

@@ -1,6 +1,6 @@
 """Transmission-gate multiplexers"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import product
 
 from . import Cell, CellError, frame, schematic, signal_pin, supply_pins
@@ -95,17 +95,20 @@ def arrange(netlist, order):
     passes = []
     for (first_in, middle, second_in, first, second), turn in zip(parts.pairs, turns):
         island = Island(row(netlist, "nfet", [first[0].name, second[0].name], [first_in, middle, second_in]),
-                        row(netlist, "pfet", [first[1].name, second[1].name], [first_in, middle, second_in]),
-                        "pad")
+                        row(netlist, "pfet", [first[1].name, second[1].name], [first_in, middle, second_in]))
+        # Keep room for gate contacts beside the second input
+        island = replace(island, room={2: "li"})
         passes.append(island.flipped() if turn == "1" else island)
     (buffer_n, buffer_p), (final_n, final_p) = parts.buffer, parts.output
-    buffer = Island(row(netlist, "nfet", [buffer_n.name], [_other(buffer_n, "VGND"), "VGND"]),
-                    row(netlist, "pfet", [buffer_p.name], [_other(buffer_p, "VPWR"), "VPWR"]))
-    final = Island(row(netlist, "nfet", [final_n.name], ["VGND", _other(final_n, "VGND")]),
-                   row(netlist, "pfet", [final_p.name], ["VPWR", _other(final_p, "VPWR")]))
+    output = Island(row(netlist, "nfet", [buffer_n.name, final_n.name],
+                        [_other(buffer_n, "VGND"), "VGND", _other(final_n, "VGND")]),
+                    row(netlist, "pfet", [buffer_p.name, final_p.name],
+                        [_other(buffer_p, "VPWR"), "VPWR", _other(final_p, "VPWR")]))
+    # Keep room for gate contacts beside X
+    output = replace(output, room={2: "li"})
     if side == "left":
-        return selects + passes + [buffer, final]
-    return passes + [island.flipped() for island in selects] + [buffer, final]
+        return selects + passes + [output]
+    return passes + [island.flipped() for island in selects] + [output]
 
 
 def _other(device, rail):

@@ -1,0 +1,82 @@
+Cell layouts
+============
+
+Every logic cell is drawn by one row planner (``calm/cells/rows.py``) on the 12-track template
+(``doc/template.rst``). The planner places the N devices along VGND and the P devices along
+VPWR, in islands of diffusion that run left to right in matched columns, and routes the channel
+between the two rows in li1 and poly.
+
+Rows
+----
+
+Each island is a chain of devices in which neighbours that meet on one net share a contacted
+region, so a rail contact serves the device on each side of it. Two devices in series share an
+uncontacted region. A column carries one gate net from the N row to the P row, or a split gate
+where a transmission gate has its N and P gates on opposite selects. Where a contacted region
+joins devices of two widths, the wider diffusion runs poly.7 past its gate and stops poly.4
+short of the other gate, and the region's contacts fill the narrower width.
+
+Gates sit at the rule minimum: licon.11 from a contact on each side and poly.2 apart over a
+series node. A cell may ask for more room at a named contact whose net crosses the channel in
+li1 (``li``: one li.3 space for a gate contact beside it) or for a poly contact on the strap as
+well (``pad``). The table gives the rooms that the release 1 cells take.
+
+=======  =====  =======================================================  ==================================
+Cell     Sites  Islands, left to right                                   Rooms
+=======  =====  =======================================================  ==================================
+inv_1    3      Y, A, rail (drawn by ``calm/cells/inv.py``)              none
+mux2_1   10     VGND S S_B; A0 S_B/S M S/S_B A1; M_B M VGND M_B X        ``li`` at A1 and at X
+einvp_1  5      Z A (series) TE/TE_B VGND TE TE_B                        ``li`` at Z and over the series node
+=======  =====  =======================================================  ==================================
+
+Channel
+-------
+
+The channel holds the template's three poly contact tracks. The planner adds tracks at the same
+0.34 um pitch where the cell's diffusion leaves room. Below the channel a track takes poly
+contacts when it keeps licon.14 from the tallest N diffusion of the cell, and carries wires only
+when its poly keeps only poly.4. Above the channel a track lies in psdm, so it carries wires
+only. mux2_1, with 0.42 um pull-downs, gets four contact tracks and one wire track, and einvp_1,
+with its 0.65 um stack, three contact tracks and two wire tracks.
+
+The router first looks for a routing in li1 and poly alone. Only where it finds none does it
+route the channel again with met1 jumpers, for the cells that allow them. einvp_1 allows none, so
+``calm build`` fails if its channel ever needs met1.
+
+mux2_1
+------
+
+The select inverter, the transmission-gate pair and the two buffer stages take three islands.
+The two buffer stages share their rail contacts, and the pair shares M between its gates. The
+built column order is ``select-left-0``.
+
+In 10 sites the router finds no routing of mux2_1 without met1. S and S_B must cross between
+the two transmission gates, because the first gate takes S_B below and S above and the second
+the reverse, and at the minimum gate pitch no poly contact fits inside the pair's island. The
+cell therefore keeps three jumpers, each a vertical met1 bar that joins a net's N strap to its P
+strap in place of an li1 strap across the channel: S_B, A0 and M. The LEF lists the S_B and M
+bars under OBS, so the block router keeps its met1 clear of them, and A0's bar as part of the A0
+pin, which the block router may reach on li1 or met1. The cell had two jumpers in 13 sites
+before, and
+``signoff/pending`` carries the row ``gap:mux2_1:jumpers``. The other three column orders do not
+route in 10 sites (``gap:router:mux2_1_orders``).
+
+einvp_1
+-------
+
+The stack and the enable inverter form one island. The stack pull-downs are 0.65 um wide and
+the enable pull-down 0.42 um, so the N diffusion steps down in the VGND region that the stack and
+the enable inverter share. A stays next to Z, as the leakage study chose: at the same sizing,
+the order with the enable devices next to Z leaks 0.607 pW at 25 C against 0.203 pW and is 31 %
+slower on the A fall arc (``calm/data/leakage_einvp_1.csv``).
+
+Before and after
+----------------
+
+The redraw moved mux2_1 from 13 to 10 sites and einvp_1 from 6 to 5, with the same sizing.
+mux2_1's worst-state leakage at 125 C fell by 19 % and einvp_1's by 3 %, because shared rail
+contacts leave less reverse-biased junction. The data-arc delays hardly moved, because the
+regions that were merged are rail regions, which switch no charge, while the output node's own
+diffusion is the same. The rise of einvp_1 is 0.2 ps slower, and ``gap:einvp_1:rise_delay``
+records it. ``doc/cell_figures.rst`` gives every figure before and after, beside the kit cells,
+with the runs that made them.

@@ -43,8 +43,8 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, and logic at tt and ss |
-| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 13 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, and it is 2.2 times the kit cell's area (`gap:mux2_1:area`). |
-| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 6 | drawn and characterised, passes signoff's drawn checks, liberty at tt, logic at tt and ss, and the leakage spec row. Its Z tables are indexed by the whole load on the net, Z's own 3.1 fF included, as OpenSTA reads them, and signoff's arcs check reads that index as the external load, so its Z delay and slew items stand in `signoff/pending` as `tool:` rows (see `doc/characterisation.rst`) |
+| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 10 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. It is 1.67 times the kit cell's area. Its channel holds three met1 jumpers, on S_B, A0 and M, where the router finds no routing in li1 and poly alone (`gap:mux2_1:jumpers`, see `doc/cells.rst`). |
+| einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 5 | drawn and characterised, passes signoff's drawn checks, liberty at tt, logic at tt and ss, and the leakage spec row. Its Z tables are indexed by the whole load on the net, Z's own 3.1 fF included, as OpenSTA reads them, and signoff's arcs check reads that index as the external load, so its Z delay and slew items stand in `signoff/pending` as `tool:` rows (see `doc/characterisation.rst`) |
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
 
@@ -58,7 +58,8 @@ Each cell's LEF gives every signal input the gate area (W x L of each gate that 
 |---|---|---|---|---|
 | inv_1 | A | 0.2670 | | gate 0.2475 |
 | inv_1 | Y | | 0.4373 | diffusion 0.4290 |
-| mux2_1 | A0, A1 | | 0.6963 | gate 0.1260 |
+| mux2_1 | A0 | | 0.3910 | gate 0.1260 |
+| mux2_1 | A1 | | 0.4975 | gate 0.1260 |
 | mux2_1 | S | 0.6512 | | gate 0.2520 |
 | mux2_1 | X | | 0.4975 | diffusion 0.4290 |
 | einvp_1 | A | 0.3670 | | gate 0.2475 |
@@ -66,7 +67,7 @@ Each cell's LEF gives every signal input the gate area (W x L of each gate that 
 | einvp_1 | Z | | 0.5838 | diffusion 0.4455 |
 | conb_1 | HI, LO | | 0.1113 | none |
 
-mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffusion and no gate, and carry only a diffusion area. CALM's pull-downs are 0.18 um long against the kit's 0.15 um, and the pull-ups of mux2_1 and einvp_1 are 0.25 um long, so its inputs carry more gate area than the kit's.
+mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffusion and no gate, and carry only a diffusion area. A1's is larger, because its contact keeps room for a gate contact beside it (`doc/cells.rst`). CALM's pull-downs are 0.18 um long against the kit's 0.15 um, and the pull-ups of mux2_1 and einvp_1 are 0.25 um long, so its inputs carry more gate area than the kit's.
 
 ## Commands
 
@@ -85,6 +86,8 @@ mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffu
 | `make views` | characterises, then copies the built LEF, Verilog, CDL and Liberty into the committed folders `lef/`, `verilog/`, `cdl/` and `lib/` |
 | `make pulldown-study` | reruns the pull-down length study and rewrites `calm/data/pulldown.toml` and `doc/pulldown_length.rst` |
 | `make leakage-study` | reruns the whole-cell leakage study of mux2_1 and einvp_1 against the kit cells, and rewrites `calm/data/leakage_mux2_1.csv`, `calm/data/leakage_einvp_1.csv`, `doc/leakage.rst` and the two schematics. It runs about 1,700 candidates and takes about 15 minutes on 6 jobs |
+| `python -m calm.cells.figures --label LABEL` | builds mux2_1 and einvp_1, extracts them and their kit counterparts, runs `calm leak` at 25 C and 125 C, reads the tt Liberty delays and writes `calm/data/cell_figures_LABEL.toml`. Run it from the tree's root after `make views`. It takes about a minute |
+| `python -m calm.cells.figures --table` | writes `doc/cell_figures.rst` from the before and after files |
 
 You can check one cell right after drawing it:
 
@@ -137,6 +140,8 @@ Each LEF pin carries its antenna areas, so `check_antennas` works as it does on 
 | Document | Holds |
 |---|---|
 | `doc/template.rst` | the cell template, generated from the rule table |
+| `doc/cells.rst` | how the row planner draws the cells, and each cell's islands, rooms and jumpers |
+| `doc/cell_figures.rst` | mux2_1 and einvp_1 before and after the shared-diffusion redraw, beside the kit cells |
 | `doc/pulldown_length.rst` | the pull-down length study and its result |
 | `doc/leakage.rst` | the whole-cell leakage study that sizes mux2_1 and einvp_1 |
 | `doc/characterisation.rst` | the characterisation benches, the Liberty, and the leakage beside the kit cells |
