@@ -122,6 +122,15 @@ class Grid:
             else:
                 self.reach.append(range(count - 1))
 
+    def jumps(self, net):
+        """True if the net may take a met1 jumper.
+
+        A port never does: its met1 would be pin shape, and a block router's
+        via landing on the pin beside the jumper's mcon merges the two cuts
+        into a shape that is not a rectangle (ct.1).
+        """
+        return self.channel.jumpers and net not in self.channel.ports
+
     def element(self, key):
         if key not in self.cache:
             self.cache[key] = self._make(key)
@@ -301,7 +310,7 @@ class Board:
         return self.cache[key]
 
 
-def _neighbours(grid, node):
+def _neighbours(grid, node, net):
     layer, slot, track = node
     slots, tracks = grid.channel.slots, grid.channel.tracks
     steps = []
@@ -316,7 +325,7 @@ def _neighbours(grid, node):
     if tracks[track].contacts and layer in ("li", "poly"):
         for along in ("track", "slot"):
             steps.append((("licon", slot, track, along), ("poly" if layer == "li" else "li", slot, track)))
-    if layer in ("li", "met1") and grid.channel.jumpers:
+    if layer in ("li", "met1") and grid.jumps(net):
         steps.append((("mcon", slot, track), ("met1" if layer == "li" else "li", slot, track)))
     return steps
 
@@ -366,7 +375,7 @@ def _search(grid, board, price, seeds, net, targets):
             if None in prices or not board.legal(elements + _walk(back, node), net):
                 continue
             heapq.heappush(frontier, (cost + sum(prices), next(counter), node, (elements, tag)))
-        for edge_key, next_node in _neighbours(grid, node):
+        for edge_key, next_node in _neighbours(grid, node, net):
             step = [grid.element(edge_key), grid.element(next_node)]
             prices = [price(element, net) for element in step]
             if None in prices:
@@ -397,7 +406,7 @@ def _entries(grid, index):
     for track in grid.reach[index]:
         landing = (pin.layer, pin.slot, track)
         ways.append((landing, [grid.element(("entry", index, track)), grid.element(landing)]))
-        if pin.layer == "li" and grid.channel.jumpers:
+        if pin.layer == "li" and grid.jumps(pin.net):
             landing = ("met1", pin.slot, track)
             ways.append((landing, [grid.element(("strap-jumper", index, track)), grid.element(landing)]))
     return ways

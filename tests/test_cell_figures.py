@@ -278,7 +278,7 @@ def test_extracted_diffusion_is_the_generators_own(tmp_path, short, module):
     count, area, perimeter = figures.diffusion_sums(extracted.read_text(), full_name(short))
 
     # Sum the generator's own figures for the order the cell is built in
-    order = inspect.signature(module.build).parameters["order"].default
+    order = getattr(module, "ORDER", None) or inspect.signature(module.build).parameters["order"].default
     netlist = schematic(short)
     drawn = rows.diffusion(module.arrange(netlist, order))
     own_area = sum(device["ad"] + device["as"] for device in drawn.values())

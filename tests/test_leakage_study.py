@@ -498,7 +498,7 @@ def test_diffusion_is_the_generators_own(width, length):
     netlist = leakage.drafted_schematic(MUX2)
     devices = [replace(device, width=round(width * 1000), length=round(length * 1000))
                if device.kind == "pfet" else device for device in netlist.devices]
-    drawn = diffusion(mux.arrange(replace(netlist, devices=devices), "select-left-0"))
+    drawn = diffusion(mux.arrange(replace(netlist, devices=devices), mux.ORDER))
 
     candidate = Candidate("mux2_1", tuple((role.name, width, length) for role in MUX2.roles), "")
     geometry = candidate_geometry(MUX2, netlist, candidate)

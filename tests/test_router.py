@@ -150,7 +150,7 @@ def routed(channel):
 
 # Release 1 cells
 
-BUILT = "select-left-0"
+BUILT = mux.ORDER
 UNROUTED = [pytest.mark.miss, pytest.mark.xfail(reason="listed miss: in 10 sites the router leaves S and S_B"
                                                 " clashing in mux2_1's other column orders", strict=False,
                                                 raises=RouteError)]

@@ -9,8 +9,8 @@ module calm_sc12t__mux2_1 (X, A0, A1, S);
   input S;
   assign X = (~S&A0) | (S&A1);
   specify
-    (A0 => X) = (0.265, 0.252);
-    (A1 => X) = (0.273, 0.250);
-    (S => X) = (0.321, 0.368);
+    (A0 => X) = (0.272, 0.256);
+    (A1 => X) = (0.278, 0.252);
+    (S => X) = (0.327, 0.368);
   endspecify
 endmodule

@@ -9,6 +9,9 @@ from .rows import Island, draw, row
 
 RAILS = {"VGND", "VPWR"}
 
+# Column order of the built mux2_1, the one of its four that routes with via room in 11 sites
+ORDER = "select-right-0"
+
 
 @dataclass
 class Tree:
@@ -96,8 +99,8 @@ def arrange(netlist, order):
     for (first_in, middle, second_in, first, second), turn in zip(parts.pairs, turns):
         island = Island(row(netlist, "nfet", [first[0].name, second[0].name], [first_in, middle, second_in]),
                         row(netlist, "pfet", [first[1].name, second[1].name], [first_in, middle, second_in]))
-        # Keep room for gate contacts beside the second input
-        island = replace(island, room={2: "li"})
+        # Keep room for gate contacts beside the inputs, and for a poly contact on M
+        island = replace(island, room={0: "li", 1: "pad", 2: "li"})
         passes.append(island.flipped() if turn == "1" else island)
     (buffer_n, buffer_p), (final_n, final_p) = parts.buffer, parts.output
     output = Island(row(netlist, "nfet", [buffer_n.name, final_n.name],
@@ -115,10 +118,10 @@ def _other(device, rail):
     return device.drain if device.drain != rail else device.source
 
 
-def build(short="mux2_1", order="select-left-0"):
+def build(short="mux2_1", order=None):
     netlist = schematic(short)
     ports = [name for name in netlist.ports if name not in RAILS | {"VNB", "VPB"}]
-    drawing, _ = draw(arrange(netlist, order), ports)
+    drawing, _ = draw(arrange(netlist, order or ORDER), ports)
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)

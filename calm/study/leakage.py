@@ -138,7 +138,7 @@ MUX2 = CellPlan(
     orders=("",),
     descriptions=(("", "Select inverter, transmission gates onto M, and a two-stage buffer to X."),),
     arrange=mux.arrange,
-    column_order="select-left-0",
+    column_order=mux.ORDER,
     schedule=(
         (0.0, (("A0", 0), ("A1", 0), ("S", 0))),
         (0.5, (("A0", 1),)),
