@@ -181,7 +181,15 @@ def test_mux2_1_takes_met1_only_where_the_router_finds_no_way_without_it():
     result, found = routed(channel)
     taken = sorted({net for net, _ in result.jumpers})
     print(f"without met1: {error.value}; with it: jumpers on {taken}")
-    assert found == [] and taken == ["A0", "M", "S_B"]
+    assert found == [] and taken == ["M", "S_B"]
+
+
+@pytest.mark.parametrize("jumpers, net, expected", [(True, "M", True), (True, "A0", False), (False, "M", False)])
+def test_a_port_never_takes_a_jumper(jumpers, net, expected):
+    import calm.router as router
+
+    channel = replace(channel_of(schematic("mux2_1"), mux, BUILT, "min"), jumpers=jumpers)
+    assert router.Grid(channel).jumps(net) is expected
 
 
 @pytest.mark.miss
