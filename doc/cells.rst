@@ -25,7 +25,7 @@ well (``pad``). The table gives the rooms that the release 1 cells take.
 Cell     Sites  Islands, left to right                                   Rooms
 =======  =====  =======================================================  ==================================
 inv_1    3      Y, A, rail (drawn by ``calm/cells/inv.py``)              none
-mux2_1   10     VGND S S_B; A0 S_B/S M S/S_B A1; M_B M VGND M_B X        ``li`` at A1 and at X
+mux2_1   11     A0 S_B/S M S/S_B A1; S_B S VGND; M_B M VGND M_B X        ``li`` at A0, A1 and X, ``pad`` at M
 einvp_1  5      Z A (series) TE/TE_B VGND TE TE_B                        ``li`` at Z and over the series node
 =======  =====  =======================================================  ==================================
 
@@ -46,20 +46,23 @@ route the channel again with met1 jumpers, for the cells that allow them. einvp_
 mux2_1
 ------
 
-The select inverter, the transmission-gate pair and the two buffer stages take three islands.
+The transmission-gate pair, the select inverter and the two buffer stages take three islands.
 The two buffer stages share their rail contacts, and the pair shares M between its gates. The
-built column order is ``select-left-0``.
+built column order is ``select-right-0``, with the select inverter between the pair and the
+buffer.
 
-In 10 sites the router finds no routing of mux2_1 without met1. S and S_B must cross between
-the two transmission gates, because the first gate takes S_B below and S above and the second
-the reverse, and at the minimum gate pitch no poly contact fits inside the pair's island. The
-cell therefore keeps three jumpers, each a vertical met1 bar that joins a net's N strap to its P
-strap in place of an li1 strap across the channel: S_B, A0 and M. The LEF lists the S_B and M
-bars under OBS, so the block router keeps its met1 clear of them, and A0's bar as part of the A0
-pin, which the block router may reach on li1 or met1. The cell had two jumpers in 13 sites
-before, and
-``signoff/pending`` carries the row ``gap:mux2_1:jumpers``. The other three column orders do not
-route in 10 sites (``gap:router:mux2_1_orders``).
+The router finds no routing of mux2_1 in li1 and poly alone. S and S_B must cross between the
+two transmission gates, because the first gate takes S_B below and S above and the second the
+reverse, and at the minimum gate pitch no poly contact fits inside the pair's island. The cell
+therefore keeps two met1 jumpers, on the internal nets M and S_B, as it did in 13 sites, and the
+LEF lists them under OBS. ``signoff/pending`` carries the row ``gap:mux2_1:jumpers``.
+
+A port never takes a jumper. In 10 sites the router found a routing only with a vertical met1
+bar on A0, which the LEF then gave as part of the A0 pin. In alu8_sel the block router put its
+own li1-to-met1 vias on that pin 5 to 50 nm off the bar's mcon, and the merged cuts failed
+KLayout's ct.1 in signoff's ``routed`` check. mux2_1 is therefore 11 sites wide
+(``gap:mux2_1:area``), and its other three column orders do not route with via room in 11 sites
+(``gap:router:mux2_1_orders``).
 
 einvp_1
 -------
@@ -73,10 +76,10 @@ slower on the A fall arc (``calm/data/leakage_einvp_1.csv``).
 Before and after
 ----------------
 
-The redraw moved mux2_1 from 13 to 10 sites and einvp_1 from 6 to 5, with the same sizing.
-mux2_1's worst-state leakage at 125 C fell by 19 % and einvp_1's by 3 %, because shared rail
-contacts leave less reverse-biased junction. The data-arc delays hardly moved, because the
-regions that were merged are rail regions, which switch no charge, while the output node's own
-diffusion is the same. The rise of einvp_1 is 0.2 ps slower, and ``gap:einvp_1:rise_delay``
-records it. ``doc/cell_figures.rst`` gives every figure before and after, beside the kit cells,
+The redraw moved mux2_1 from 13 to 11 sites and einvp_1 from 6 to 5, with the same sizing.
+mux2_1's worst-state leakage at 125 C fell by 9 % and einvp_1's by 3 %, because shared rail
+contacts leave less reverse-biased junction. The data-arc delays did not fall, because the
+regions that were merged are rail regions, which switch no charge. mux2_1's rise is 2 % slower,
+because M's region keeps room for a poly contact beside each gate, and einvp_1's is 0.2 ps
+slower. The rows ``gap:mux2_1:rise_delay`` and ``gap:einvp_1:rise_delay`` record them. ``doc/cell_figures.rst`` gives every figure before and after, beside the kit cells,
 with the runs that made them.

@@ -115,21 +115,21 @@ Liberty writes that load plus the pin capacitance as ``index_2`` of every timing
 ``sky130_fd_sc_hd__einvp_1`` indexes its Z timing tables the same way, though not its energy tables. OpenSTA's switching power
 charges the pin capacitance too, so the internal energy of an edge that drives the output high
 has the C VDD^2 of the pin taken off as well as the load's. einvp_1's rise energies are
-therefore below zero (-0.0020 to -0.0002 pJ), because Z's own diffusion draws less while
-the driver is on than the 3.107 fF that the pin carries for the bus.
+therefore below zero (-0.0022 to -0.0001 pJ), because Z's own diffusion draws less while
+the driver is on than the 3.114 fF that the pin carries for the bus.
 
 On a bus the pin capacitance is only a rough figure. einvp_1's A device sits next to Z, so the
 load that a disabled driver adds by the enabled one's 50 % point depends on its A level and on
 the edge. With one einvp_1 enabled and seven disabled on 10 fF, OpenSTA reads the path 10.5 %
-fast to 41.7 % slow against ngspice (review case ``review21/einvp_bus``, listed as
-``gap:paths:einvp_bus``). You should allow that margin on a bus of einvp_1 until the cell is
-redrawn with its enable devices next to Z.
+fast to 41.6 % slow against ngspice (review case ``review21/einvp_bus``, listed as
+``gap:paths:einvp_bus``). You should allow that margin on a bus of einvp_1. Putting the enable
+devices next to Z would leak three times as much at 25 C (``doc/cells.rst``).
 
 ======================  ===========================================================
 einvp_1, pin Z          Value
 ======================  ===========================================================
-Off-state capacitance   3.107 fF
-Load index              0.003607 to 0.06311 pF (external 0.0005 to 0.06 pF)
+Off-state capacitance   3.114 fF
+Load index              0.003614 to 0.06311 pF (external 0.0005 to 0.06 pF)
 max_capacitance         0.03011 pF (external 0.027 pF)
 ======================  ===========================================================
 
@@ -152,38 +152,38 @@ miss with a ``gap:paths`` row.
 ================  ===========  =======================  ===========  ===========  ========
 Chain             Input edge   Arrival at               OpenSTA ps   ngspice ps   Error
 ================  ===========  =======================  ===========  ===========  ========
-einvp_1 to 10 fF  rise         einvp_1 Z                113.3        113.5        -0.2 %
-einvp_1 to 10 fF  fall         einvp_1 Z                329.0        329.0        +0.0 %
-inv_1, mux2_1     rise         inv_1 Y, mux2_1 A0       74.1         55.3         +33.9 %
-inv_1, mux2_1     rise         mux2_1 X, 10 fF          327.3        323.3        +1.3 %
-inv_1, mux2_1     fall         inv_1 Y, mux2_1 A0       125.0        100.8        +24.1 %
-inv_1, mux2_1     fall         mux2_1 X, 10 fF          437.5        430.5        +1.6 %
-mux2_1 fanout 4   rise         mux2_1 X, four A0        585.0        504.4        +16.0 %
-mux2_1 fanout 4   rise         first load's X, 5 fF     1005.2       901.6        +11.5 %
-mux2_1 fanout 4   fall         mux2_1 X, four A0        404.5        332.3        +21.7 %
-mux2_1 fanout 4   fall         first load's X, 5 fF     719.4        710.9        +1.2 %
+einvp_1 to 10 fF  rise         einvp_1 Z                113.4        113.5        -0.2 %
+einvp_1 to 10 fF  fall         einvp_1 Z                329.2        329.1        +0.0 %
+inv_1, mux2_1     rise         inv_1 Y, mux2_1 A0       74.7         54.3         +37.6 %
+inv_1, mux2_1     rise         mux2_1 X, 10 fF          331.1        326.2        +1.5 %
+inv_1, mux2_1     fall         inv_1 Y, mux2_1 A0       126.1        99.4         +26.9 %
+inv_1, mux2_1     fall         mux2_1 X, 10 fF          445.7        437.5        +1.9 %
+mux2_1 fanout 4   rise         mux2_1 X, four A0        598.6        507.8        +17.9 %
+mux2_1 fanout 4   rise         first load's X, 5 fF     1032.4       917.2        +12.6 %
+mux2_1 fanout 4   fall         mux2_1 X, four A0        411.0        331.7        +23.9 %
+mux2_1 fanout 4   fall         first load's X, 5 fF     731.5        719.2        +1.7 %
 ================  ===========  =======================  ===========  ===========  ========
 
 Every path end agrees within 2 % except the rise through mux2_1 X into four A0 inputs, which
-reads 11.5 % slow and is listed as ``gap:paths:mux2_1_fanout_4``. The split along a path is
+reads 12.6 % slow and is listed as ``gap:paths:mux2_1_fanout_4``. The split along a path is
 less accurate than its end, because A0 and A1 of mux2_1 are transmission-gate inputs. Such an
 input takes much of its charge after its driver has passed 50 %, since the charge flows on
 through the gate into the node behind it. A 0 V source in series with A0 measures it.
 
 =====================  ==========  ==========================  ==============  ================
-Driver into A0         Input edge  Charge by driver's 50 %     Effective (fF)  Share of 8.22 fF
+Driver into A0         Input edge  Charge by driver's 50 %     Effective (fF)  Share of 8.36 fF
 =====================  ==========  ==========================  ==============  ================
-inv_1                  rise        3.27 fC of 14.81 fC         3.63            44 %
-inv_1                  fall        4.44 fC of 14.81 fC         4.94            60 %
-mux2_1 X, fanout 4     rise        5.90 fC of 14.72 fC         6.55            80 %
-mux2_1 X, fanout 4     fall        4.56 fC of 14.73 fC         5.11            62 %
+inv_1                  rise        3.09 fC of 15.06 fC         3.43            41 %
+inv_1                  fall        4.28 fC of 15.06 fC         4.76            57 %
+mux2_1 X, fanout 4     rise        5.84 fC of 14.97 fC         6.49            78 %
+mux2_1 X, fanout 4     fall        4.40 fC of 14.97 fC         4.94            59 %
 =====================  ==========  ==========================  ==============  ================
 
-The charge over the whole edge gives back the Liberty's 8.22 fF, so the pin capacitance itself
-is right. STA, which lumps it, reads inv_1 driving A0 19 to 24 ps slow and mux2_1 X driving four
-A0 inputs 16 to 22 % slow, and the mux stage after the pin about 5 % fast, so the two nearly
+The charge over the whole edge gives back the Liberty's 8.36 fF, so the pin capacitance itself
+is right. STA, which lumps it, reads inv_1 driving A0 20 to 27 ps slow and mux2_1 X driving four
+A0 inputs 18 to 24 % slow, and the mux stage after the pin about 5 % fast, so the two nearly
 cancel at the path end. You should read an arrival time or slew at an A0 or A1 pin as
-pessimistic. These figures come from ``pytest -s tests/test_paths.py`` on commit f3def4a.
+pessimistic. These figures come from ``pytest -s tests/test_paths.py`` on the layout of commit 8b001ab.
 
 Figures that move with gmin
 ---------------------------
@@ -201,20 +201,21 @@ conb_1 holds no transistor that is off between the rails, so only junctions leak
 Results at tt, 25 C, 1.8 V
 --------------------------
 
-These figures are read from the Liberty that ``make views`` wrote on commit 1b0f25b, on 8 workers, and that commit f40736f holds. The delays are at slew
-0.122 ns and load 5.48 fF, the point that the Verilog ``specify`` blocks use.
+These figures are read from the Liberty that ``make views`` wrote on 8 workers for the layout of
+commit 8b001ab, which that commit holds. The delays are at slew 0.122 ns and load 5.48 fF, the
+point that the Verilog ``specify`` blocks use.
 
 =========  ====================  ==============  ==============  ================
 Cell       Arc                   Rise (ps)       Fall (ps)       Pin cap (fF)
 =========  ====================  ==============  ==============  ================
 inv_1      A to Y                115             70              A 2.77
-mux2_1     A0 to X               266             253             A0 8.22
-mux2_1     A1 to X               273             249             A1 8.33
-mux2_1     S to X, positive      321             367             S 6.07
-mux2_1     S to X, negative      319             252
-einvp_1    A to Z                237             94              A 3.19
-einvp_1    TE to Z, enable       265             85              TE 4.25
-einvp_1    TE to Z, disable      111 (0 to Z)    268 (1 to Z)    Z 3.11 (off)
+mux2_1     A0 to X               272             256             A0 8.36
+mux2_1     A1 to X               278             252             A1 8.42
+mux2_1     S to X, positive      324             368             S 6.12
+mux2_1     S to X, negative      327             258
+einvp_1    A to Z                237             94              A 3.21
+einvp_1    TE to Z, enable       265             84              TE 4.17
+einvp_1    TE to Z, disable      110 (0 to Z)    271 (1 to Z)    Z 3.11 (off)
 =========  ====================  ==============  ==============  ================
 
 ``calm leak`` gives the worst state's total leakage beside the kit counterpart's, from the same
@@ -224,13 +225,14 @@ spec rows judge, through the ``leak_mux2_1`` and ``leak_einvp_1`` benches.
 =======  ===========  ===========  ================  =======  ===============  ========
 Cell     Temperature  Worst state  Ours, total (pW)  Ratio    Kit worst state  Kit (pW)
 =======  ===========  ===========  ================  =======  ===============  ========
-mux2_1   25 C         !A0&!A1&S    under 0.187       <0.0151  A0&A1&S          12.4
-mux2_1   125 C        !A0&!A1&S    147               0.847    A0&!A1&S         174
+mux2_1   25 C         !A0&!A1&S    under 0.186       <0.015   A0&A1&S          12.4
+mux2_1   125 C        !A0&!A1&S    134.5             0.773    A0&!A1&S         174
 einvp_1  25 C         !A&TE        0.203             0.030    A&TE             6.77
-einvp_1  125 C        !A&TE        82.5              0.705    A&TE             117
+einvp_1  125 C        !A&TE        80.3              0.687    A&TE             117
 =======  ===========  ===========  ================  =======  ===============  ========
 
-These figures come from ``calm leak`` and ``calm leak --temp 125`` on commit f40736f. Every
+These figures come from ``calm leak`` and ``calm leak --temp 125`` on the layout of commit
+8b001ab, in the run of ``python -m calm.cells.figures --label after``. Every
 state of mux2_1 at 25 C lies below what gmin resolves, so its worst figure and its ratio are
 upper bounds. Both cells meet the target and the stretch goal of a third of the kit's figure at
 25 C. Neither meets that goal at 125 C, where the drain and source junctions of the 1.0 um

@@ -412,8 +412,8 @@ router's via.
 |       |          | the pin and one off it in R0 and MX, and with every pull-up at 1.0/0.25 um no  | middle track. ``calm build`` refuses a cell whose channel cannot keep that     | ``test_pin_under_met1_obstruction_has_no_access`` judge the cases in ``tests/cases/access``. |
 |       |          | point at all (DRT-0073).                                                       | room.                                                                          | ``test_every_port_keeps_via_room`` and ``test_draw_refuses_a_routing_without_via_room`` in   |
 |       |          |                                                                                |                                                                                | ``tests/test_router.py`` cover the router. Since the shared-diffusion redraw, mux2_1's       |
-|       |          |                                                                                |                                                                                | column orders other than select-left-0 do not route in 10 sites, listed misses               |
-|       |          |                                                                                |                                                                                | (``gap:router:mux2_1_orders``).                                                              |
+|       |          |                                                                                |                                                                                | column orders other than select-right-0 do not route with via room in 11 sites, listed       |
+|       |          |                                                                                |                                                                                | misses (``gap:router:mux2_1_orders``).                                                       |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | RL-7  | minor    | ``calm leak --temp 400 mux2_1`` printed figures at 400 C without a word, and   | ``calm leak`` and ``calm char`` refuse a temperature outside -40 C to 125 C,   | ``test_checked_temperature_limits``,                                                         |
 |       |          | ``calm leak conb_1`` exited 2 on a figure of -2.5e-17 W that the Liberty       | the kit's coldest corner to the library's own hot point, naming the range. A   | ``test_corner_refuses_a_temperature_outside_the_range``,                                     |

@@ -472,7 +472,7 @@ def path_error(paths, figures, chain, edge):
 # Path delay
 
 MISSES = {
-    "mux2_1_fanout_4": "listed miss gap:paths:mux2_1_fanout_4: OpenSTA reads the source rise path 11.5 % slow, "
+    "mux2_1_fanout_4": "listed miss gap:paths:mux2_1_fanout_4: OpenSTA reads the source rise path 12.6 % slow, "
                        "because the four A0 inputs take much of their charge after the driver's 50 % point",
 }
 

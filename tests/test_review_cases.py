@@ -19,12 +19,12 @@ CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
 MISSES = {
     "review3/hvt_fault_leakage": "the hvt fault's arcs entry is caught through delays and slews only; "
                                  "its leakage moves 0.9 % (gap:fault:mux2_1_hvt_leakage)",
-    "review4/drawn_delay": "the drawn mux2_1's S rise, X rise arc is 1.85 times the kit cell's on the study's "
+    "review4/drawn_delay": "the drawn mux2_1's S rise, X rise arc is 1.87 times the kit cell's on the study's "
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
     "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
                                    "pins of one name (gap:routed:supply_pins_by_name)",
     "review21/einvp_bus": "a disabled einvp_1 loads the bus by its A level and the edge, which Z's one capacitance "
-                          "cannot say, so OpenSTA reads the bus -10.5 % to +41.7 % off (gap:paths:einvp_bus)",
+                          "cannot say, so OpenSTA reads the bus -10.5 % to +41.6 % off (gap:paths:einvp_bus)",
 }
 
 # Watchdog for each case. The slowest case takes about 80 s, on 8 cores or on 2 with the cases

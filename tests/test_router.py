@@ -151,13 +151,17 @@ def routed(channel):
 # Release 1 cells
 
 BUILT = mux.ORDER
-UNROUTED = [pytest.mark.miss, pytest.mark.xfail(reason="listed miss: in 10 sites the router leaves S and S_B"
-                                                " clashing in mux2_1's other column orders", strict=False,
+UNROUTED = [pytest.mark.miss, pytest.mark.xfail(reason="listed miss: in 11 sites the router leaves A1 and M"
+                                                " clashing in mux2_1's order select-left-0", strict=False,
                                                 raises=RouteError)]
+NO_ROOM = [pytest.mark.miss, pytest.mark.xfail(reason="listed miss: in 11 sites only mux2_1's built order keeps"
+                                               " via room on every port", strict=False,
+                                               raises=(RouteError, AssertionError))]
 
 
 def mux2_1_orders():
-    return [pytest.param(order, marks=() if order == BUILT else UNROUTED) for order in mux.orders(schematic("mux2_1"))]
+    return [pytest.param(order, marks=UNROUTED if order == "select-left-0" else ())
+            for order in mux.orders(schematic("mux2_1"))]
 
 
 @pytest.mark.parametrize("order", mux2_1_orders())
@@ -182,6 +186,20 @@ def test_mux2_1_takes_met1_only_where_the_router_finds_no_way_without_it():
     taken = sorted({net for net, _ in result.jumpers})
     print(f"without met1: {error.value}; with it: jumpers on {taken}")
     assert found == [] and taken == ["M", "S_B"]
+
+
+@pytest.mark.miss
+@pytest.mark.xfail(reason="listed miss: in 10 sites mux2_1 routes only with a jumper on the pin A0", strict=False,
+                   raises=(RouteError, AssertionError))
+def test_mux2_1_routes_in_10_sites():
+    # Draw at the smallest rooms that routed in 10 sites when ports could jump
+    islands = mux.arrange(schematic("mux2_1"), "select-left-0")
+    islands = [replace(islands[0], room=None), replace(islands[1], room={2: "li"}), islands[2]]
+    width, _, channel, _ = rows.lay_out(islands, ports(schematic("mux2_1")))
+    print(f"mux2_1 at {width // template().site_width} sites")
+    assert width // template().site_width == 10
+    result, found = routed(channel)
+    assert found == [] and result.via_room
 
 
 @pytest.mark.parametrize("jumpers, net, expected", [(True, "M", True), (True, "A0", False), (False, "M", False)])
@@ -284,7 +302,7 @@ MODULES = {"mux2_1": mux, "einvp_1": einvp}
 
 
 @pytest.mark.parametrize("cell, order", [
-    *[pytest.param("mux2_1", order, marks=() if order == BUILT else UNROUTED)
+    *[pytest.param("mux2_1", order, marks=() if order == BUILT else NO_ROOM)
       for order in mux.orders(schematic("mux2_1"))],
     *[("einvp_1", order) for order in einvp.ORDERS],
 ])

@@ -43,7 +43,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, and logic at tt and ss |
-| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 10 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. It is 1.67 times the kit cell's area. Its channel holds three met1 jumpers, on S_B, A0 and M, where the router finds no routing in li1 and poly alone (`gap:mux2_1:jumpers`, see `doc/cells.rst`). |
+| mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 11 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. It is 1.83 times the kit cell's area (`gap:mux2_1:area`). Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, because the router finds no routing in li1 and poly alone (`gap:mux2_1:jumpers`, see `doc/cells.rst`). |
 | einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 5 | drawn and characterised, passes signoff's drawn checks, liberty at tt, logic at tt and ss, and the leakage spec row. Its Z tables are indexed by the whole load on the net, Z's own 3.1 fF included, as OpenSTA reads them, and signoff's arcs check reads that index as the external load, so its Z delay and slew items stand in `signoff/pending` as `tool:` rows (see `doc/characterisation.rst`) |
 | conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
@@ -58,8 +58,7 @@ Each cell's LEF gives every signal input the gate area (W x L of each gate that 
 |---|---|---|---|---|
 | inv_1 | A | 0.2670 | | gate 0.2475 |
 | inv_1 | Y | | 0.4373 | diffusion 0.4290 |
-| mux2_1 | A0 | | 0.3910 | gate 0.1260 |
-| mux2_1 | A1 | | 0.4975 | gate 0.1260 |
+| mux2_1 | A0, A1 | | 0.4975 | gate 0.1260 |
 | mux2_1 | S | 0.6512 | | gate 0.2520 |
 | mux2_1 | X | | 0.4975 | diffusion 0.4290 |
 | einvp_1 | A | 0.3670 | | gate 0.2475 |
@@ -67,7 +66,7 @@ Each cell's LEF gives every signal input the gate area (W x L of each gate that 
 | einvp_1 | Z | | 0.5838 | diffusion 0.4455 |
 | conb_1 | HI, LO | | 0.1113 | none |
 
-mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffusion and no gate, and carry only a diffusion area. A1's is larger, because its contact keeps room for a gate contact beside it (`doc/cells.rst`). CALM's pull-downs are 0.18 um long against the kit's 0.15 um, and the pull-ups of mux2_1 and einvp_1 are 0.25 um long, so its inputs carry more gate area than the kit's.
+mux2_1's data inputs A0 and A1 drive its transmission gates, so they reach diffusion and no gate, and carry only a diffusion area. CALM's pull-downs are 0.18 um long against the kit's 0.15 um, and the pull-ups of mux2_1 and einvp_1 are 0.25 um long, so its inputs carry more gate area than the kit's.
 
 ## Commands
 
@@ -95,19 +94,19 @@ You can check one cell right after drawing it:
 calm build inv_1 && calm check inv_1
 ```
 
-`calm leak mux2_1` prints, on the layout of commit b5b8a20:
+`calm leak mux2_1` prints, on the layout of commit 8b001ab:
 
 ```
 state at tt, 25 C, 1.80 V   calm_sc12t__mux2_1 supply, total pW   sky130_fd_sc_hd__mux2_1 supply, total pW
-!A0&!A1&!S                                   <0.1537    <0.1537                           2.836      2.836
-!A0&!A1&S                                    <0.1867    <0.1867                           6.833      6.833
-!A0&A1&!S                                    <0.1113    <0.1211                           2.878      2.878
-!A0&A1&S                                     <0.1364    <0.1545                           8.475      8.475
-A0&!A1&!S                                    <0.1035    <0.1216                           4.478      4.478
-A0&!A1&S                                     <0.1442    <0.1541                           6.876      6.876
-A0&A1&!S                                    <0.06104   <0.07859                           8.375      8.375
-A0&A1&S                                     <0.09419    <0.1117                           12.37      12.37
-worst state: !A0&!A1&S at <0.1867 pW; kit A0&A1&S at 12.37 pW; ratio <0.0151
+!A0&!A1&!S                                   <0.1531    <0.1531                           2.836      2.836
+!A0&!A1&S                                    <0.1861    <0.1861                           6.834      6.834
+!A0&A1&!S                                    <0.1108    <0.1203                           2.878      2.878
+!A0&A1&S                                     <0.1361    <0.1539                           8.475      8.475
+A0&!A1&!S                                    <0.1033    <0.1211                           4.478      4.478
+A0&!A1&S                                     <0.1438    <0.1533                           6.875      6.875
+A0&A1&!S                                    <0.06095   <0.07787                           8.375      8.375
+A0&A1&S                                     <0.09392    <0.1108                           12.37      12.37
+worst state: !A0&!A1&S at <0.1861 pW; kit A0&A1&S at 12.37 pW; ratio <0.015
 < marks an upper bound: the figure moves with gmin, or is smaller than the power of one gmin conductance across the supply (0.00324 pW), the least the bench resolves
 ```
 
