@@ -7,8 +7,8 @@ MARK = "    shapes.extend(drawing.shapes)\n"
 CUT = """
     # Review case break: drop the enable poly between the stack and the enable inverter
     shapes.items = [shape for shape in shapes.items
-                    if not (shape.layer == "poly" and shape.net == "TE" and shape.rect.y0 >= 1375
-                            and shape.rect.y1 <= 1525 and shape.rect.x0 >= 1265 and shape.rect.x1 <= 1935)]
+                    if not (shape.layer == "poly" and shape.net == "TE" and shape.rect.y0 == 1035
+                            and shape.rect.x0 < 1600 and shape.rect.x1 > 1250)]
 """
 
 path = Path(sys.argv[1]) / "calm" / "cells" / "einvp.py"

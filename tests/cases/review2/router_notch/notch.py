@@ -53,7 +53,7 @@ def main(cell, order, pattern, replacement):
         print(f"  {device.name} {device.model} w={device.width / 1000} l={device.length / 1000}")
 
     # Route as the cell module does
-    module, room = (mux, "li") if cell == "mux2_1" else (einvp, "li")
+    module, room = (mux, "min") if cell == "mux2_1" else (einvp, "min")
     ports = [name for name in netlist.ports if name not in SUPPLIES]
     _, shapes, channel, _ = rows.lay_out(module.arrange(netlist, order), ports, room)
     try:

@@ -25,7 +25,7 @@ run_case() {
     git -C "$root" show HEAD:cells/calm_sc12t__$cell.spice > cells/calm_sc12t__$cell.spice
     git -C "$root" show HEAD:calm/cells/mux.py > calm/cells/mux.py
     sed -i -E "$sed_edit" cells/calm_sc12t__$cell.spice
-    sed -i "s/def build(short=\"mux2_1\", order=\"select-left-0\")/def build(short=\"mux2_1\", order=\"$order\")/" calm/cells/mux.py
+    sed -i "s/arrange(netlist, order or ORDER)/arrange(netlist, \"$order\")/" calm/cells/mux.py
     if ! "$root/.venv/bin/calm" build "$cell" tapvpwrvgnd_1 > "build_$cell.log" 2>&1; then
         tail -n 1 "build_$cell.log"
         if grep -q "no route for\|overflows" "build_$cell.log"; then
@@ -47,10 +47,10 @@ run_case() {
 }
 
 # Check mux2_1 at its committed sizing in an order the router tests pass
-run_case mux2_1 select-left-1 'XSN' 'XSN' 's/^$//'
+run_case mux2_1 select-right-0 'XSN' 'XSN' 's/^$//'
 
 # Check mux2_1 in its drawn order with 0.9 um pull-downs
-run_case mux2_1 select-left-0 'nfet_01v8 w=0.42' 'nfet_01v8 w=0.9' 's/nfet_01v8 w=0.42 /nfet_01v8 w=0.9 /'
+run_case mux2_1 select-right-0 'nfet_01v8 w=0.42' 'nfet_01v8 w=0.9' 's/nfet_01v8 w=0.42 /nfet_01v8 w=0.9 /'
 
 # Check einvp_1 in its drawn order with 0.9 um pull-downs
 run_case einvp_1 stack-enable 'nfet_01v8 w=0.42' 'nfet_01v8 w=0.9' 's/nfet_01v8 w=0.42 /nfet_01v8 w=0.9 /'
