@@ -49,7 +49,9 @@ mux2_1
 The transmission-gate pair, the select inverter and the two buffer stages take three islands.
 The two buffer stages share their rail contacts, and the pair shares M between its gates. The
 built column order is ``select-right-0``, with the select inverter between the pair and the
-buffer.
+buffer. Where a changed schematic does not route in that order, ``calm build`` draws the first of
+the other orders that routes with via room, its mirror ``select-right-1`` first, and where none
+does it fails with the built order's refusal.
 
 The router finds no routing of mux2_1 in li1 and poly alone. S and S_B must cross between the
 two transmission gates, because the first gate takes S_B below and S above and the second the

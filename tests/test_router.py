@@ -534,6 +534,39 @@ def test_room_rule_must_be_known():
         rows.lay_out(einvp.arrange(schematic("einvp_1"), "stack-enable"), ["A", "TE", "Z"], "wide")
 
 
+def test_mux_draws_the_first_order_that_routes(monkeypatch):
+    tried = []
+
+    # Refuse the built order and its mirror, as the router does for a swapped pair
+    def refusing(islands, ports):
+        order = next(order for order in mux.orders(schematic("mux2_1"))
+                     if mux.arrange(schematic("mux2_1"), order) == islands)
+        tried.append(order)
+        if order in (mux.ORDER, "select-right-1"):
+            raise CellError(f"no routing of {order}")
+        return f"drawing of {order}", None
+
+    monkeypatch.setattr(mux, "draw", refusing)
+    netlist = schematic("mux2_1")
+    found = mux.drawn(netlist, ports(netlist))
+    print(f"tried {tried}, took the {found}")
+    assert tried == [mux.ORDER, "select-right-1", "select-left-0"] and found == "drawing of select-left-0"
+
+
+def test_mux_raises_the_built_orders_refusal(monkeypatch):
+    def refusing(islands, ports):
+        order = next(order for order in mux.orders(schematic("mux2_1"))
+                     if mux.arrange(schematic("mux2_1"), order) == islands)
+        raise RouteError(f"no routing of {order}")
+
+    monkeypatch.setattr(mux, "draw", refusing)
+    netlist = schematic("mux2_1")
+    with pytest.raises(RouteError, match=f"no routing of {mux.ORDER}$"):
+        mux.drawn(netlist, ports(netlist))
+    with pytest.raises(RouteError, match="no routing of select-left-1$"):
+        mux.drawn(netlist, ports(netlist), "select-left-1")
+
+
 def test_mux_refuses_an_unknown_order():
     with pytest.raises(CellError, match="no column order 'select-up-0'"):
         mux.arrange(schematic("mux2_1"), "select-up-0")

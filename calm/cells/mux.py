@@ -5,6 +5,7 @@ from itertools import product
 
 from . import Cell, CellError, frame, schematic, signal_pin, supply_pins
 from .common import expect, only
+from ..router import RouteError
 from .rows import Island, draw, row
 
 RAILS = {"VGND", "VPWR"}
@@ -118,10 +119,28 @@ def _other(device, rail):
     return device.drain if device.drain != rail else device.source
 
 
+def drawn(netlist, ports, order=None):
+    """Draw the given column order, or else the first that routes with via room, the built order first.
+
+    Where no order routes, the built order's refusal is raised.
+    """
+    if order:
+        return draw(arrange(netlist, order), ports)[0]
+    side = ORDER.split("-")[1]
+    tried = sorted(orders(netlist), key=lambda other: (other != ORDER, side not in other, other))
+    refusals = []
+    for candidate in tried:
+        try:
+            return draw(arrange(netlist, candidate), ports)[0]
+        except (CellError, RouteError) as error:
+            refusals.append(error)
+    raise refusals[0]
+
+
 def build(short="mux2_1", order=None):
     netlist = schematic(short)
     ports = [name for name in netlist.ports if name not in RAILS | {"VNB", "VPB"}]
-    drawing, _ = draw(arrange(netlist, order or ORDER), ports)
+    drawing = drawn(netlist, ports, order)
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)
