@@ -696,3 +696,64 @@ listed miss with its pending row.
 |        |          | after another and eight planted faults, had no user sequence row, and named    | and 2 cores, with the counts of those runs.                                    |                                                                                              |
 |        |          | the runs of commit 3a604e9.                                                    |                                                                                |                                                                                              |
 +--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+Review of the shared-diffusion change
+-------------------------------------
+
+The change that redraws mux2_1 and einvp_1 with shared diffusion departs from revision 2 in
+three places. The row planner keeps each cell's channel tracks at the template's 0.34 um pitch
+but adds tracks where the cell's diffusion leaves room in its bands, so a cell's channel can be
+taller than the template's three contact tracks. The router routes every channel first in li1
+and poly alone and takes met1 jumpers only where that fails. A port never takes a jumper, which
+cost mux2_1 the tenth site of its goal. These cases were found while the change was built.
+
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID     | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++========+==========+================================================================================+================================================================================+==============================================================================================+
+| I16-1  | moderate | mux2_1's S and S_B must cross between the two transmission gates, because the  | None in this change. mux2_1 keeps its two met1 jumpers, on the internal nets M | ``test_mux2_1_takes_met1_only_where_the_router_finds_no_way_without_it``,                    |
+|        |          | first gate takes S_B below and S above and the second the reverse, and at the  | and S_B, and the row ``gap:mux2_1:jumpers`` gives the figure. The router now   | ``test_einvp_1_routes_in_every_order`` and                                                   |
+|        |          | minimum gate pitch no poly contact fits inside the pair's island. The router   | routes every channel first without met1 and falls back to jumpers only where   | ``test_cheap_met1_is_not_taken_where_the_channel_routes_without_it`` in                      |
+|        |          | finds no routing of the built order in li1 and poly alone.                     | that fails, and einvp_1 allows none, so its build fails if its channel ever    | ``tests/test_router.py``.                                                                    |
+|        |          |                                                                                | needs met1.                                                                    |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-2  | serious  | In 10 sites the router's only routing of mux2_1 put a vertical met1 jumper on  | A port never takes a jumper. mux2_1 is drawn in 11 sites with jumpers on M and | ``test_a_port_never_takes_a_jumper`` and ``test_mux2_1_routes_in_10_sites`` (a listed miss)  |
+|        |          | the pin A0, which the LEF gives as pin shape. In alu8_sel the block router put | S_B only, and alu8_sel passes ``routed``. The 10-site drawing is a listed      | in ``tests/test_router.py``, and the block stage and signoff run of CI.                      |
+|        |          | its own li1-to-met1 vias on that pin 5 to 50 nm off the jumper's mcon, and     | miss, and ``gap:mux2_1:area`` gives the 11 sites.                              |                                                                                              |
+|        |          | signoff's ``routed`` check failed on KLayout's ct.1 at three places (``calm    |                                                                                |                                                                                              |
+|        |          | block alu8_sel`` on commit 39818a2).                                           |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-3  | minor    | Of mux2_1's four column orders, only select-right-0 routes with via room on    | None in this change. The built order routes with via room, and ``calm build``  | ``test_mux2_1_routes_in_every_order`` and ``test_every_port_keeps_via_room`` (listed         |
+|        |          | every port in 11 sites. select-left-0 leaves A1 and M clashing, and            | refuses an order that does not. The other orders are listed misses.            | misses), row ``gap:router:mux2_1_orders``.                                                   |
+|        |          | select-left-1 and select-right-1 keep no via room for a port.                  |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-4  | moderate | einvp_1's stack pull-downs are 0.65 um wide and its enable pull-down 0.42 um,  | The planner steps a contacted region poly.7 past the wider gate, widens the    | ``test_step_keeps_poly_7_and_poly_4`` (both orders),                                         |
+|        |          | so a planner that keeps one width per island draws two islands and 6 sites.    | region to poly.7 + poly.4, fills the narrower width with contacts, and refuses | ``test_step_widens_the_contacted_region``,                                                   |
+|        |          | One island needs the diffusion to step inside the VGND region they share, and  | a width change across a series node. einvp_1 is one island in 5 sites and      | ``test_row_refuses_mixed_widths_across_a_series_node`` and                                   |
+|        |          | a step too near either gate breaks poly.7 or poly.4.                           | passes ``calm check``.                                                         | ``test_row_takes_mixed_widths_across_a_contact`` in ``tests/test_router.py``.                |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-5  | moderate | ``rows.diffusion`` summed the two rectangles of a stepped region, so einvp_1's | The region's area and outline are taken once and split in half between its two | ``test_diffusion_matches_magic_extraction`` in ``tests/test_router.py`` and                  |
+|        |          | shared VGND region gave XEN an AS of 0.15685 um2 where ``signoff extract``     | devices, as Magic splits them.                                                 | ``test_extracted_diffusion_is_the_generators_own`` in ``tests/test_cell_figures.py``.        |
+|        |          | gives 0.10435 um2. The leakage study annotates every candidate with these      |                                                                                |                                                                                              |
+|        |          | figures.                                                                       |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-6  | minor    | The channel's three contact tracks leave mux2_1 no room to cross its selects,  | The planner adds tracks at the 0.34 um pitch where the cell's diffusion leaves | ``test_tracks_take_the_room_the_diffusion_leaves`` and                                       |
+|        |          | yet its 0.42 um pull-downs leave 0.67 um of the N band unused above their      | room: below the channel with poly contacts where licon.14 holds and with wires | ``test_tracks_stop_just_past_each_limit`` in ``tests/test_router.py``, and ``calm check`` of |
+|        |          | diffusion.                                                                     | only where poly.4 holds, above it with wires only, because psdm covers it. The | both redrawn cells.                                                                          |
+|        |          |                                                                                | template itself is unchanged.                                                  |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-7  | minor    | The shared regions are rail regions, which switch no charge, so the redraw     | None in this change. The rise is set by the sizing, which the issue keeps. The | The runs in ``doc/cell_figures.rst`` (``python -m calm.cells.figures``), whose interpolation |
+|        |          | does not lower the data-arc delays at 0.1 ns and 10 fF: einvp_1's A to Z rise  | rows ``gap:mux2_1:rise_delay`` and ``gap:einvp_1:rise_delay`` give the         | ``tests/test_cell_figures.py`` checks by hand.                                               |
+|        |          | is 329.2 ps against 329.0 ps before, and mux2_1's A0 to X rise 317.2 ps        | figures.                                                                       |                                                                                              |
+|        |          | against 310.6 ps, because M's region keeps room for a poly contact beside each |                                                                                |                                                                                              |
+|        |          | gate.                                                                          |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-8  | minor    | Putting einvp_1's enable devices next to Z, the lever that                     | The stack keeps A next to Z, as the leakage study chose, and the bus stays a   | ``calm/data/leakage_einvp_1.csv`` from ``make leakage-study``, row ``gap:paths:einvp_bus``.  |
+|        |          | ``gap:paths:einvp_bus`` named for the bus, raises the worst-state leakage at   | listed miss.                                                                   |                                                                                              |
+|        |          | 25 C from 0.203 to 0.607 pW and the A fall delay from 164.5 to 215.5 ps at the |                                                                                |                                                                                              |
+|        |          | same sizing.                                                                   |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| I16-9  | moderate | The planted A0 and A1 exchange (fault ``mux2_1_swap``) draws the               | ``calm build`` draws mux2_1's built order, or else the first of its other      | ``test_mux_draws_the_first_order_that_routes`` and                                           |
+|        |          | transmission-gate pair as the mirror of the built one, which keeps no via room | orders that routes with via room, the mirror first, and fails with the built   | ``test_mux_raises_the_built_orders_refusal`` in ``tests/test_router.py``, and the            |
+|        |          | in ``select-right-0``. Its build failed, so the faults check gave an error,    | order's refusal where none does. The exchanged cell is drawn in                | ``mux2_1_swap`` entry of signoff's faults check.                                             |
+|        |          | not a catch.                                                                   | ``select-right-1`` and logic catches it.                                       |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
