@@ -2,7 +2,8 @@
 
 from . import Cell, CellError, frame, schematic, signal_pin, supply_pins
 from .common import expect, only
-from .rows import Island, draw, row
+from ..router import RouteError
+from .rows import Island, Row, draw, row
 
 
 def island(netlist):
@@ -29,25 +30,49 @@ def island(netlist):
     if gates[:2] not in ([("A", "A"), ("TE", "TE_B")], [("TE", "TE_B"), ("A", "A")]):
         raise CellError(f"{netlist.name}: the stack must gate A in both rows and TE over TE_B")
 
-    # Keep room for gate contacts beside Z and between the stack gates
-    return Island(*chains, room={0: "li", 1: "li"})
+    # Keep room for gate contacts beside Z and between the stack gates, and beside TE_B where the
+    # split gate sits next to Z, far from the TE_B contact that feeds it
+    room = {0: "li", 1: "li"}
+    if gates[0] == ("TE", "TE_B"):
+        room[3] = "li"
+    return Island(*chains, room=room)
 
 
-ORDERS = ("stack-enable", "enable-stack")
+ORDERS = ("stack-enable", "enable-stack", "stack-apart", "enable-apart")
 
 
 def arrange(netlist, order):
+    """One island in either direction, or the stack and the enable inverter apart, each keeping li room."""
     drawn = island(netlist)
     if order == "stack-enable":
         return [drawn]
     if order == "enable-stack":
         return [drawn.flipped()]
+    if order in ("stack-apart", "enable-apart"):
+        stack = Island(Row(drawn.n.devices[:2], drawn.n.regions[:3]), Row(drawn.p.devices[:2], drawn.p.regions[:3]), "li")
+        enable = Island(Row(drawn.n.devices[2:], drawn.n.regions[2:]), Row(drawn.p.devices[2:], drawn.p.regions[2:]),
+                        "li")
+        return [stack, enable] if order == "stack-apart" else [enable.flipped(), stack.flipped()]
     raise CellError(f"no column order '{order}' for einvp: choose from {', '.join(ORDERS)}")
 
 
-def build(short="einvp_1", order=ORDERS[0]):
+def drawn(netlist, order=None):
+    """Draw the given order, or else the first of ORDERS that routes without met1.
+
+    Where none does, the first order's refusal is raised.
+    """
+    refusals = []
+    for candidate in [order] if order else ORDERS:
+        try:
+            return draw(arrange(netlist, candidate), ["A", "TE", "Z"], jumpers=False)[0]
+        except (CellError, RouteError) as error:
+            refusals.append(error)
+    raise refusals[0]
+
+
+def build(short="einvp_1", order=None):
     netlist = schematic(short)
-    drawing, _ = draw(arrange(netlist, order), ["A", "TE", "Z"], jumpers=False)
+    drawing = drawn(netlist, order)
     shapes = frame(drawing.width)
     shapes.extend(drawing.shapes)
     pins = supply_pins(shapes, drawing.width)
