@@ -55,9 +55,10 @@ does it fails with the built order's refusal.
 
 The router finds no routing of mux2_1 in li1 and poly alone. S and S_B must cross between the
 two transmission gates, because the first gate takes S_B below and S above and the second the
-reverse, and at the minimum gate pitch no poly contact fits inside the pair's island. The cell
-therefore keeps two met1 jumpers, on the internal nets M and S_B, as it did in 13 sites, and the
-LEF lists them under OBS. ``signoff/pending`` carries the row ``gap:mux2_1:jumpers``.
+reverse, and M's strap runs between the gates from one row to the other. Even with room for a
+poly contact on that strap, the crossing finds no free track. The cell therefore keeps two met1
+jumpers, on the internal nets M and S_B, as it did in 13 sites, and the LEF lists them under
+OBS. ``signoff/pending`` carries the row ``gap:mux2_1:jumpers``.
 
 A port never takes a jumper. In 10 sites the router found a routing only with a vertical met1
 bar on A0, which the LEF then gave as part of the A0 pin. In alu8_sel the block router put its

@@ -711,10 +711,10 @@ cost mux2_1 the tenth site of its goal. These cases were found while the change 
 | ID     | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
 +========+==========+================================================================================+================================================================================+==============================================================================================+
 | I16-1  | moderate | mux2_1's S and S_B must cross between the two transmission gates, because the  | None in this change. mux2_1 keeps its two met1 jumpers, on the internal nets M | ``test_mux2_1_takes_met1_only_where_the_router_finds_no_way_without_it``,                    |
-|        |          | first gate takes S_B below and S above and the second the reverse, and at the  | and S_B, and the row ``gap:mux2_1:jumpers`` gives the figure. The router now   | ``test_einvp_1_routes_in_every_order`` and                                                   |
-|        |          | minimum gate pitch no poly contact fits inside the pair's island. The router   | routes every channel first without met1 and falls back to jumpers only where   | ``test_cheap_met1_is_not_taken_where_the_channel_routes_without_it`` in                      |
-|        |          | finds no routing of the built order in li1 and poly alone.                     | that fails, and einvp_1 allows none, so its build fails if its channel ever    | ``tests/test_router.py``.                                                                    |
-|        |          |                                                                                | needs met1.                                                                    |                                                                                              |
+|        |          | first gate takes S_B below and S above and the second the reverse, and M's     | and S_B, and the row ``gap:mux2_1:jumpers`` gives the figure. The router now   | ``test_einvp_1_routes_in_every_order`` and                                                   |
+|        |          | strap runs between the gates from one row to the other. The router finds no    | routes every channel first without met1 and falls back to jumpers only where   | ``test_cheap_met1_is_not_taken_where_the_channel_routes_without_it`` in                      |
+|        |          | routing of the built order in li1 and poly alone, even with room for a poly    | that fails, and einvp_1 allows none, so its build fails if its channel ever    | ``tests/test_router.py``.                                                                    |
+|        |          | contact on M's strap.                                                          | needs met1.                                                                    |                                                                                              |
 +--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | I16-2  | serious  | In 10 sites the router's only routing of mux2_1 put a vertical met1 jumper on  | A port never takes a jumper. mux2_1 is drawn in 11 sites with jumpers on M and | ``test_a_port_never_takes_a_jumper`` and ``test_mux2_1_routes_in_10_sites`` (a listed miss)  |
 |        |          | the pin A0, which the LEF gives as pin shape. In alu8_sel the block router put | S_B only, and alu8_sel passes ``routed``. The 10-site drawing is a listed      | in ``tests/test_router.py``, and the block stage and signoff run of CI.                      |
@@ -756,4 +756,28 @@ cost mux2_1 the tenth site of its goal. These cases were found while the change 
 |        |          | transmission-gate pair as the mirror of the built one, which keeps no via room | orders that routes with via room, the mirror first, and fails with the built   | ``test_mux_raises_the_built_orders_refusal`` in ``tests/test_router.py``, and the            |
 |        |          | in ``select-right-0``. Its build failed, so the faults check gave an error,    | order's refusal where none does. The exchanged cell is drawn in                | ``mux2_1_swap`` entry of signoff's faults check.                                             |
 |        |          | not a catch.                                                                   | ``select-right-1`` and logic catches it.                                       |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+
+A fresh review of the change, which saw only the issue, the plan and the change, raised three
+more cases. Each is a review case that CI runs, and all three are fixed.
+
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| ID     | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
++========+==========+================================================================================+================================================================================+==============================================================================================+
+| R16-F1 | moderate | einvp_1 at its committed sizing with the enable devices next to Z, the study's | The island keeps li room beside TE_B when the split gate sits next to Z, and   | Review case ``review16/einvp_enable_order``.                                                 |
+|        |          | other stack order, no longer drew: the one island's channel left TE_B clashing | that order draws in 5 sites and passes ``calm check``.                         |                                                                                              |
+|        |          | without met1, which einvp_1 may not use, where the two-island cell before the  |                                                                                |                                                                                              |
+|        |          | redraw drew in 6 sites.                                                        |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R16-F2 | moderate | einvp_1 at the study's neighbouring sizing XAP 1.0/0.30 um found no routing    | ``calm build`` tries the one island in both directions and then the stack and  | Review case ``review16/einvp_sizing_draws``, and ``test_einvp_1_routes_in_every_order`` over |
+|        |          | without met1 in one island, in either direction or with any room, so ``calm    | the enable inverter apart, each with li room, and draws the first that routes  | the four orders.                                                                             |
+|        |          | build`` refused a sizing that the study ranks.                                 | without met1. That sizing draws apart in 6 sites. The study still annotates    |                                                                                              |
+|        |          |                                                                                | every candidate with the one island's diffusion, so a candidate that draws     |                                                                                              |
+|        |          |                                                                                | only apart carries figures of a drawing it does not get. The chosen sizing     |                                                                                              |
+|        |          |                                                                                | draws as one island.                                                           |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R16-F3 | minor    | The cell page and ``gap:mux2_1:jumpers`` gave as the jumpers' reason that no   | Both now give the reason the built cell has: S and S_B cross on either side of | Review case ``review16/jumper_reason``.                                                      |
+|        |          | poly contact fits inside the pair's island at the minimum gate pitch, but the  | M's strap and find no free track even with room for a poly contact on it.      |                                                                                              |
+|        |          | built pair keeps pad room at M, 960 nm of gate pitch against the 530 nm        |                                                                                |                                                                                              |
+|        |          | minimum, and a poly contact fits there.                                        |                                                                                |                                                                                              |
 +--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted(str(path.parent.relative_to(ROOT / "tests" / "cases"))
-               for folder in ("review", "review2", "review3", "review4", "review5", "review15", "review21")
+               for folder in ("review", "review2", "review3", "review4", "review5", "review15", "review16", "review21")
                for path in (ROOT / "tests" / "cases" / folder).glob("*/run.sh"))
 
 # Findings still open, each with its pending row
@@ -37,6 +37,7 @@ def test_every_review_case_is_run():
     assert CASES == ["review/bin_edge", "review/conb_settle", "review/edge_contact", "review/outside_root",
                      "review/plain_pfet", "review/row_stack", "review15/antenna_run_record",
                      "review15/lvs_cut_fault", "review15/pending_ratio_unheld", "review15/unrouted_net_refused",
+                     "review16/einvp_enable_order", "review16/einvp_sizing_draws", "review16/jumper_reason",
                      "review2/diffusion_estimate", "review2/refused_tie",
                      "review2/router_notch", "review21/einvp_bus", "review21/einvp_power",
                      "review21/readme_times", "review21/whole_paths_doc", "review3/energy_tail", "review3/hidden_power",
