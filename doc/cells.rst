@@ -72,9 +72,12 @@ einvp_1
 
 The stack and the enable inverter form one island. The stack pull-downs are 0.65 um wide and
 the enable pull-down 0.42 um, so the N diffusion steps down in the VGND region that the stack and
-the enable inverter share. A stays next to Z, as the leakage study chose: at the same sizing,
-the order with the enable devices next to Z leaks 0.607 pW at 25 C against 0.203 pW and is 31 %
-slower on the A fall arc (``calm/data/leakage_einvp_1.csv``).
+the enable inverter share. With the enable devices next to Z, the TE_B contact keeps ``li`` room
+too. Where one island does not route without met1 at another sizing, ``calm build`` draws the
+stack and the enable inverter apart, each with ``li`` room, as before the redraw. The leakage
+study still gives every candidate the one island's diffusion. A stays next to Z, as the study
+chose: at the same sizing, the order with the enable devices next to Z leaks 0.607 pW at 25 C
+against 0.203 pW and is 31 % slower on the A fall arc (``calm/data/leakage_einvp_1.csv``).
 
 Before and after
 ----------------
