@@ -758,8 +758,9 @@ cost mux2_1 the tenth site of its goal. These cases were found while the change 
 |        |          | not a catch.                                                                   | ``select-right-1`` and logic catches it.                                       |                                                                                              |
 +--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 
-A fresh review of the change, which saw only the issue, the plan and the change, raised three
-more cases. Each is a review case that CI runs, and all three are fixed.
+A fresh review of the change, which saw only the issue, the plan and the change, raised five
+more cases. Each is a review case that CI runs. R16-F1 to R16-F3 and R16-F5 are fixed, and
+R16-F4 is a listed miss with its pending row.
 
 +--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | ID     | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
@@ -780,4 +781,14 @@ more cases. Each is a review case that CI runs, and all three are fixed.
 |        |          | poly contact fits inside the pair's island at the minimum gate pitch, but the  | M's strap and find no free track even with room for a poly contact on it.      |                                                                                              |
 |        |          | built pair keeps pad room at M, 960 nm of gate pitch against the 530 nm        |                                                                                |                                                                                              |
 |        |          | minimum, and a poly contact fits there.                                        |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R16-F4 | moderate | At a sizing where einvp_1 does not route as one island, XAP 1.0/0.30 um,       | None in this change. The study would have to route every candidate to learn    | Review case ``review16/study_diffusion_apart``, a listed miss.                               |
+|        |          | ``calm build`` draws the stack and the enable inverter apart, but the leakage  | the order it draws in. The chosen sizings draw in the built orders, so the     |                                                                                              |
+|        |          | study still gives that candidate the one island's shared rail regions, up to   | study's own choice rests on the right figures. The row                         |                                                                                              |
+|        |          | 47.6 % off ``signoff extract`` per terminal (XEP source perimeter 1.325 um in  | ``gap:study:drawn_diffusion`` holds it open.                                   |                                                                                              |
+|        |          | the study, 2.53 um extracted), so its 125 C figures are optimistic.            |                                                                                |                                                                                              |
++--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
+| R16-F5 | moderate | ``test_extracted_diffusion_is_the_generators_own[einvp_1]`` read the built     | einvp, like mux, names its built order as ``ORDER``, and the test and the      | Review case ``review16/built_order_diffusion`` and the test itself in                        |
+|        |          | order from ``einvp.build``'s default, which the fallback made None, and failed | leakage study take it from there.                                              | ``tests/test_cell_figures.py``.                                                              |
+|        |          | with a CellError before comparing anything.                                    |                                                                                |                                                                                              |
 +--------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+

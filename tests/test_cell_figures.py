@@ -1,6 +1,5 @@
 """Figures of the redrawn cells"""
 
-import inspect
 import subprocess
 import sys
 import time
@@ -278,7 +277,7 @@ def test_extracted_diffusion_is_the_generators_own(tmp_path, short, module):
     count, area, perimeter = figures.diffusion_sums(extracted.read_text(), full_name(short))
 
     # Sum the generator's own figures for the order the cell is built in
-    order = getattr(module, "ORDER", None) or inspect.signature(module.build).parameters["order"].default
+    order = module.ORDER
     netlist = schematic(short)
     drawn = rows.diffusion(module.arrange(netlist, order))
     own_area = sum(device["ad"] + device["as"] for device in drawn.values())

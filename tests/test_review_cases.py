@@ -23,6 +23,8 @@ MISSES = {
                            "own bench, past its 1.5 bound (gap:mux2_1:drawn_delay)",
     "review5/supply_pins_by_name": "signoff's routed LVS passes alu8_sel with its supply rails joined only by "
                                    "pins of one name (gap:routed:supply_pins_by_name)",
+    "review16/study_diffusion_apart": "the leakage study gives an einvp_1 candidate that draws only apart the one "
+                                      "island's diffusion, up to 47.6 % off signoff extract (gap:study:drawn_diffusion)",
     "review21/einvp_bus": "a disabled einvp_1 loads the bus by its A level and the edge, which Z's one capacitance "
                           "cannot say, so OpenSTA reads the bus -10.5 % to +41.6 % off (gap:paths:einvp_bus)",
 }
@@ -37,7 +39,8 @@ def test_every_review_case_is_run():
     assert CASES == ["review/bin_edge", "review/conb_settle", "review/edge_contact", "review/outside_root",
                      "review/plain_pfet", "review/row_stack", "review15/antenna_run_record",
                      "review15/lvs_cut_fault", "review15/pending_ratio_unheld", "review15/unrouted_net_refused",
-                     "review16/einvp_enable_order", "review16/einvp_sizing_draws", "review16/jumper_reason",
+                     "review16/built_order_diffusion", "review16/einvp_enable_order",
+                     "review16/einvp_sizing_draws", "review16/jumper_reason", "review16/study_diffusion_apart",
                      "review2/diffusion_estimate", "review2/refused_tie",
                      "review2/router_notch", "review21/einvp_bus", "review21/einvp_power",
                      "review21/readme_times", "review21/whole_paths_doc", "review3/energy_tail", "review3/hidden_power",

@@ -40,6 +40,9 @@ def island(netlist):
 
 ORDERS = ("stack-enable", "enable-stack", "stack-apart", "enable-apart")
 
+# Column order of the built einvp_1, the first that calm build tries
+ORDER = ORDERS[0]
+
 
 def arrange(netlist, order):
     """One island in either direction, or the stack and the enable inverter apart, each keeping li room."""

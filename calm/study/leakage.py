@@ -178,7 +178,7 @@ EINVP = CellPlan(
                            "rails."),
     ),
     arrange=einvp.arrange,
-    column_order="stack-enable",
+    column_order=einvp.ORDER,
     # Z keeps its last driven level on its load while TE is low, so each enable edge starts
     # from the rail opposite its final value
     schedule=(
