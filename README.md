@@ -157,7 +157,7 @@ Each LEF pin carries its antenna areas, so `check_antennas` works as it does on 
 | install (venv and pip) | 18 s | 16 s |
 | one-cell check (`calm build inv_1 && calm check inv_1`) | 9 s | 12 s |
 | unit tests (1065 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 275 s | 288 s |
-| review cases (32 cases of the eight design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 130 s | 356 s |
+| review cases (33 cases of the eight design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 130 s | 356 s |
 | listed misses (mux4_1 in its 16 column orders, mux2_1 in 10 sites and in its three other column orders, the fanout-4 path and five open review cases, one process per case, which never fail the stage) | 212 s | 619 s |
 | build cells | 2 s | 1 s |
 | characterise at tt (`make char`: 23 ngspice sessions) | 37 s | 116 s |
