@@ -133,22 +133,21 @@ Results
 =================================  =========================================================
 Figure                             Value
 =================================  =========================================================
-Die                                75.4 um x 75.4 um, core 62.6 um x 57.1 um, 14 rows
+Die                                71.2 um x 71.2 um, core 58.4 um x 53.0 um, 13 rows
 Cells from the netlist             167 (37 mux2_1, 64 inv_1, 64 einvp_1, 2 conb_1)
-Taps placed by ``tapcell``         32
-Tap cells placed as fill           809
-Detailed router violations         36, 6, 10, then 0 over four passes
+Taps placed by ``tapcell``         22
+Tap cells placed as fill           704
+Detailed router violations         55, 18, 17, then 0 over four passes
 Antenna violations                 none on 182 nets with 229 gate pins; nearest its limit is
-                                   the met3 side area ratio of inv_lt5/A, 173.87 against 400
-signoff ``routed``                 PASS: 886 devices match, Magic and KLayout DRC clean
-Block stage wall time              14 s on 5 cores (OpenROAD 11 s, merge 2 s)
+                                   the met3 side area ratio of inv_sum2/A, 180.76 against 400
+signoff ``routed``                 PASS: 966 devices match, Magic and KLayout DRC clean
+Block stage wall time              16 s on 8 cores (OpenROAD 13 s, merge 3 s)
 =================================  =========================================================
 
-These figures come from the run of ``.ci/run`` on a clean clone of commit 1fb529a, held to 5
-cores of an 8-core machine with ``taskset``. In two later runs of commit 3a604e9, held to 6
-and to 2 cores, the block stage took 15 s on each. The antenna row comes from the block stage
-of the run of ``.ci/run`` on a clean clone of commit 8d127eb, held to 5 cores. The block's
-timing and density are not checked, and the comparison with the same netlist on the kit's
+These figures come from the block stage of the run of ``.ci/run`` on a clean clone of commit
+e08da00 on 8 cores, on the cells redrawn with shared diffusion, and from the OpenROAD log and
+signoff's ``routed`` report of ``calm block alu8_sel`` on the same layout. The block's timing
+and density are not checked, and the comparison with the same netlist on the kit's
 cells is not built yet (``plan:block:kit_comparison``).
 
 Planted faults
