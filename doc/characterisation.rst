@@ -304,5 +304,5 @@ the hvt device at 25 C.
 Time
 ----
 
-``make char`` took 37 s on 8 workers and 116 s on 2, in the two CI runs of commit b27692d that
+``make char`` took 55 s on 8 workers and 165 s on 2, in the two CI runs of commit e08da00 that
 the README lists. The plan allows 15 minutes on 2 cores.
