@@ -146,7 +146,8 @@ Block stage wall time              16 s on 8 cores (OpenROAD 13 s, merge 3 s)
 
 These figures come from the block stage of the run of ``.ci/run`` on a clean clone of commit
 e08da00 on 8 cores, on the cells redrawn with shared diffusion, and from the OpenROAD log and
-signoff's ``routed`` report of ``calm block alu8_sel`` on the same layout. The block's timing
+signoff's ``routed`` report of ``calm block alu8_sel`` on the same layout. The antenna row comes
+from the block stage of the run of ``.ci/run`` on a clean clone of commit e08da00 on 8 cores. The block's timing
 and density are not checked, and the comparison with the same netlist on the kit's
 cells is not built yet (``plan:block:kit_comparison``).
 
