@@ -538,7 +538,7 @@ def test_mux_draws_the_first_order_that_routes(monkeypatch):
     tried = []
 
     # Refuse the built order and its mirror, as the router does for a swapped pair
-    def refusing(islands, ports):
+    def refusing(islands, ports, jumpers=True):
         order = next(order for order in mux.orders(schematic("mux2_1"))
                      if mux.arrange(schematic("mux2_1"), order) == islands)
         tried.append(order)
@@ -546,7 +546,7 @@ def test_mux_draws_the_first_order_that_routes(monkeypatch):
             raise CellError(f"no routing of {order}")
         return f"drawing of {order}", None
 
-    monkeypatch.setattr(mux, "draw", refusing)
+    monkeypatch.setattr(rows, "draw", refusing)
     netlist = schematic("mux2_1")
     found = mux.drawn(netlist, ports(netlist))
     print(f"tried {tried}, took the {found}")
@@ -554,12 +554,12 @@ def test_mux_draws_the_first_order_that_routes(monkeypatch):
 
 
 def test_mux_raises_the_built_orders_refusal(monkeypatch):
-    def refusing(islands, ports):
+    def refusing(islands, ports, jumpers=True):
         order = next(order for order in mux.orders(schematic("mux2_1"))
                      if mux.arrange(schematic("mux2_1"), order) == islands)
         raise RouteError(f"no routing of {order}")
 
-    monkeypatch.setattr(mux, "draw", refusing)
+    monkeypatch.setattr(rows, "draw", refusing)
     netlist = schematic("mux2_1")
     with pytest.raises(RouteError, match=f"no routing of {mux.ORDER}$"):
         mux.drawn(netlist, ports(netlist))

@@ -1,9 +1,10 @@
 """Tri-state inverter"""
 
+from functools import partial
+
 from . import Cell, CellError, frame, schematic, signal_pin, supply_pins
 from .common import expect, only
-from ..router import RouteError
-from .rows import Island, Row, draw, row
+from .rows import Island, Row, draw_first, row
 
 
 def island(netlist):
@@ -64,13 +65,8 @@ def drawn(netlist, order=None):
 
     Where none does, the first order's refusal is raised.
     """
-    refusals = []
-    for candidate in [order] if order else ORDERS:
-        try:
-            return draw(arrange(netlist, candidate), ["A", "TE", "Z"], jumpers=False)[0]
-        except (CellError, RouteError) as error:
-            refusals.append(error)
-    raise refusals[0]
+    tried = [order] if order else ORDERS
+    return draw_first([partial(arrange, netlist, candidate) for candidate in tried], ["A", "TE", "Z"], jumpers=False)
 
 
 def build(short="einvp_1", order=None):

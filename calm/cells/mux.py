@@ -1,12 +1,12 @@
 """Transmission-gate multiplexers"""
 
 from dataclasses import dataclass, replace
+from functools import partial
 from itertools import product
 
 from . import Cell, CellError, frame, schematic, signal_pin, supply_pins
 from .common import expect, only
-from ..router import RouteError
-from .rows import Island, draw, row
+from .rows import Island, draw_first, row
 
 RAILS = {"VGND", "VPWR"}
 
@@ -122,19 +122,11 @@ def _other(device, rail):
 def drawn(netlist, ports, order=None):
     """Draw the given column order, or else the first that routes with via room, the built order first.
 
-    Where no order routes, the built order's refusal is raised.
+    Where no order routes, the first refusal is raised.
     """
-    if order:
-        return draw(arrange(netlist, order), ports)[0]
     side = ORDER.split("-")[1]
-    tried = sorted(orders(netlist), key=lambda other: (other != ORDER, side not in other, other))
-    refusals = []
-    for candidate in tried:
-        try:
-            return draw(arrange(netlist, candidate), ports)[0]
-        except (CellError, RouteError) as error:
-            refusals.append(error)
-    raise refusals[0]
+    tried = [order] if order else sorted(orders(netlist), key=lambda other: (other != ORDER, side not in other, other))
+    return draw_first([partial(arrange, netlist, candidate) for candidate in tried], ports)
 
 
 def build(short="mux2_1", order=None):

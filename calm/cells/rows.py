@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..devices import _r, contact_column, li_over
 from ..geometry import Rect, Shapes
-from ..router import Channel, Pin, Track, route
+from ..router import Channel, Pin, RouteError, Track, route
 from ..template import template
 from . import CellError, place
 
@@ -285,6 +285,20 @@ def tracks(islands):
             break
         found.append(Track(y0, y1, contacts=False))
     return tuple(found)
+
+
+def draw_first(arrangements, ports, jumpers=True):
+    """Draw the first arrangement that routes, or raise the first one's refusal where none does.
+
+    Each arrangement is called for its islands, and may itself refuse with a CellError.
+    """
+    refusals = []
+    for arrangement in arrangements:
+        try:
+            return draw(arrangement(), ports, jumpers=jumpers)[0]
+        except (CellError, RouteError) as error:
+            refusals.append(error)
+    raise refusals[0]
 
 
 def lay_out(islands, ports, room="min", jumpers=True):

@@ -25,7 +25,10 @@ run_case() {
     git -C "$root" show HEAD:cells/calm_sc12t__$cell.spice > cells/calm_sc12t__$cell.spice
     git -C "$root" show HEAD:calm/cells/mux.py > calm/cells/mux.py
     sed -i -E "$sed_edit" cells/calm_sc12t__$cell.spice
-    sed -i "s/arrange(netlist, order or ORDER)/arrange(netlist, \"$order\")/" calm/cells/mux.py
+    if [ "$cell" = mux2_1 ]; then
+        sed -i "s/def build(short=\"mux2_1\", order=None):/def build(short=\"mux2_1\", order=\"$order\"):/" calm/cells/mux.py
+        grep -q "order=\"$order\"):" calm/cells/mux.py || { echo "cannot judge: the mux build takes no order"; exit 2; }
+    fi
     if ! "$root/.venv/bin/calm" build "$cell" tapvpwrvgnd_1 > "build_$cell.log" 2>&1; then
         tail -n 1 "build_$cell.log"
         if grep -q "no route for\|overflows" "build_$cell.log"; then
