@@ -39,8 +39,8 @@ Tie cells        2      conb_1, one for the decoder and one for the shifter's ze
 ===============  =====  ==============================================================
 
 Each bit of R is driven by eight einvp_1 outputs, of which the decoder enables exactly one for
-any OP. The tap cell is placed by OpenROAD, as a tap and in every row gap, so every row cell of
-the library is in the block.
+any OP, once conb_1 has settled after power-up. The tap cell is placed by OpenROAD, as a tap
+and in every row gap, so every row cell of the library is in the block.
 
 Running it
 ----------

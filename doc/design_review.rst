@@ -176,9 +176,9 @@ looked for faults that a failing case can show. Its cases are kept under
 ``tests/cases/review/``, each with a ``run.sh`` that you can run from the project root. Each
 prints what it shows and exits non-zero when its finding comes back, and CI runs every one
 through ``tests/test_review_cases.py``. The same review found these to hold: rows of all three
-cells in every flip pass signoff's drc (the ``row_stack`` case), conb_1 recovers from the wrong
-state at tt 25 C and ss 100 C (the ``conb_settle`` case, whose figures and cold corner are in
-RP-5), and the tap implants meet their neighbours at exactly psdm.1, nsdm.1 and diff/tap.3.
+cells in every flip pass signoff's drc (the ``row_stack`` case), unloaded conb_1 comes up right
+from a 1 ns supply ramp at tt 25 C and ss 100 C (the ``conb_settle`` case), and the tap
+implants meet their neighbours at exactly psdm.1, nsdm.1 and diff/tap.3.
 
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | ID    | Severity | Failing case                                                                   | Fix (or reason for none)                                                       | Test or run that covers it                                                                   |
@@ -235,13 +235,8 @@ and the last column names the change that made it fail.
 |       |          |                                                                                |                                                                                | ``test_points_refuse_a_garbled_file`` and ``test_points_refuse_a_missing_file`` cover the    |
 |       |          |                                                                                |                                                                                | reader.                                                                                      |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
-| RP-5  | moderate | The review of the first change found that conb_1 settles from the wrong state, | No change to the cell here. Its figures, from decks with a capped step, are    | The ``conb_settle`` review case, which extracts conb_1 with ``signoff extract`` and fails    |
-|       |          | from runs at tt 25 C and ss 100 C only. At ss, -40 C, 1.6 V, outside the       | written here, in the README and in the schematic. Recovery from the wrong      | when a figure moves more than 10 % from the one written here. It failed with the pull-up     |
-|       |          | signed-off corners, a pair disturbed into the wrong state (HI low, LO high)    | state takes 0.23 us at tt 25 C 1.8 V, 0.46 us at ss 100 C 1.6 V and 2.1 ms at  | doubled in the schematic.                                                                    |
-|       |          | holds it for about 2.1 ms, so a decoder fed by it can enable two bus drivers   | ss -40 C 1.6 V. From a 1 ns supply ramp, HI reaches 90 % at 1.11 ns (tt 25 C)  |                                                                                              |
-|       |          | at once for that long. The first runs also let the step grow to 1 us (wrong    | and 1.37 ns (ss 100 C), and LO follows the supply up to 0.79 V and 0.72 V      |                                                                                              |
-|       |          | state) and 20 us (supply ramp), which read the warm recoveries as 0.20 us and  | before it is pulled low. One run with the pull-up at W = 0.84 um recovered in  |                                                                                              |
-|       |          | 0.32 us.                                                                       | 2.8 us at ss -40 C, which a later change can weigh against its leakage.        |                                                                                              |
+| RP-5  | moderate | ``conb_settle`` started its wrong-state runs with a supply step, which half    | Times withdrawn: a disturbed pair recovers only through leakage.               | ``test_conb_1_wrong_state_turns_both_devices_off``; ``conb_settle`` keeps its supply-ramp    |
+|       |          | restored the pair, so its recovery times were false.                           |                                                                                | runs.                                                                                        |
 +-------+----------+--------------------------------------------------------------------------------+--------------------------------------------------------------------------------+----------------------------------------------------------------------------------------------+
 | RP-6  | minor    | ``test_li_spacing_between_nets`` and its helper re-implemented li.3, which     | Removed, with ``test_li_clash_check_just_past_limit``, which tested the        | signoff's drc on every cell in each CI run.                                                  |
 |       |          | signoff's drc owns.                                                            | helper.                                                                        |                                                                                              |

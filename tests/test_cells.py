@@ -234,6 +234,22 @@ def test_only_names_extra_devices():
         only(schematic, schematic.devices[:2])
 
 
+# Levels with the tie pair wrong
+WRONG_STATE = {"HI": 0, "LO": 1, "VGND": 0, "VPWR": 1}
+
+
+def devices_on(netlist, levels):
+    return [device.name for device in netlist.devices if levels[device.gate] == (device.kind == "nfet")]
+
+
+def test_conb_1_wrong_state_turns_both_devices_off():
+    netlist = calm.cells.schematic("conb_1")
+    print(f"{netlist.name}: {[(device.name, device.gate) for device in netlist.devices]}")
+    assert devices_on(netlist, WRONG_STATE) == []
+    keeper = netlist.text.replace(".ends", "XMK HI VPWR VPWR VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18\n.ends")
+    assert devices_on(parse(keeper), WRONG_STATE) == ["XMK"]
+
+
 def test_build_refuses_missing_schematic(monkeypatch, tmp_path):
     monkeypatch.setattr(calm.cells, "ROOT", tmp_path)
     with pytest.raises(SchematicError, match="missing"):

@@ -13,11 +13,8 @@ HERE = Path(__file__).resolve().parent
 NETLIST = Path("build/extracted/calm_sc12t__conb_1.spice")
 TOLERANCE = 0.10
 
-# Documented figures: recovery is the later of HI at 90 % and LO at 10 % of VDD
+# Documented figures: HI at 90 % of VDD and LO's peak
 RUNS = [
-    ("wrong state, tt 25 C 1.8 V", "settle", "tt", 25, 1.8, "2u", "1n", {"recovery_s": 0.229e-6}),
-    ("wrong state, ss 100 C 1.6 V", "settle", "ss", 100, 1.6, "2u", "1n", {"recovery_s": 0.455e-6}),
-    ("wrong state, ss -40 C 1.6 V", "settle", "ss", -40, 1.6, "5m", "10u", {"recovery_s": 2.13e-3}),
     ("supply ramp, tt 25 C 1.8 V", "ramp", "tt", 25, 1.8, "20n", "10p", {"hi_settled": 1.11e-9, "lo_peak": 0.79}),
     ("supply ramp, ss 100 C 1.6 V", "ramp", "ss", 100, 1.6, "20n", "10p", {"hi_settled": 1.37e-9, "lo_peak": 0.72}),
 ]
@@ -33,10 +30,7 @@ def deck(kind, corner, temp, vdd, stop, step):
 
 def simulate(out, index, run):
     name, kind, corner, temp, vdd, stop, step, _ = run
-    results = run_deck(deck(kind, corner, temp, vdd, stop, step), out / f"run_{index}")
-    if kind == "settle":
-        results["recovery_s"] = max(results["hi_settled"], results["lo_settled"])
-    return results
+    return run_deck(deck(kind, corner, temp, vdd, stop, step), out / f"run_{index}")
 
 
 def main(out):

@@ -45,7 +45,7 @@ Full cell names are `calm_sc12t__NAME`, and the commands take the short name.
 | inv_1 | Y = !A | 3 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, and logic at tt and ss |
 | mux2_1 | X = S ? A1 : A0 (select inverter, two transmission gates, two-stage buffer) | 11 | drawn and characterised, passes signoff's drawn checks, liberty and arcs at tt, logic at tt and ss, and the leakage spec row. It is 1.83 times the kit cell's area (`gap:mux2_1:area`). Its channel holds met1 jumpers on the internal nets M and S_B, which its LEF lists under OBS, because the router finds no routing in li1 and poly alone (`gap:mux2_1:jumpers`, see `doc/cells.rst`). |
 | einvp_1 | Z = TE ? !A : high impedance (enable inverter, clocked-CMOS stack) | 5 | drawn and characterised, passes signoff's drawn checks, liberty at tt, logic at tt and ss, and the leakage spec row. Its Z tables are indexed by the whole load on the net, Z's own 3.1 fF included, as OpenSTA reads them, and signoff's arcs check reads that index as the external load, so its Z delay and slew items stand in `signoff/pending` as `tool:` rows (see `doc/characterisation.rst`) |
-| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers in 0.23 us at tt 25 C and 0.46 us at ss 100 C, but takes about 2.1 ms at ss -40 C 1.6 V, outside the signed-off corners. For that long, a decoder fed by it can enable two bus drivers at once (review case `conb_settle`). |
+| conb_1 | HI = 1, LO = 0 (cross-coupled tie pair) | 3 | drawn and characterised, passes signoff's drawn checks, liberty at tt, and logic at tt and ss. Its leakage lies below what gmin lets ngspice resolve, and its Liberty figure is a bound. Disturbed into the wrong state (HI low, LO high), it recovers only through leakage, and until then a decoder fed by it can enable two bus drivers at once. After a fast supply ramp at -40 C and 1.6 V with slow nfets (ss, sf), outside the signed-off corners, it can also come up partly wrong when LO feeds mux2_1 data inputs, and a decoder fed by it then enables several bus drivers at once until it settles. |
 | tapvpwrvgnd_1 | N-tap to VPWR, P-tap to VGND | 1 | drawn, passes signoff's drawn checks. Its Liberty entry is physical only (`dont_use`). |
 
 Pull-ups are `sky130_fd_pr__pfet_01v8_hvt`. Every pull-down is `sky130_fd_pr__nfet_01v8` at the library length chosen in `doc/pulldown_length.rst` (0.18 um). The widths and lengths of the mux2_1 and einvp_1 pull-ups, and the width of the einvp_1 stack pull-downs, come from the whole-cell leakage study in `doc/leakage.rst`. It gives each pull-up its own width and length and takes the lowest worst-state leakage at 25 C among the sizings that stay within 1.5 times the kit cell's delay on every arc and below the kit cell's leakage at 125 C. Every release 1 cell is placed and routed in the proving block alu8_sel (`doc/block.rst`), the result stage of an 8-bit ALU, which passes signoff's `routed` check with its taps 14.72 um apart, a distance derived from the kit's latch-up rules in the cell template's Taps section. No cell is released yet: `signoff run signoff/calm.toml` ends in `SIGNOFF OPEN`, and the cells, checks and studies still to come are listed in `signoff/pending`.
@@ -127,7 +127,7 @@ You can place and route CALM cells in your own OpenROAD flow with the settings t
 | Tracks and RC | `make_tracks.tcl` and `setRC.tcl` of the sky130hd platform in `$FLOW_HOME/platforms/sky130hd` |
 | Tap cell | `calm_sc12t__tapvpwrvgnd_1`, placed by `tapcell -distance 14.72` (the cell template's Taps section derives the distance) |
 | Filler | `calm_sc12t__tapvpwrvgnd_1` in `filler_placement`, until fill_1 and fill_2 are drawn. Rows must have no gaps, because two n-wells 0.46 um apart break nwell.2a |
-| Tie cell | `calm_sc12t__conb_1`, pins HI and LO |
+| Tie cell | `calm_sc12t__conb_1`, pins HI and LO; see the conb_1 row under Cells for power-up at -40 C |
 | `dont_use` | `calm_sc12t__tapvpwrvgnd_1`, which is physical only in the Liberty |
 | Global connections | VPWR and VPB to the power net, VGND and VNB to the ground net |
 | Power grid | met1 follow-pins 0.48 um wide, joined by met4 and met5 straps, with the supply pins on met5. Flipped rows share rails in pairs, so met1 rails alone leave every second VPWR rail in a separate piece |
