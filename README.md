@@ -156,7 +156,7 @@ Each LEF pin carries its antenna areas, so `check_antennas` works as it does on 
 | system packages (none were missing) | 0 s | 0 s |
 | install (venv and pip) | 14 s | 15 s |
 | one-cell check (`calm build inv_1 && calm check inv_1`) | 8 s | 9 s |
-| unit tests (1065 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 353 s | 394 s |
+| unit tests (1066 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 353 s | 394 s |
 | review cases (33 cases of the eight design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 120 s | 430 s |
 | listed misses (mux4_1 in its 16 column orders, mux2_1 in 10 sites and in its three other column orders, the fanout-4 path and five open review cases, one process per case, which never fail the stage) | 385 s | 1535 s |
 | build cells | 6 s | 7 s |
