@@ -149,21 +149,21 @@ Each LEF pin carries its antenna areas, so `check_antennas` works as it does on 
 
 ## Build and test times
 
-`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit e08da00 with an empty `HOME`, one after the other on one 8-core machine: one on all 8 cores and one held to 2 cores with `taskset -c 0,1`, each in a clone beside the shared lock. `calm char` runs as many workers as it has cores and OpenROAD as many threads.
+`scripts/test.sh` prints each stage's wall time as it runs. The table gives the times of two runs of `.ci/run` on clean clones of commit 5d580b2 with an empty `HOME`, one after the other on one 8-core machine: one on all 8 cores and one held to 2 cores with `taskset -c 0,1`, each in a clone beside the shared lock. `calm char` runs as many workers as it has cores and OpenROAD as many threads.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| system packages (none were missing) | 0 s | 0 s |
-| install (venv and pip) | 14 s | 15 s |
-| one-cell check (`calm build inv_1 && calm check inv_1`) | 8 s | 9 s |
-| unit tests (1066 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 353 s | 394 s |
-| review cases (33 cases of the eight design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 120 s | 430 s |
-| listed misses (mux4_1 in its 16 column orders, mux2_1 in 10 sites and in its three other column orders, the fanout-4 path and five open review cases, one process per case, which never fail the stage) | 385 s | 1535 s |
-| build cells | 6 s | 7 s |
-| characterise at tt (`make char`: 23 ngspice sessions) | 55 s | 165 s |
-| user sequence (`calm build`, `calm check` and `calm char` of mux2_1 after `make char`) | 48 s | 136 s |
-| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD, KLayout merge) | 16 s | 21 s |
-| `signoff run signoff/calm.toml`, with the 12 planted faults | 174 s | 249 s |
-| whole run | 1179 s | 2961 s |
+| system packages (none were missing) | 0 s | 1 s |
+| install (venv and pip) | 15 s | 12 s |
+| one-cell check (`calm build inv_1 && calm check inv_1`) | 7 s | 8 s |
+| unit tests (1066 tests, most of the time in the ngspice, OpenROAD and signoff cases) | 430 s | 429 s |
+| review cases (33 cases of the eight design reviews, side by side, each in its own copy of the project, as many at a time as there are cores, each with `CALM_JOBS=1`) | 124 s | 435 s |
+| listed misses (mux4_1 in its 16 column orders, mux2_1 in 10 sites and in its three other column orders, the fanout-4 path and five open review cases, one process per case, which never fail the stage) | 317 s | 1661 s |
+| build cells | 6 s | 9 s |
+| characterise at tt (`make char`: 23 ngspice sessions) | 41 s | 160 s |
+| user sequence (`calm build`, `calm check` and `calm char` of mux2_1 after `make char`) | 40 s | 124 s |
+| block (`calm block alu8_sel --no-signoff`: Icarus, OpenROAD, KLayout merge) | 13 s | 20 s |
+| `signoff run signoff/calm.toml`, with the 12 planted faults | 125 s | 254 s |
+| whole run | 1118 s | 3113 s |
 
-The CI budget is 60 minutes, the whole run must stay under 40 minutes on 2 cores, and characterisation must fit 15 minutes on 2 cores. The 2-core run above took 49 minutes, past the 40-minute target, because the listed misses route mux4_1's 16 column orders first without met1 and then with jumpers (`gap:ci:two_core_time`).
+The CI budget is 60 minutes, the whole run must stay under 40 minutes on 2 cores, and characterisation must fit 15 minutes on 2 cores. The 2-core run above took 52 minutes, past the 40-minute target, because the listed misses route mux4_1's 16 column orders first without met1 and then with jumpers (`gap:ci:two_core_time`).
