@@ -15,13 +15,13 @@ TOLERANCE = 0.10
 
 # Documented figures: HI at 90 % of VDD and LO's peak
 RUNS = [
-    ("supply ramp, tt 25 C 1.8 V", "ramp", "tt", 25, 1.8, "20n", "10p", {"hi_settled": 1.11e-9, "lo_peak": 0.79}),
-    ("supply ramp, ss 100 C 1.6 V", "ramp", "ss", 100, 1.6, "20n", "10p", {"hi_settled": 1.37e-9, "lo_peak": 0.72}),
+    ("supply ramp, tt 25 C 1.8 V", "tt", 25, 1.8, "20n", "10p", {"hi_settled": 1.11e-9, "lo_peak": 0.79}),
+    ("supply ramp, ss 100 C 1.6 V", "ss", 100, 1.6, "20n", "10p", {"hi_settled": 1.37e-9, "lo_peak": 0.72}),
 ]
 
 
-def deck(kind, corner, temp, vdd, stop, step):
-    text = (HERE / f"{kind}.spice").read_text()
+def deck(corner, temp, vdd, stop, step):
+    text = (HERE / "ramp.spice").read_text()
     for key, value in (("SPICE_LIB", pdk.spice_lib()), ("NETLIST", NETLIST.resolve()), ("CORNER", corner),
                        ("TEMP", temp), ("VDD", vdd), ("STOP", stop), ("STEP", step)):
         text = text.replace(f"@{key}@", str(value))
@@ -29,8 +29,8 @@ def deck(kind, corner, temp, vdd, stop, step):
 
 
 def simulate(out, index, run):
-    name, kind, corner, temp, vdd, stop, step, _ = run
-    return run_deck(deck(kind, corner, temp, vdd, stop, step), out / f"run_{index}")
+    name, corner, temp, vdd, stop, step, _ = run
+    return run_deck(deck(corner, temp, vdd, stop, step), out / f"run_{index}")
 
 
 def main(out):
